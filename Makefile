@@ -1,0 +1,55 @@
+# Dart-Stretch build
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+PYTHON ?= python3
+SIGNOFF ?= signoff
+IVERILOG_FLAGS := -g2012 -Wall
+BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic logic-bench logic-test test demo check signoff clean
+
+all: logic
+
+# Control logic for d_cosim
+# ngspice's ivlng loads this file: sim_args=["$ROOT/build/dart_ctrl.vvp"]
+logic: $(BUILD)/dart_ctrl.vvp
+
+$(BUILD)/dart_ctrl.vvp: rtl/dart_ctrl.sv | $(BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dart_ctrl -o $@ $<
+
+# Control logic bench
+logic-bench: $(BUILD)/dart_ctrl_tb.vvp
+
+$(BUILD)/dart_ctrl_tb.vvp: tests/rtl/dart_ctrl_tb.sv rtl/dart_ctrl.sv | $(BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dart_ctrl_tb -o $@ $^
+
+logic-test: $(BUILD)/dart_ctrl_tb.vvp
+	$(VVP) -n $<
+
+# Tests of the measurements and the logic
+test: logic
+	$(PYTHON) -m pytest -v -p no:cacheprovider tests
+
+# Seven conversions of the whole interpolator at the typical corner
+demo: logic
+	$(SIGNOFF) sim signoff/dart.toml code --corner tt --samples 0 > $(BUILD)/demo.log 2>&1 || { cat $(BUILD)/demo.log; exit 1; }
+	$(PYTHON) -m meas.transfer $(BUILD)/signoff/dart.sim.code/spec/code/tt $(BUILD)/transfer.png
+
+# Sign-off of every configuration, then the list of what is still open
+signoff: logic
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,62 @@
+Dart-Stretch code bench
+.include dart_bench.spice
+VVDD vdd_src 0 {vdd}
+
+* Seven intervals from 0.5 T + 60 ps to 1.5 T - 60 ps
+* E0 of conversion i is edge k_i, so the capture edge lies dt_i before it
+.param spacing={(period-120p)/6}
+.param dt1={period/2+60p} dt2={dt1+spacing} dt3={dt1+2*spacing} dt4={dt1+3*spacing}
+.param dt5={dt1+4*spacing} dt6={dt1+5*spacing} dt7={dt1+6*spacing}
+.param k1=32 k2=63 k3=99 k4=140 k5=186 k6=238 k7=295
+.param tc1={k1*period-dt1} tc2={k2*period-dt2} tc3={k3*period-dt3} tc4={k4*period-dt4}
+.param tc5={k5*period-dt5} tc6={k6*period-dt6} tc7={k7*period-dt7}
+.param width={2*period} tstop={350*period}
+
+* Capture through 50 ohm
+VCAP cap_src 0 pwl(0 0
++ {tc1-50p} 0 {tc1+50p} {vdd} {tc1+width} {vdd} {tc1+width+100p} 0
++ {tc2-50p} 0 {tc2+50p} {vdd} {tc2+width} {vdd} {tc2+width+100p} 0
++ {tc3-50p} 0 {tc3+50p} {vdd} {tc3+width} {vdd} {tc3+width+100p} 0
++ {tc4-50p} 0 {tc4+50p} {vdd} {tc4+width} {vdd} {tc4+width+100p} 0
++ {tc5-50p} 0 {tc5+50p} {vdd} {tc5+width} {vdd} {tc5+width+100p} 0
++ {tc6-50p} 0 {tc6+50p} {vdd} {tc6+width} {vdd} {tc6+width+100p} 0
++ {tc7-50p} 0 {tc7+50p} {vdd} {tc7+width} {vdd} {tc7+width+100p} 0)
+RCAP cap_src capture 50
+
+* Reset at power-up
+VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
+RRSTN rstn_src rst_n 50
+
+* Time points every half picosecond around each capture and E0 edge
+* adc_bridge takes an edge at the time point where it finds it, so the steps there must be short
+.param lead=60p teeth=200
+VCOMB1 comb1 0 pulse(0 1 {tc1-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB2 comb2 comb1 pulse(0 1 {k1*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB3 comb3 comb2 pulse(0 1 {tc2-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB4 comb4 comb3 pulse(0 1 {k2*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB5 comb5 comb4 pulse(0 1 {tc3-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB6 comb6 comb5 pulse(0 1 {k3*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB7 comb7 comb6 pulse(0 1 {tc4-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB8 comb8 comb7 pulse(0 1 {k4*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB9 comb9 comb8 pulse(0 1 {tc5-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB10 comb10 comb9 pulse(0 1 {k5*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB11 comb11 comb10 pulse(0 1 {tc6-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB12 comb12 comb11 pulse(0 1 {k6*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB13 comb13 comb12 pulse(0 1 {tc7-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB14 comb14 comb13 pulse(0 1 {k7*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+RCOMB comb14 0 1k
+
+.tran 20p {tstop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+save cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.capture_rx) v(xdut.clk_rx)
+run
+let ramp = v(xdut.ramp)
+let vstart = v(xdut.vstart)
+let capture_rx = v(xdut.capture_rx)
+let clk_rx = v(xdut.clk_rx)
+wrdata waves.txt cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 ramp vstart capture_rx clk_rx
+eprvcd xdut.capture_d xdut.clk_d > events.vcd
+.endc
+.end

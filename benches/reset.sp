@@ -1,0 +1,46 @@
+Dart-Stretch reset bench
+.include dart_bench.spice
+VVDD vdd_src 0 {vdd}
+
+* Three conversions of 1.5 T - 60 ps, the longest
+* the second is cut by RST_N low for one cycle at the bottom of its discharge, just before E0;
+* the third is captured half a cycle after DONE rises at the end of the recovery
+.param dt={1.5*period-60p}
+.param k1=32 k2=96 k3=123
+.param tc1={k1*period-dt} tc2={k2*period-dt} tc3={k3*period-dt}
+.param reset_at={k2*period-200p}
+.param width={2*period} tstop={200*period}
+
+* Capture through 50 ohm
+VCAP cap_src 0 pwl(0 0
++ {tc1-50p} 0 {tc1+50p} {vdd} {tc1+width} {vdd} {tc1+width+100p} 0
++ {tc2-50p} 0 {tc2+50p} {vdd} {tc2+width} {vdd} {tc2+width+100p} 0
++ {tc3-50p} 0 {tc3+50p} {vdd} {tc3+width} {vdd} {tc3+width+100p} 0)
+RCAP cap_src capture 50
+
+* Reset at power-up, and one cycle low in the second conversion
+VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd}
++ {reset_at-50p} {vdd} {reset_at+50p} 0 {reset_at+period-50p} 0 {reset_at+period+50p} {vdd})
+RRSTN rstn_src rst_n 50
+
+* Time points every half picosecond around each capture and E0 edge
+* adc_bridge takes an edge at the time point where it finds it, so the steps there must be short
+.param lead=60p teeth=200
+VCOMB1 comb1 0 pulse(0 1 {tc1-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB2 comb2 comb1 pulse(0 1 {k1*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB3 comb3 comb2 pulse(0 1 {tc3-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB4 comb4 comb3 pulse(0 1 {k3*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+RCOMB comb4 0 1k
+
+.tran 20p {tstop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+save cap_src clk_src rstn_src done ovf unf code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.rst_g)
+run
+let ramp = v(xdut.ramp)
+let vstart = v(xdut.vstart)
+let rst = v(xdut.rst_g)
+wrdata waves.txt cap_src clk_src rstn_src done ovf unf code5 code4 code3 code2 code1 code0 ramp vstart rst
+.endc
+.end

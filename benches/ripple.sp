@@ -1,0 +1,72 @@
+Dart-Stretch ripple bench
+.include dart_bench.spice
+
+* Conversions of 1.0 T: the first ripple-free, then one at each of eight ripple phases
+* k advances by 49 cycles, one period of the clock more than six ripple periods
+.param dt={period}
+.param k1=32 k2=81 k3=130 k4=179 k5=228 k6=277 k7=326 k8=375 k9=424
+.param tc1={k1*period-dt} tc2={k2*period-dt} tc3={k3*period-dt} tc4={k4*period-dt} tc5={k5*period-dt} tc6={k6*period-dt} tc7={k7*period-dt} tc8={k8*period-dt} tc9={k9*period-dt}
+.param width={2*period} tstop={470*period}
+
+* Supply ripple
+* 50 mV pp square at 20 MHz with 1 ns edges, from 8 cycles before the second capture;
+* its first step is half height, so the filters start at their mean
+.param ripple_start={(k2-9)*period}
+VSTEP vdd_src vdd_mid pwl(0 0 {ripple_start} 0 {ripple_start+1n} 25m)
+VRIPPLE vdd_mid vdd_dc pulse(0 -50m {ripple_start+25n} 1n 1n 24n 50n)
+VVDD vdd_dc 0 {vdd}
+
+* Capture through 50 ohm
+VCAP cap_src 0 pwl(0 0
++ {tc1-50p} 0 {tc1+50p} {vdd} {tc1+width} {vdd} {tc1+width+100p} 0
++ {tc2-50p} 0 {tc2+50p} {vdd} {tc2+width} {vdd} {tc2+width+100p} 0
++ {tc3-50p} 0 {tc3+50p} {vdd} {tc3+width} {vdd} {tc3+width+100p} 0
++ {tc4-50p} 0 {tc4+50p} {vdd} {tc4+width} {vdd} {tc4+width+100p} 0
++ {tc5-50p} 0 {tc5+50p} {vdd} {tc5+width} {vdd} {tc5+width+100p} 0
++ {tc6-50p} 0 {tc6+50p} {vdd} {tc6+width} {vdd} {tc6+width+100p} 0
++ {tc7-50p} 0 {tc7+50p} {vdd} {tc7+width} {vdd} {tc7+width+100p} 0
++ {tc8-50p} 0 {tc8+50p} {vdd} {tc8+width} {vdd} {tc8+width+100p} 0
++ {tc9-50p} 0 {tc9+50p} {vdd} {tc9+width} {vdd} {tc9+width+100p} 0)
+RCAP cap_src capture 50
+
+* Reset at power-up
+VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
+RRSTN rstn_src rst_n 50
+
+* Time points every half picosecond around each capture and E0 edge
+* adc_bridge takes an edge at the time point where it finds it, so the steps there must be short
+.param lead=60p teeth=200
+VCOMB1 comb1 0 pulse(0 1 {tc1-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB2 comb2 comb1 pulse(0 1 {k1*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB3 comb3 comb2 pulse(0 1 {tc2-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB4 comb4 comb3 pulse(0 1 {k2*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB5 comb5 comb4 pulse(0 1 {tc3-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB6 comb6 comb5 pulse(0 1 {k3*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB7 comb7 comb6 pulse(0 1 {tc4-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB8 comb8 comb7 pulse(0 1 {k4*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB9 comb9 comb8 pulse(0 1 {tc5-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB10 comb10 comb9 pulse(0 1 {k5*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB11 comb11 comb10 pulse(0 1 {tc6-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB12 comb12 comb11 pulse(0 1 {k6*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB13 comb13 comb12 pulse(0 1 {tc7-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB14 comb14 comb13 pulse(0 1 {k7*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB15 comb15 comb14 pulse(0 1 {tc8-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB16 comb16 comb15 pulse(0 1 {k8*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB17 comb17 comb16 pulse(0 1 {tc9-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB18 comb18 comb17 pulse(0 1 {k9*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+RCOMB comb18 0 1k
+
+.tran 20p {tstop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+save cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.capture_rx) v(xdut.clk_rx) vdd
+run
+let ramp = v(xdut.ramp)
+let vstart = v(xdut.vstart)
+let capture_rx = v(xdut.capture_rx)
+let clk_rx = v(xdut.clk_rx)
+wrdata waves.txt cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 ramp vstart capture_rx clk_rx vdd
+eprvcd xdut.capture_d xdut.clk_d > events.vcd
+.endc
+.end

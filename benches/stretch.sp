@@ -1,0 +1,43 @@
+Dart-Stretch stretch bench
+.include dart_bench.spice
+VVDD vdd_src 0 {vdd}
+
+* Intervals of 0.6 T and 1.4 T, E0 at edges k1 and k2
+.param dt1={0.6*period} dt2={1.4*period}
+.param k1=32 k2=66
+.param tc1={k1*period-dt1} tc2={k2*period-dt2}
+.param width={2*period} tstop={121*period}
+
+* Capture through 50 ohm
+VCAP cap_src 0 pwl(0 0
++ {tc1-50p} 0 {tc1+50p} {vdd} {tc1+width} {vdd} {tc1+width+100p} 0
++ {tc2-50p} 0 {tc2+50p} {vdd} {tc2+width} {vdd} {tc2+width+100p} 0)
+RCAP cap_src capture 50
+
+* Reset at power-up
+VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
+RRSTN rstn_src rst_n 50
+
+* Time points every half picosecond around each capture and E0 edge
+* adc_bridge takes an edge at the time point where it finds it, so the steps there must be short
+.param lead=60p teeth=200
+VCOMB1 comb1 0 pulse(0 1 {tc1-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB2 comb2 comb1 pulse(0 1 {k1*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB3 comb3 comb2 pulse(0 1 {tc2-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB4 comb4 comb3 pulse(0 1 {k2*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+RCOMB comb4 0 1k
+
+.tran 20p {tstop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+save cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.capture_rx) v(xdut.clk_rx)
+run
+let ramp = v(xdut.ramp)
+let vstart = v(xdut.vstart)
+let capture_rx = v(xdut.capture_rx)
+let clk_rx = v(xdut.clk_rx)
+wrdata waves.txt cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 ramp vstart capture_rx clk_rx
+eprvcd xdut.capture_d xdut.clk_d > events.vcd
+.endc
+.end

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification: concrete
+cases were worked through the blocks, the sequence and the budgets, and only faults that could be shown
+with a failing case were kept. Each was fixed in the plan before design started. A second reading of the
+plan added cases C1 to C3. The table gives each case, its severity, the fix and the test or run that
+covers it. Its status today is kept in the review table of the documentation (``docs/review.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With adc_bridge's default thresholds every input edge passes through UNKNOWN, which Verilog takes as
+       two posedges: a 1.0 T conversion counts twice a clock and overflows near E28.
+     - high
+     - Every receiver bridge switches at vdd/2, every driver bridge swings 0 to vdd with 50 ps edges,
+       all bridge and logic delays are 10 ps, and the logic's precision is 1 ps.
+     - code bench (convert_typical); the logic test's one-count-per-edge case
+   * - R2
+     - The node between a cascode and its switch hangs on RAMP in one phase only, so the stretch reads
+       1 to 3% low.
+     - high
+     - Steering at the mirror drains below split cascodes; the model gets a discharge and a recharge
+       capacitance.
+     - stretch and stretch_mismatch rows; model_agreement (not built)
+   * - R3
+     - VSTART had no generator that reaches its range without a feedback amplifier; the PMOS source ran
+       out of headroom at ss_cold.
+     - high
+     - VSTART from a reference copy through res_high_po and a PMOS follower with a matched replica;
+       budgets of 0.96 to 1.21 V and 0.36 V for the source.
+     - sink and source block benches at the swing's ends; the crossing runs (not run yet)
+   * - R4
+     - The comparator's answer arrives after the compare edge, and the overflow path took 64.5 cycles.
+     - high
+     - CMP is sampled on the falling edge after each compare edge; the conversion stops unconditionally
+       after E56.
+     - reset_idle row; the logic test's overflow case (DONE within 62.5 cycles)
+   * - R5
+     - The reset bench counted from RST_N's release and left VSTART's recovery out.
+     - medium
+     - Both reset cases are counted from CAPTURE, with RST_N one cycle wide at the bottom of a 1.5 T
+       discharge; VSTART has at least 10 pF behind at most 3 kOhm.
+     - reset_idle row
+   * - R6
+     - The code bench left out both ends of the range, where the sink bends first.
+     - medium
+     - Seven intervals from 0.5 T + 60 ps to 1.5 T - 60 ps.
+     - code bench
+   * - R7
+     - Idle kickback makes RAMP - VSTART change sign twice a clock, so the first crossing can be an idle
+       one.
+     - medium
+     - The crossing is the first rising one after E0 + T, and its absence fails the measurement.
+     - measurement tests
+   * - R8
+     - The raw-error budget left out the floor of the code.
+     - medium
+     - The systematic offset is aimed at +0.5 LSB, so the code is the rounded value.
+     - convert_typical row
+   * - R9
+     - The reference's capacitance to VDD and the dumping steering node added ripple paths.
+     - medium
+     - Bias filters of at least 1 us, NG decoupled to VSS, split cascodes, no net but VSS over the MIM,
+       and a ripple source that starts with a half-height step.
+     - ripple_shift and ripple_shift_goal rows
+   * - R10
+     - A missing reference gives a code with DONE high and no flag.
+     - medium
+     - A flip before E8 raises UNF.
+     - the logic test's stuck-comparator case; an IREF-open run (not run yet)
+   * - R11
+     - adc_bridge queues its event at the current time point, so DIS can switch 5 to 20 ps late.
+     - medium
+     - Each deck forces time points every picosecond around every CAPTURE and E0 edge.
+     - lag check of the code, stretch and ripple post scripts (at most 1 ps)
+   * - C1
+     - Nothing told the timer which clock edge was E0: a capture near a falling edge makes the fine and
+       coarse counts disagree by one period, with no flag.
+     - high
+     - STOP, a registered output high from E0 to E1, tells the timer the edge to which CODE belongs.
+     - the logic test's edge case, with captures on both sides of a falling edge; the logic bench
+       around the model (not built)
+   * - C2
+     - An undecided comparator output fed several registers directly, which could then disagree.
+     - high
+     - CMP is taken by one falling-edge flop only, and the rest of the logic acts on it at the next
+       rising edge (62.5 cycles at most for an overflow).
+     - the logic test; the flow's arrival constraint on CMP (not built)
+   * - C3
+     - After RST_N the logic was idle, with DONE high, before VSTART had recovered, so a capture two
+       cycles later started about 24 mV low and read 2 LSB high.
+     - high
+     - RST_N enters a recovery state with RST on and DONE low for 24 cycles after its release.
+     - the logic test's reset case; the reset bench converts at the first DONE (reset_recovery row)
+
+Changes made during design
+--------------------------
+
+These change the plan and have not yet had a review of their own. Each is covered by the run named.
+
+- The RAMP-side cascode of the sink and of the source has its gate switched with DIS (CHG), through a
+  gate resistor, because the node under a static cascode crept while its switch was open and moved the
+  first conversion after idle by 0.47 LSB (stretch and code benches).
+- The recharge starts on the falling edge after E0 rather than at E0. This half period is the +0.5 LSB
+  of R8, set by the clock instead of a comparator offset (logic test's rounding case, code bench).
+- The logic drives the switches with one signal each, and their complements come from inverting bridges,
+  because d_cosim starts every output low and the operating point otherwise had both steering switches
+  of the sink open (every bench's start).
+- The logic drives the reset switch through its off state, so the operating point holds RAMP at VSTART.

@@ -1,0 +1,119 @@
+"""Post script of the Dart-Stretch benches"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from meas import conversion, figures
+from meas.waves import PERIOD, MeasureError, read, read_events, run_folder, supply_volts
+
+EVENTS = ["xdut.capture_d", "xdut.clk_d"]
+
+
+def timed(waves, vdd, events):
+    """The conversions, after checking that the logic saw each interval's edges in time."""
+    found = conversion.find(waves, vdd)
+    for one in found:
+        print(one.describe())
+    late = figures.check_lags(figures.bridge_lags(waves, events, vdd, found))
+    print(f"worst logic event against its receiver crossing: {late * 1e12:+.3f} ps")
+    return found
+
+
+def code(waves, vdd, events):
+    found = timed(waves, vdd, events)
+    raw, fitted, gain, offset = figures.code_errors(found)
+    print(f"fit through the end points: gain {gain:.4f}, offset {offset:.3f} LSB")
+    return {"raw_error_lsb": raw, "error_lsb": fitted}
+
+
+def stretch(waves, vdd, events):
+    found = timed(waves, vdd, events)
+    return {"factor": figures.stretch_factor(found)}
+
+
+def ripple(waves, vdd, events):
+    found = timed(waves, vdd, events)
+    swings = figures.supply_swings(waves, found)
+    print("supply peak to peak in each conversion: " + ", ".join(f"{swing * 1e3:.1f}" for swing in swings) + " mV")
+    figures.check_ripple(swings)
+    shifts = figures.ripple_shifts(found)
+    for phase, shift in enumerate(shifts):
+        print(f"ripple phase {phase}: shift {shift * 1e12:+.2f} ps")
+    return {"shift_ps": abs(figures.worst(shifts)) * 1e12}
+
+
+def reset(waves, vdd):
+    found = conversion.find(waves, vdd)
+    for one in found:
+        print(one.describe())
+    pulses = figures.reset_pulses(waves, vdd)
+    if len(found) != 3 or len(pulses) != 1:
+        raise MeasureError(f"the reset bench needs three conversions and one RST_N pulse, and found {len(found)} and {len(pulses)}")
+    longest, pulsed, after = found
+    if not pulsed.capture < pulses[0] < pulsed.done:
+        raise MeasureError("the RST_N pulse does not fall inside the second conversion")
+    idle = figures.vstart_before(waves, longest.capture)
+    cycles = [figures.idle_after(waves, vdd, longest.capture, pulsed.capture, idle),
+              figures.idle_after(waves, vdd, pulsed.capture, after.capture, idle)]
+    print(f"idle after the longest conversion: {cycles[0]:.2f} cycles; after RST_N: {cycles[1]:.2f} cycles")
+
+    # Conversion at the first DONE after RST_N
+    wait = (after.capture - pulsed.done) / PERIOD
+    if not 0 < wait <= 2:
+        raise MeasureError(f"the last capture came {wait:.2f} cycles after DONE, not at the first clock after it")
+    if abs(after.interval - longest.interval) > 1e-12:
+        raise MeasureError("the conversion after RST_N has another interval than the first")
+    shift = (after.crossing() - after.capture) - (longest.crossing() - longest.capture)
+    print(f"conversion at the first DONE after RST_N: code {after.code} against {longest.code}, crossing moved {shift * 1e12:+.1f} ps")
+    return {"idle_cycles": max(cycles), "recovery_error_lsb": abs(shift) / PERIOD}
+
+
+def supply(waves, vdd):
+    found = conversion.find(waves, vdd)
+    for one in found:
+        print(one.describe())
+    if len(found) < 4:
+        raise MeasureError(f"the supply bench needs four conversions, and found {len(found)}")
+    current = figures.window_mean(waves, "i_vdd", found[0].capture, found[-1].done)
+    return {"idd_ua": current * 1e6}
+
+
+TIMED = ["ramp", "vstart", "capture_rx", "clk_rx"]
+BENCHES = {
+    "code": (code, conversion.NEEDED + TIMED),
+    "stretch": (stretch, conversion.NEEDED + TIMED),
+    "ripple": (ripple, conversion.NEEDED + TIMED + ["vdd"]),
+    "reset": (reset, conversion.NEEDED + ["ramp", "vstart", "rst", "rstn_src"]),
+    "supply": (supply, conversion.NEEDED + ["i_vdd"]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of one Dart-Stretch bench from its waveforms")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--waves", help="wrdata file (default: waves.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--events", help="eprvcd file of the logic's inputs (default: events.vcd beside the waves)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+    function, needed = BENCHES[arguments.bench]
+    try:
+        path = arguments.waves or run_folder() / "waves.txt"
+        vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
+        print(f"reading {path}")
+        waves = read(path, needed)
+        if function in (code, stretch, ripple):
+            events = read_events(arguments.events or Path(path).parent / "events.vcd", EVENTS)
+            values = function(waves, vdd, events)
+        else:
+            values = function(waves, vdd)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+"""Piecewise-linear waveforms of ideal conversions, with known answers"""
+
+import numpy as np
+
+PERIOD = 6.25e-9
+VDD = 1.8
+EDGE = 100e-12
+STEP = 20e-12
+VSTART = 1.1
+DISCHARGE = 53.3e6  # V/s, 40 uA on 0.75 pF
+RECEIVER = 150e-12
+
+
+def pulse_points(rises, falls, high=VDD, edge=EDGE):
+    """Corners of a logic waveform with 100 ps edges centred on the given times."""
+    edges = sorted([(time, high) for time in rises] + [(time, 0.0) for time in falls])
+    points, level = [(0.0, 0.0 if not edges or edges[0][1] else high)], None
+    level = points[0][1]
+    for time, target in edges:
+        points += [(time - edge / 2, level), (time + edge / 2, target)]
+        level = target
+    return points
+
+
+def clock_points(end):
+    rises = np.arange(PERIOD, end, PERIOD)
+    return pulse_points(rises, rises + PERIOD / 2)
+
+
+def sample(points, time):
+    corners = np.array(points)
+    return np.interp(time, corners[:, 0], corners[:, 1])
+
+
+class Bench:
+    """Conversions of an ideal interpolator: capture at K*T - interval, E0 at K*T, recharge from E0 + T/2."""
+
+    def __init__(self, stretch=32.0, end=None, lag=0.0):
+        self.stretch = stretch
+        self.lag = lag
+        self.conversions = []
+        self.end = end
+
+    def add(self, cycle, interval, code, ovf=0, unf=0, cross_shift=0.0, crosses=True):
+        self.conversions.append(dict(cycle=cycle, interval=interval, code=code, ovf=ovf, unf=unf,
+                                     cross_shift=cross_shift, crosses=crosses))
+        return self
+
+    def waves(self):
+        last = max(item["cycle"] for item in self.conversions)
+        end = self.end or (last + 70) * PERIOD
+        time = np.arange(0, end, STEP)
+        captures = [item["cycle"] * PERIOD - item["interval"] for item in self.conversions]
+        columns = {"time": time,
+                   "clk_src": sample(clock_points(end), time),
+                   "cap_src": sample(pulse_points(captures, [t + 2 * PERIOD for t in captures]), time)}
+
+        # Receivers 150 ps late; DIS from the capture's receiver edge to E0's, through the bridges
+        columns["clk_rx"] = sample(clock_points(end), time - RECEIVER)
+        columns["capture_rx"] = sample(pulse_points(captures, [t + 2 * PERIOD for t in captures]), time - RECEIVER)
+        self.events = {"capture": [t + RECEIVER + 10e-12 + self.lag for t in captures],
+                       "clock": list(np.arange(PERIOD, end, PERIOD) + RECEIVER + 10e-12)}
+        ramp = [(0.0, VSTART)]
+        done_rises, done_falls, bits, flags = [], [], {bit: [(0.0, 0.0)] for bit in range(6)}, {"ovf": [(0.0, 0.0)], "unf": [(0.0, 0.0)]}
+        rst_rises, rst_falls = [], []
+        for item, capture in zip(self.conversions, captures):
+            e0 = item["cycle"] * PERIOD
+            depth = DISCHARGE * item["interval"]
+            slope = DISCHARGE / self.stretch
+            cross = e0 + PERIOD / 2 + item["cross_shift"] + depth / slope
+            stop = (np.floor(cross / PERIOD) + 2) * PERIOD
+            top = VSTART + slope * (stop - cross) if item["crosses"] else VSTART - 0.1
+            if not item["crosses"]:
+                slope = 0.0
+            start = e0 + PERIOD / 2 + item["cross_shift"]
+            ramp += [(capture, VSTART), (e0, VSTART - depth), (start, VSTART - depth),
+                     (stop, top), (stop + PERIOD, VSTART)]
+            done_falls.append(capture + 0.3e-9)
+            done_rises.append(stop + 4 * PERIOD)
+            rst_falls.append(capture + 0.2e-9)
+            rst_rises.append(stop + 0.2e-9)
+            for bit in range(6):
+                level = VDD * ((item["code"] >> bit) & 1)
+                bits[bit] += [(stop, bits[bit][-1][1]), (stop + EDGE, level)]
+            for name in ("ovf", "unf"):
+                flags[name] += [(stop, flags[name][-1][1]), (stop + EDGE, VDD * item[name])]
+        ramp.append((end, VSTART))
+        columns["ramp"] = sample(ramp, time)
+        columns["vstart"] = np.full_like(time, VSTART)
+        columns["done"] = VDD - sample(pulse_points(done_falls, done_rises), time)
+        columns["rst"] = VDD - sample(pulse_points(rst_falls, rst_rises), time)
+        for bit in range(6):
+            columns[f"code{bit}"] = sample(bits[bit] + [(end, bits[bit][-1][1])], time)
+        for name in ("ovf", "unf"):
+            columns[name] = sample(flags[name] + [(end, flags[name][-1][1])], time)
+        columns["rstn_src"] = np.full_like(time, VDD)
+        columns["i_vdd"] = np.full_like(time, 150e-6)
+        ripple_start = captures[1] - 2 * PERIOD if len(captures) > 1 else end
+        square = np.where(np.mod(time - ripple_start, 50e-9) < 25e-9, 25e-3, -25e-3)
+        columns["vdd"] = VDD + np.where(time > ripple_start, square, 0.0)
+        return columns
+
+
+def write(columns, path):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    header = " ".join(f"{name if name in ('time', 'i_vdd') else f'v({name})':<16}" for name in names)
+    np.savetxt(path, data, fmt="%.8e", header=header, comments=" ")
+    return path
+
+
+def write_events(bench, path):
+    """A VCD file as ngspice's eprvcd writes it, with the logic's capture and clock inputs."""
+    changes = [(time, "!", 1) for time in bench.events["capture"]] + [(time + PERIOD, "!", 0) for time in bench.events["capture"]]
+    changes += [(time, '"', 1) for time in bench.events["clock"]] + [(time + PERIOD / 2, '"', 0) for time in bench.events["clock"]]
+    lines = ["$date today $end", "$version ngspice 45 $end", "$timescale 1 fs $end",
+             "$var wire 1 ! xdut.capture_d $end", '$var wire 1 " xdut.clk_d $end', "$enddefinitions $end",
+             "$dumpvars", "0!", '0"', "$end"]
+    for time, code, value in sorted(changes):
+        lines += [f"#{round(time * 1e15)}", f"{value}{code}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,77 @@
+# Dart-Stretch
+
+Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130 microcontroller. It measures the interval between an asynchronous capture edge and the clock edge E0 that ends it, 0.5 to 1.5 periods of a 160 MHz clock, and returns it as a 6-bit code in steps of 1/32 of a period (195 ps). The timer appends the code to its coarse count. The design is at transistor level on sky130A, with its control logic in SystemVerilog run inside ngspice through d_cosim.
+
+A 40 uA sink discharges a 0.75 pF MIM capacitor (RAMP) from the start level VSTART for the interval, and a 1.25 uA source recharges it. The recharge takes 32 times as long as the discharge, and the logic counts the clock edges until a comparator finds RAMP back above VSTART. The code rests on the ratio of two mirrors fed from one reference and on one comparator threshold. The capacitor, the sink, its filtered gates and VSTART are all referred to VSS, and the source's gates are filtered to VDD, so the ramp does not follow the supply bounce of the CPU core beside it.
+
+## Block diagram
+
+                      +------------------- dart_bias --------------------+
+    NG (diode gate) ->| C to VSS; R -> NB, NC, filtered to VSS           |
+    PG (diode gate) ->| R -> PB, PC, filtered to VDD                     |
+                      | VSTART = I * R, PMOS follower with replica; NT   |
+                      +-----+----------------+------------+--------------+
+                       NB,NC|           PB,PC|      VSTART|NT
+    IREF --> dart_sink <----+                v            |
+             40 uA, steered by DIS        dart_source: 1.25 uA, steered by CHG
+                  +------------------ RAMP ----+---- dart_cap: 0.75 pF MIM to VSS
+                                      +-- dart_reset (RST) -- VSTART
+                                      +-- INP  dart_latch  INN -- VSTART;  CLK, NT
+                                               preamplifier + StrongARM -> SR latch -> CMP
+    CAPTURE, CLK, RST_N -> hd receivers -> d_cosim: rtl/dart_ctrl.sv -> DIS CHG RST -> hd drivers -> switches
+                                                                  +-> CODE[5:0] OVF UNF DONE MISS STOP
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IREF | input | 10 uA reference current, flowing into the pin |
+| CLK | input | 160 MHz clock |
+| CAPTURE | input | capture edge, rising |
+| RST_N | input | asynchronous reset, active low |
+| CODE5 to CODE0 | output | fine code, valid while DONE is high |
+| OVF | output | no comparator flip by E56: CODE is 56 |
+| UNF | output | a flip before E8: the reference is missing |
+| DONE | output | idle and ready for a capture |
+| MISS | output | a capture came while busy and was not converted |
+| STOP | output | high from E0 to E1: the timer's first rising edge that sees it high is E1, and CODE belongs to E0 |
+
+## Conversion
+
+In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge after the capture, so the interval lies between 0.5 and 1.5 periods. At E0 the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. RST_N low puts the switches in their idle state at once, and after its release the logic holds DONE low for 24 cycles while VSTART recovers.
+
+## Results
+
+Each figure is from the whole transistor circuit (schematic, with estimated wire loads) at the typical corner, made by `signoff run signoff/dart.toml` on the commit named below the table. Rows that are not met, or whose part is not built, are listed in signoff/pending.
+
+| row | limit | figure at tt | status |
+|---|---|---|---|
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make demo` | converts seven intervals from 0.5 to 1.5 periods with the whole interpolator at tt, prints interval, code and flags, and writes build/transfer.png |
+| `make check` | the tests: builds the logic from source, runs pytest (measurements and logic), then `signoff run` on every configuration in signoff/, and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR |
+
+`.ci/run` installs what the checks use and runs `make check`.
+
+## Tools
+
+The project needs ngspice 45 with d_cosim and Icarus Verilog (libvvp), the sky130A kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+While designing, run one bench at one corner with `signoff sim signoff/dart.toml BENCH --corner tt --samples 0`. The block benches in benches/blocks/ run the same way through benches/blocks/blocks.toml.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one subcircuit a file: dart_sink, dart_source, dart_bias, dart_reset, dart_cap, dart_latch, and the top level dart_top |
+| rtl/ | dart_ctrl.sv, the conversion control |
+| benches/ | the ngspice decks of the sign-off rows, and blocks/ for the block benches |
+| meas/ | the Python measurements behind the benches' figures |
+| tests/ | pytest tests of the measurements and the logic, and the logic's Icarus testbench |
+| signoff/ | dart.limits.toml (the locked limits), dart.toml, pending |
+| doc/, docs/ | design review, review status, design failures |

@@ -1,0 +1,34 @@
+# Design failures
+
+Each failure met while designing Dart-Stretch, with its cause and the fix that stands.
+
+## Ramp core
+
+1. **Source's diode leg off.** The PMOS cascode gate was guessed at 0.9 V, but the pfet_01v8 threshold is about 1.0 V at long L, so the diode leg's cascode was off and IPD and PG collapsed to 0 V. Fix: PC from a narrow PMOS diode referred to VDD (V_SG about 1.3 V).
+2. **VSTART too soft.** A follower of W=20 L=1 at 15.6 uA, in strong inversion, gave 6.2 kOhm. Fix: weak inversion, W=400 L=0.5 at 22 uA, for 2.1 to 2.6 kOhm.
+3. **Follower gate below VSS at ss_cold.** A pfet_01v8 follower needs V_SG of about 1.1 V at a 1.17 V output. Fix: low-threshold replica and follower (gate at 0.55 V at ss_cold).
+4. **Reset switch open at ss_cold.** With its n-well on VDD the reset PMOS gave 19 kOhm at 1.1 V. Fix: n-well on VSTART and W=10, for 1.2 kOhm.
+5. **First conversion after idle off by 0.47 LSB.** With static cascode gates, the node between an open switch and its RAMP cascode crept in subthreshold for as long as the switch was open, so the charge it later took from RAMP depended on the idle time (stretch 33.07 against a slope ratio of 32.2). Fix: the RAMP cascode's gate is switched off with DIS (CHG).
+6. **Switched gates kicked their nodes.** Cascode gate and switch changing together pushed the node under the cascode 0.3 V below VSS, and the gate charge made NC sag 30 mV over five conversions (stretch 31.19). Fix: 50 kOhm (sink) and 100 kOhm (source) in each switch gate, so the cascode is off before its switch opens, and NC and PC filters of 100 kOhm with 15 pF.
+7. **Cascode gain against gate charge.** A small RAMP cascode (W=10 L=0.15) left 7 fF more on RAMP while discharging (stretch 31.13); a long one (W=40 L=0.5) drew so much charge from NC that the first conversion after idle moved 3.7 ns. Fix: W=28 L=0.35, about 4 fF, stretch 31.71.
+8. **VSTART spread 20 mV sigma.** The bias PMOS mirror at L=4 dominated. Fix: L=8 at twice the width.
+9. **Reset release stepped RAMP by +2.6 to +4.7 mV.** A wider NMOS made it worse. Fix: a half-size PMOS dummy driven by RST takes the charge back (-0.1 to -1.7 mV).
+
+## Comparator
+
+1. **ngspice stalls on a clock edge.** A clock pulse width of exactly half a period less the edges stopped ngspice 45 with "time step too small" at the second falling edge in the block bench. Fix: the block benches use 3.02 ns.
+2. **Comparator kept its last answer at 10 uV.** The SR latch's nand2 input capacitance depends on the state it holds, so the StrongARM's outputs were loaded in favour of the last answer. Fix: two minimum inverters a side inside the cell.
+3. **Offset 3 mV sigma.** The kit's nfet mismatch at L=0.15 is about twice that at longer L. Fix: L=0.3 for the StrongARM pair and NMOS latch, and 50 kOhm preamplifier loads (gain 7 to 9), for 1.6 mV sigma.
+4. **Noise 0.44 mV rms.** The preamplifier's cascodes added noise above 100 MHz. Fix: 12 fF on each preamplifier output, for 0.27 mV rms (a .noise estimate).
+5. **StrongARM 17.5 uA at ff_hot.** Fix: smaller pair, latch and buffers, for 13.2 uA.
+6. **Kickback read twice too high.** Three devices in the block bench shared one NT diode. Fix: one NT diode a device in the bench, as in the top level.
+7. **Recovery from a 0.5 V step in 100 ps.** Not fixed: the edge just after such a step decides wrongly at +10 mV. Only the reset switch moves RAMP that fast, and the logic ignores the comparator then.
+
+## Control logic and top level
+
+1. **ngspice hangs on an upper-case path.** ngspice lowers the case of sim_args, so Icarus could not open the file and ngspice hung. Fix: the sign-off command links the compiled logic into each run folder under a lower-case name.
+2. **Two logic instances in one run crash.** Icarus holds one simulation a process. Fix: one dart_top a deck.
+3. **d_cosim's own delay of 1 ns.** Fix: delay=10p on the model, like the bridges.
+4. **RST_N low from time 0 gives no edge.** Fix: the clocked flops reset on the first clock edge while RST_N is low, and DIS, CHG, RST and DONE are gated by RST_N directly.
+5. **VSTART ran 150 mV up over the first microsecond, and the first capture read code 29 at 0.6 T.** d_cosim starts every output low and reports only changes, so at the operating point both steering switches of the sink were open and its mirror drain sat at 0 V; when DISB closed, the drain's step kicked NB through the mirror's gate-drain capacitance, and NB's 1.9 us filter carried the error into every bias current. Fix: the logic gives one signal a switch and inverting bridges make the complements, and the reset switch is driven by its off state, so the operating point is the idle state.
+6. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
