@@ -36,11 +36,11 @@ RCOMB comb4 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save cap_src clk_src rstn_src done ovf unf code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.rst_g)
+save cap_src clk_src rstn_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.rst_g)
 run
 let ramp = v(xdut.ramp)
 let vstart = v(xdut.vstart)
 let rst = v(xdut.rst_g)
-wrdata waves.txt cap_src clk_src rstn_src done ovf unf code5 code4 code3 code2 code1 code0 ramp vstart rst
+wrdata waves.txt cap_src clk_src rstn_src done ovf unf stop code5 code4 code3 code2 code1 code0 ramp vstart rst
 .endc
 .end

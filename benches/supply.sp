@@ -24,9 +24,9 @@ RRSTN rstn_src rst_n 50
 .control
 set wr_singlescale
 set wr_vecnames
-save cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 i(vvdd)
+save cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 i(vvdd)
 run
 let i_vdd = -i(vvdd)
-wrdata waves.txt cap_src clk_src done ovf unf code5 code4 code3 code2 code1 code0 i_vdd
+wrdata waves.txt cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 i_vdd
 .endc
 .end

@@ -2,10 +2,12 @@
 .subckt dart_top VDD VSS IREF CLK CAPTURE RST_N CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OVF UNF DONE MISS STOP
 
 * Input receivers
-* CLK and CAPTURE go through the same cell and load, so the discharge starts and ends with equal delays
-XRCLK CLK VSS VSS VDD VDD clk_rx sky130_fd_sc_hd__buf_2
-XRCAP CAPTURE VSS VSS VDD VDD capture_rx sky130_fd_sc_hd__buf_2
-XRRST RST_N VSS VSS VDD VDD rst_n_rx sky130_fd_sc_hd__buf_2
+* CLK and CAPTURE go through the same cell and load, so the discharge starts and ends with equal delays.
+* A clock buffer keeps its rise and fall delays within 21 ps of each other at ss_cold (buf_2: 62 ps),
+* so a capture 60 ps from a falling clock edge still falls on the right side of it.
+XRCLK CLK VSS VSS VDD VDD clk_rx sky130_fd_sc_hd__clkbuf_2
+XRCAP CAPTURE VSS VSS VDD VDD capture_rx sky130_fd_sc_hd__clkbuf_2
+XRRST RST_N VSS VSS VDD VDD rst_n_rx sky130_fd_sc_hd__clkbuf_2
 XRLAT CLK VSS VSS VDD VDD clk_latch sky130_fd_sc_hd__clkbuf_4
 
 * Ramp core

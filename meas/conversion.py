@@ -7,7 +7,7 @@ import numpy as np
 from meas.waves import PERIOD, MeasureError, crossings, first_after
 
 CODE_BITS = [f"code{bit}" for bit in range(6)]
-NEEDED = ["cap_src", "clk_src", "done", "ovf", "unf", *CODE_BITS]
+NEEDED = ["cap_src", "clk_src", "done", "ovf", "unf", "stop", *CODE_BITS]
 
 
 @dataclasses.dataclass
@@ -55,6 +55,7 @@ def find(waves, vdd):
     falls = crossings(time, waves["clk_src"], half, "fall")
     done_rises = crossings(time, waves["done"], half, "rise")
     done_falls = crossings(time, waves["done"], half, "fall")
+    stops = crossings(time, waves["stop"], half, "rise")
     above = waves["ramp"] - waves["vstart"] if "ramp" in waves and "vstart" in waves else None
     ramp_rises = crossings(time, above, 0.0, "rise") if above is not None else np.array([])
 
@@ -65,6 +66,10 @@ def find(waves, vdd):
         e0 = first_after(rises, fall) if fall is not None else None
         if e0 is None:
             raise MeasureError(f"conversion {index}: no clock edge E0 after the capture edge")
+        stop = first_after(stops, capture, following)
+        if stop is not None and not e0 < stop < e0 + PERIOD / 2:
+            raise MeasureError(f"conversion {index}: STOP rose at {stop * 1e9:.3f} ns, so the logic took another "
+                               f"clock edge than E0 at {e0 * 1e9:.3f} ns")
         fell = first_after(done_falls, capture - 0.1 * PERIOD, following)
         if fell is None:
             raise MeasureError(f"conversion {index}: DONE never fell, so the capture was not taken")

@@ -61,16 +61,16 @@ def ripple_shifts(conversions):
 
 
 def supply_swings(waves, conversions):
-    """Peak-to-peak supply at the IP's pin from each capture to its DONE."""
+    """Peak-to-peak of the bench's supply source, before its 1 ohm, from each capture to its DONE."""
     time = waves["time"]
     swings = []
     for conversion in conversions:
         inside = (time >= conversion.capture) & (time <= conversion.done)
-        swings.append(float(np.ptp(waves["vdd"][inside])))
+        swings.append(float(np.ptp(waves["vdd_src"][inside])))
     return swings
 
 
-def check_ripple(swings, quiet=5e-3, low=40e-3, high=60e-3):
+def check_ripple(swings, quiet=1e-3, low=45e-3, high=55e-3):
     """The first conversion must be ripple-free and every other one rippled, about 50 mV peak to peak."""
     if swings[0] > quiet:
         raise MeasureError(f"the reference conversion sees {swings[0] * 1e3:.1f} mV of supply swing, not a quiet supply")

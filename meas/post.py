@@ -35,7 +35,7 @@ def stretch(waves, vdd, events):
 def ripple(waves, vdd, events):
     found = timed(waves, vdd, events)
     swings = figures.supply_swings(waves, found)
-    print("supply peak to peak in each conversion: " + ", ".join(f"{swing * 1e3:.1f}" for swing in swings) + " mV")
+    print("supply source peak to peak in each conversion: " + ", ".join(f"{swing * 1e3:.1f}" for swing in swings) + " mV")
     figures.check_ripple(swings)
     shifts = figures.ripple_shifts(found)
     for phase, shift in enumerate(shifts):
@@ -83,7 +83,7 @@ TIMED = ["ramp", "vstart", "capture_rx", "clk_rx"]
 BENCHES = {
     "code": (code, conversion.NEEDED + TIMED),
     "stretch": (stretch, conversion.NEEDED + TIMED),
-    "ripple": (ripple, conversion.NEEDED + TIMED + ["vdd"]),
+    "ripple": (ripple, conversion.NEEDED + TIMED + ["vdd_src"]),
     "reset": (reset, conversion.NEEDED + ["ramp", "vstart", "rst", "rstn_src"]),
     "supply": (supply, conversion.NEEDED + ["i_vdd"]),
 }

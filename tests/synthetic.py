@@ -35,8 +35,9 @@ def sample(points, time):
 class Bench:
     """Conversions of an ideal interpolator: capture at K*T - interval, E0 at K*T, recharge from E0 + T/2."""
 
-    def __init__(self, stretch=32.0, end=None, lag=0.0):
+    def __init__(self, stretch=32.0, end=None, lag=0.0, stop_shift=0.0):
         self.stretch = stretch
+        self.stop_shift = stop_shift
         self.lag = lag
         self.conversions = []
         self.end = end
@@ -89,6 +90,8 @@ class Bench:
         columns["vstart"] = np.full_like(time, VSTART)
         columns["done"] = VDD - sample(pulse_points(done_falls, done_rises), time)
         columns["rst"] = VDD - sample(pulse_points(rst_falls, rst_rises), time)
+        e0s = [item["cycle"] * PERIOD + self.stop_shift for item in self.conversions]
+        columns["stop"] = sample(pulse_points([t + 0.2e-9 for t in e0s], [t + PERIOD + 0.2e-9 for t in e0s]), time)
         for bit in range(6):
             columns[f"code{bit}"] = sample(bits[bit] + [(end, bits[bit][-1][1])], time)
         for name in ("ovf", "unf"):
@@ -97,7 +100,7 @@ class Bench:
         columns["i_vdd"] = np.full_like(time, 150e-6)
         ripple_start = captures[1] - 2 * PERIOD if len(captures) > 1 else end
         square = np.where(np.mod(time - ripple_start, 50e-9) < 25e-9, 25e-3, -25e-3)
-        columns["vdd"] = VDD + np.where(time > ripple_start, square, 0.0)
+        columns["vdd_src"] = VDD + np.where(time > ripple_start, square, 0.0)
         return columns
 
 

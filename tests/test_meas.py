@@ -89,10 +89,10 @@ def test_ripple_needs_a_quiet_reference_and_rippled_runs(tmp_path):
     bench = ripple_bench([0.0, 0.0])
     columns = bench.waves()
     events = read_events(write_events(bench, tmp_path / "events.vcd"), post.EVENTS)
-    columns["vdd"] = np.full_like(columns["time"], VDD)
+    columns["vdd_src"] = np.full_like(columns["time"], VDD)
     with pytest.raises(MeasureError, match="not the 50 mV ripple"):
         post.ripple(columns, VDD, events)
-    columns["vdd"] = VDD + 25e-3 * np.sign(np.sin(columns["time"] * 2 * np.pi * 20e6))
+    columns["vdd_src"] = VDD + 25e-3 * np.sign(np.sin(columns["time"] * 2 * np.pi * 20e6))
     with pytest.raises(MeasureError, match="not a quiet supply"):
         post.ripple(columns, VDD, events)
 
@@ -199,3 +199,9 @@ def test_missing_or_garbled_events_fail(tmp_path):
     path.write_text(path.read_text().replace("xdut.clk_d", "xdut.other"))
     with pytest.raises(MeasureError):
         read_events(path, post.EVENTS)
+
+
+def test_stop_on_another_edge_fails(tmp_path):
+    bench = Bench(stop_shift=-PERIOD).add(10, 1.4 * PERIOD, 45)
+    with pytest.raises(MeasureError, match="another clock edge"):
+        conversion.find(bench.waves(), VDD)

@@ -12,7 +12,8 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 6. **Switched gates kicked their nodes.** Cascode gate and switch changing together pushed the node under the cascode 0.3 V below VSS, and the gate charge made NC sag 30 mV over five conversions (stretch 31.19). Fix: 50 kOhm (sink) and 100 kOhm (source) in each switch gate, so the cascode is off before its switch opens, and NC and PC filters of 100 kOhm with 15 pF.
 7. **Cascode gain against gate charge.** A small RAMP cascode (W=10 L=0.15) left 7 fF more on RAMP while discharging (stretch 31.13); a long one (W=40 L=0.5) drew so much charge from NC that the first conversion after idle moved 3.7 ns. Fix: W=28 L=0.35, about 4 fF, stretch 31.71.
 8. **VSTART spread 20 mV sigma.** The bias PMOS mirror at L=4 dominated. Fix: L=8 at twice the width.
-9. **Reset release stepped RAMP by +2.6 to +4.7 mV.** A wider NMOS made it worse. Fix: a half-size PMOS dummy driven by RST takes the charge back (-0.1 to -1.7 mV).
+9. **Reset release stepped RAMP by +2.6 to +4.7 mV.** A wider NMOS made it worse. Fix: a half-size PMOS dummy driven by RST takes the charge back (-1.2 to -2.4 mV, a fixed offset).
+10. **VSTART overshot 4 mV for 200 ns after a reset from the bottom of a discharge.** The follower ties its gate G to VSTART through about 0.4 pF (gate to channel and to its n-well on VSTART), against 0.1 pF from G to anything quiet, so G followed the 25 mV dip and the follower stayed on. VSTART came back only as fast as the 0.4 uA replica recharged G, then overshot. Fix: 11.6 pF of MOS capacitance from G to VSS; G now moves less than 1 mV and the follower's current source recharges VSTART with no overshoot (reset bench, idle 54 cycles at every corner).
 
 ## Comparator
 
@@ -31,4 +32,6 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 3. **d_cosim's own delay of 1 ns.** Fix: delay=10p on the model, like the bridges.
 4. **RST_N low from time 0 gives no edge.** Fix: the clocked flops reset on the first clock edge while RST_N is low, and DIS, CHG, RST and DONE are gated by RST_N directly.
 5. **VSTART ran 150 mV up over the first microsecond, and the first capture read code 29 at 0.6 T.** d_cosim starts every output low and reports only changes, so at the operating point both steering switches of the sink were open and its mirror drain sat at 0 V; when DISB closed, the drain's step kicked NB through the mirror's gate-drain capacitance, and NB's 1.9 us filter carried the error into every bias current. Fix: the logic gives one signal a switch and inverting bridges make the complements, and the reset switch is driven by its off state, so the operating point is the idle state.
-6. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
+6. **The last interval of the code bench read code 16 at ss_cold.** The capture 60 ps after a falling clock edge came before it at the logic: the buf_2 receivers' fall delay exceeded their rise delay by 62 ps at ss_cold. Fix: clock buffers as receivers, within 21 ps; the post scripts now also fail a conversion whose STOP does not follow the bench's own E0.
+7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is 50 ps, longer than the benches' 20 ps longest step.
+8. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
