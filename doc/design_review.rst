@@ -80,7 +80,7 @@ covers it. Its status today is kept in the review table of the documentation (``
      - adc_bridge queues its event at the current time point, so DIS can switch 5 to 20 ps late.
      - medium
      - Each deck forces time points every picosecond around every CAPTURE and E0 edge.
-     - lag check of the code, stretch and ripple post scripts (at most 1 ps)
+     - lag check of the code, stretch and ripple post scripts (at most 1 ps between a receiver crossing and the logic's event)
    * - C1
      - Nothing told the timer which clock edge was E0: a capture near a falling edge makes the fine and
        coarse counts disagree by one period, with no flag.

@@ -43,11 +43,29 @@ In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE opens RST an
 
 ## Results
 
-Each figure is from the whole transistor circuit (schematic, with estimated wire loads) at the typical corner, made by `signoff run signoff/dart.toml` on the commit named below the table. Rows that are not met, or whose part is not built, are listed in signoff/pending.
+Each figure is from the whole transistor circuit at each corner of the specification (tt, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C), made by the run named below the table. Rows that are not met, or whose part is not built, are listed in signoff/pending.
 
-| row | limit | figure at tt | status |
-|---|---|---|---|
-RESULTS_TABLE
+| row | limit | figure at tt | worst other corner | status |
+|---|---|---|---|---|
+| convert_typical: raw code error, tt | at most 3 LSB | 1.69 LSB | | met |
+| convert: raw code error, every corner | at most 7 LSB | 1.69 LSB | 2.46 LSB (ff_hot) | met |
+| code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.84 LSB (ff_hot) | met on the schematic; the extracted core is not drawn yet |
+| stretch: stretch factor | 30.4 to 33.6 | 31.88 | 31.51 (ff_hot) to 32.13 (ss_cold) | met |
+| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.32 to 32.30 | | met |
+| ripple_shift: worst of eight ripple phases | at most 98 ps | 16.3 ps | 45.7 ps (ss_cold) | met on the schematic; the extracted core is not drawn yet |
+| reset_idle: capture to idle, longest case | at most 64 cycles | 54.2 cycles | 55.2 cycles (ss_cold) | met |
+| supply_current | at most 200 uA | 142.7 uA | | met |
+| reset_recovery (the project's own row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.11 LSB | 0.23 LSB (ss_cold) | met |
+| model_agreement, dnl | 1%, 0.3 LSB | | | the model is not built (pending) |
+| logic_bench, logic_reset | 0 | | | not yet sign-off benches (pending); the Icarus testbench in tests/ passes |
+| flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | the flow script is not built (pending) |
+| ripple_shift_goal (stretch row) | at most 49 ps | 16.3 ps | 45.7 ps (ss_cold) | met on the schematic |
+
+Run: `bash .ci/run` (which runs `make check`, and so `signoff run signoff/dart.toml`) on a clean clone of commit 22c20ce; it ended SIGNOFF OPEN, with every failing item on the pending list. The figures are from the schematic of every block with estimated wire loads; no block is drawn yet.
+
+![Codes of seven intervals at tt](docs/transfer_tt.png)
+
+The plot (docs/transfer_tt.png, written by meas/transfer.py through `make demo` on commit 22c20ce) shows the codes about 1 LSB under round(32 dt/T): the code's offset is -1.1 LSB at tt, inside the raw-error rows, and a two-point fit removes it.
 
 ## Commands
 
