@@ -130,13 +130,6 @@ def vstart_before(waves, when):
     return window_mean(waves, "vstart", when - PERIOD, when)
 
 
-def next_after(times, start):
-    found = first_after(np.asarray(times), start)
-    if found is None:
-        raise MeasureError(f"nothing after {start * 1e9:.2f} ns")
-    return found
-
-
 def bridge_lags(waves, events, vdd, conversions):
     """Lateness of the logic's CAPTURE and E0 events against the receiver crossings that caused them.
 

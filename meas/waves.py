@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 PERIOD = 6.25e-9
-LSB = PERIOD / 32
 
 
 class MeasureError(Exception):
@@ -109,10 +108,6 @@ def first_after(times, start, end=np.inf):
     """The first of sorted times in (start, end), or None."""
     later = times[(times > start) & (times < end)]
     return float(later[0]) if len(later) else None
-
-
-def level_at(time, value, when):
-    return float(np.interp(when, time, value))
 
 
 def supply_volts():
