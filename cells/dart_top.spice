@@ -22,32 +22,60 @@ XLATCH VDD VSS ramp vstart clk_latch nt outp outn dart_latch
 XSRP outn cmp_b VSS VSS VDD VDD cmp sky130_fd_sc_hd__nand2_1
 XSRN outp cmp VSS VSS VDD VDD cmp_b sky130_fd_sc_hd__nand2_1
 
+* Gate latch
+* The two edges that bound the interval never pass through the logic. The capture receiver sets the latch
+* through a gate that the logic opens while it accepts a capture, and the clock receiver clears it through
+* a gate that the logic opens at the falling edge before E0; the latch turns DIS on and RST off at the
+* capture and DIS off at E0. Both edges pass through equal receivers, holding latches, pulse gates and
+* latch halves.
+* Each gate's enable is held from the receiver's rising edge until its fall, so an enable that rises just
+* after a capture edge cannot take that capture late.
+XHCAP accept capture_rx VSS VSS VDD VDD accept_held sky130_fd_sc_hd__dlxtn_1
+XHCLK e0_enable clk_rx VSS VSS VDD VDD e0_enable_held sky130_fd_sc_hd__dlxtn_1
+* Each receiver's edge passes its gate for a delay buffer's time only (0.5 to 1 ns), so a CAPTURE that
+* is already high when the logic starts to accept is not taken, and a clock edge clears the latch once.
+XCAPD1 capture_rx VSS VSS VDD VDD capture_late sky130_fd_sc_hd__clkdlybuf4s50_1
+XCAPD2 capture_late VSS VSS VDD VDD capture_late_b sky130_fd_sc_hd__clkinv_1
+XCLKD1 clk_rx VSS VSS VDD VDD clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
+XCLKD2 clk_late VSS VSS VDD VDD clk_late_b sky130_fd_sc_hd__clkinv_1
+XGSET capture_rx capture_late_b accept_held VSS VSS VDD VDD set_b sky130_fd_sc_hd__nand3_1
+XGCLR clk_rx clk_late_b e0_enable_held VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nand3_1
+* RST_N clears the latch; its other half has VDD in the same input for equal delays
+XLSET set_b gate_b VDD VSS VSS VDD VDD gate sky130_fd_sc_hd__nand3_2
+XLCLR clear_b gate rst_n_rx VSS VSS VDD VDD gate_b sky130_fd_sc_hd__nand3_2
+
+* Switch drivers
+* At each change the latch output that moves first is the one that turns a sink cascode on, so the
+* sink's two cascodes overlap and never leave its drain floating.
+XDDIS gate_b VSS VSS VDD VDD dis_g sky130_fd_sc_hd__clkinv_2
+XDDISB gate VSS VSS VDD VDD dis_b_g sky130_fd_sc_hd__clkinv_2
+* The reset switch opens one gate after the latch sets, ahead of the sink's cascodes; the logic's hold
+* keeps it open from the falling edge before E0 to the stopping edge.
+XDRST gate hold VSS VSS VDD VDD rst_g sky130_fd_sc_hd__nor2_2
+XDRSTB gate hold VSS VSS VDD VDD rst_b_g sky130_fd_sc_hd__or2_2
+* Recharge: the logic's CHG, with its complement from an inverter; the source's 0.4 ns gate filters
+* make the two switches overlap.
+XICHG chg VSS VSS VDD VDD chg_b sky130_fd_sc_hd__inv_1
+XDCHG chg VSS VSS VDD VDD chg_g sky130_fd_sc_hd__buf_2
+XDCHGB chg_b VSS VSS VDD VDD chg_b_g sky130_fd_sc_hd__buf_2
+
 * Control logic
 * Thresholds at vdd/2 and 10 ps delays: default bridges pass each edge through UNKNOWN and count it twice.
 * The logic's 50 ps delay is longer than the 20 ps longest step of the benches, so d_cosim never has to
 * cut back a step that Icarus has already run past (ngspice reports a time reversal then).
-* Each switch complement comes from an inverting bridge on the same logic signal, so both edges of a pair
-* leave together. The operating point is taken before the logic's first event, with every logic output
-* low: the switches are then in their idle state, the reset switch closed.
+* No bridge output drives a switch: the logic's outputs only open the latch's gates, hold the reset
+* switch open and start the recharge. The operating point is taken before the logic's first event, with
+* every logic output low, which is the idle state: latch clear, reset switch closed, sink dumped.
 .model dart_receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model dart_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-.model dart_driver_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=50p t_fall=50p
 .model dart_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dart_ctrl.vvp"] delay=50p
-ARECEIVE [clk_rx capture_rx rst_n_rx cmp] [clk_d capture_d rst_n_d cmp_d] dart_receiver
-ALOGIC [clk_d capture_d rst_n_d cmp_d]
-+ [dis_d chg_d rst_off_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d] dart_logic
-ADRIVE [dis_d chg_d rst_off_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d]
-+ [dis chg rst_b code5_l code4_l code3_l code2_l code1_l code0_l ovf_l unf_l done_l miss_l stop_l] dart_driver
-ADRIVEB [dis_d chg_d rst_off_d] [dis_b chg_b rst] dart_driver_inverted
-
-* Switch drivers
-* true and complement through equal cells, so both edges of a switch pair line up
-XDDIS dis VSS VSS VDD VDD dis_g sky130_fd_sc_hd__buf_2
-XDDISB dis_b VSS VSS VDD VDD dis_b_g sky130_fd_sc_hd__buf_2
-XDCHG chg VSS VSS VDD VDD chg_g sky130_fd_sc_hd__buf_2
-XDCHGB chg_b VSS VSS VDD VDD chg_b_g sky130_fd_sc_hd__buf_2
-XDRST rst VSS VSS VDD VDD rst_g sky130_fd_sc_hd__buf_2
-XDRSTB rst_b VSS VSS VDD VDD rst_b_g sky130_fd_sc_hd__buf_2
+ARECEIVE [clk_rx capture_rx rst_n_rx cmp gate] [clk_d capture_d rst_n_d cmp_d gate_d] dart_receiver
+ALOGIC [clk_d capture_d rst_n_d cmp_d gate_d]
++ [accept_d e0_enable_d hold_d chg_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d]
++ dart_logic
+ADRIVE [accept_d e0_enable_d hold_d chg_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d]
++ [accept e0_enable hold chg code5_l code4_l code3_l code2_l code1_l code0_l ovf_l unf_l done_l miss_l stop_l]
++ dart_driver
 
 * Output drivers
 XDCODE5 code5_l VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_1
@@ -73,6 +101,10 @@ CWVSTART vstart VSS 20f
 CWOUTP outp VSS 3f
 CWOUTN outn VSS 3f
 CWCMP cmp VSS 3f
+CWGATE gate VSS 3f
+CWGATEB gate_b VSS 3f
+CWSET set_b VSS 2f
+CWCLEAR clear_b VSS 2f
 CWDIS dis_g VSS 10f
 CWDISB dis_b_g VSS 10f
 CWCHG chg_g VSS 10f

@@ -6,9 +6,11 @@ module dart_ctrl (
     input  logic       capture,
     input  logic       rst_n,
     input  logic       cmp,
-    output logic       dis,
+    input  logic       gate,
+    output logic       accept,
+    output logic       e0_enable,
+    output logic       hold,
     output logic       chg,
-    output logic       rst_off,
     output logic [5:0] code,
     output logic       ovf,
     output logic       unf,
@@ -25,37 +27,44 @@ module dart_ctrl (
   localparam logic [5:0] UNDER_LIMIT     = 6'd6;   // a flip before E8
 
   // Capture domain
-  logic armed;        // discharge armed by CAPTURE
-  // Rising clock domain
-  logic idle;         // ready for a capture
-  logic started;      // E0 passed: discharge over
-  logic stopped;      // conversion ended: holds armed clear
-  logic converting;   // E0 to the stopping edge
-  logic resetting;    // RST_N seen low, until the first rising edge after it
-  logic [5:0] count;  // compare edges that found RAMP below
-  logic [4:0] hold;   // cycles left with RST on
+  logic [1:0] arrivals;     // capture edges, taken or not, counted in Gray code
   // Falling clock domain
-  logic seen;         // armed seen by a falling edge
-  logic charging;     // recharge enabled half a period after E0
-  logic sample;       // the only flop that takes CMP
+  logic seen;               // the gate latch, sampled: a capture was taken
+  logic charging;           // recharge enabled half a period after E0
+  logic sample;             // the only flop that takes CMP
+  // Rising clock domain
+  logic idle;               // ready for a capture
+  logic converting;         // E0 to the stopping edge
+  logic resetting;          // RST_N seen low, until the first rising edge after it
+  logic taken;              // a conversion started, its capture not yet classified
+  logic [1:0] arrivals_1, arrivals_2;
+  logic [1:0] classified;   // captures classified, in Gray code
+  logic [5:0] count;        // compare edges that found RAMP below
+  logic [4:0] hold_count;   // cycles left with RST on
 
-  // Done and accept
-  // A capture is taken when DONE is high; the same level decides MISS.
-  assign done = rst_n & idle & ~armed;
+  // Gate controls
+  // The gate latch in the analog top level takes a capture edge while accept is high, and is cleared
+  // by the clock edge that finds e0_enable high. seen, the one flop that samples the latch, is that
+  // enable, so the latch is cleared exactly at the edge E0 at which the sequence below starts.
+  assign accept    = rst_n & idle & ~seen;
+  assign e0_enable = rst_n & seen;
+  assign done      = accept & (arrivals == classified);
 
-  // Arm on capture
-  // The capture flops clear from registered signals: RST_N held low from power-up has no edge,
-  // but the first rising clock edge under it sets stopped and resetting.
-  always_ff @(posedge capture or posedge stopped) begin
-    if (stopped) armed <= 1'b0;
-    else if (done) armed <= 1'b1;
-  end
-
-  // Missed capture
+  // Capture count
+  // Every capture edge counts, taken or not. Gray code, so the clock domain never samples a count that
+  // was not there. RST_N held low from power-up has no edge, so the clear is the registered resetting.
   always_ff @(posedge capture or posedge resetting) begin
-    if (resetting) miss <= 1'b0;
-    else miss <= ~done;
+    if (resetting) arrivals <= 2'b00;
+    else arrivals <= next_gray(arrivals);
   end
+
+  function automatic logic [1:0] next_gray(input logic [1:0] value);
+    next_gray = {value[0], ~value[1]};
+  endfunction
+
+  function automatic logic [1:0] binary(input logic [1:0] value);
+    binary = {value[1], value[1] ^ value[0]};
+  endfunction
 
   // Falling edge samples
   always_ff @(negedge clk or negedge rst_n) begin
@@ -64,9 +73,34 @@ module dart_ctrl (
       charging <= 1'b0;
       sample   <= 1'b0;
     end else begin
-      seen     <= armed;
+      seen     <= gate;
       charging <= converting;
       sample   <= cmp;
+    end
+  end
+
+  // Classification of captures
+  // A capture edge reaches arrivals_2 two rising edges after it came, by which time a capture that the
+  // gate latch took has started its conversion (taken). Anything else is a miss, and so is every capture
+  // but one when several arrive together.
+  always_ff @(posedge clk or negedge rst_n) begin : classify
+    logic [1:0] pending;
+    if (!rst_n) begin
+      arrivals_1 <= 2'b00;
+      arrivals_2 <= 2'b00;
+      classified <= 2'b00;
+      taken      <= 1'b0;
+      miss       <= 1'b0;
+    end else begin
+      arrivals_1 <= arrivals;
+      arrivals_2 <= arrivals_1;
+      pending = binary(arrivals_2) - binary(classified);
+      if (idle && seen) taken <= 1'b1;
+      if (pending != 2'd0) begin
+        classified <= arrivals_2;
+        taken      <= 1'b0;
+        miss       <= pending != 2'd1 || !(taken || (idle && seen));
+      end
     end
   end
 
@@ -74,15 +108,12 @@ module dart_ctrl (
   // E0 is the first rising edge with seen high; at E1 (stop high) no sample is ready yet.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      // started is set, not cleared, so that DIS can only fall
       idle       <= 1'b0;
-      started    <= 1'b1;
-      stopped    <= 1'b1;
       converting <= 1'b0;
       resetting  <= 1'b1;
       stop       <= 1'b0;
       count      <= 6'd0;
-      hold       <= RECOVERY_CYCLES;
+      hold_count <= RECOVERY_CYCLES;
       code       <= 6'd0;
       ovf        <= 1'b0;
       unf        <= 1'b0;
@@ -92,7 +123,6 @@ module dart_ctrl (
         // Start at E0
         if (seen) begin
           idle       <= 1'b0;
-          started    <= 1'b1;
           converting <= 1'b1;
           stop       <= 1'b1;
           count      <= 6'd0;
@@ -103,8 +133,7 @@ module dart_ctrl (
         if (!stop) begin
           if (sample || count == LAST_BELOW) begin
             converting <= 1'b0;
-            stopped    <= 1'b1;
-            hold       <= RESET_CYCLES;
+            hold_count <= RESET_CYCLES;
             code       <= sample ? count : FULL_SCALE;
             ovf        <= !sample;
             unf        <= sample && count <= UNDER_LIMIT;
@@ -114,24 +143,16 @@ module dart_ctrl (
         end
       end else begin
         // Reset and recovery
-        // Armed is released a cycle before DONE rises, so a capture never meets a clearing flop.
-        if (hold == 5'd2) stopped <= 1'b0;
-        if (hold == 5'd1) begin
-          idle    <= 1'b1;
-          started <= 1'b0;
-        end else begin
-          hold <= hold - 5'd1;
-        end
+        if (hold_count == 5'd1) idle <= 1'b1;
+        else hold_count <= hold_count - 5'd1;
       end
     end
   end
 
   // Switch controls
-  // Each term moves alone or all move the same way, so no output glitches. The reset switch is driven
-  // by its off state, so a logic output that starts low, as in ngspice's operating point, holds RAMP at
-  // VSTART. The complements for the switches are made at the analog side, from these same signals.
-  assign dis     = rst_n & armed & ~started;
-  assign chg     = rst_n & charging & converting;
-  assign rst_off = rst_n & armed & ~stopped;
+  // hold keeps the reset switch open from the sample of the gate latch to the stopping edge; the latch
+  // itself opens it from the capture to E0. Both drop at once when RST_N falls.
+  assign hold = rst_n & (seen | converting);
+  assign chg  = rst_n & charging & converting;
 
 endmodule
