@@ -46,7 +46,10 @@ module dart_ctrl (
   // The gate latch in the analog top level takes a capture edge while accept is high, and is cleared
   // by the clock edge that finds e0_enable high. seen, the one flop that samples the latch, is that
   // enable, so the latch is cleared exactly at the edge E0 at which the sequence below starts.
-  assign accept    = rst_n & idle & ~seen;
+  // accept also stays low while a counted capture waits for its classification, because a capture
+  // taken then would get the earlier one's classification. It uses the sampled count, so it never
+  // moves at a capture edge, where the latch's enable must hold.
+  assign accept    = rst_n & idle & ~seen & (arrivals_1 == classified);
   assign e0_enable = rst_n & seen;
   assign done      = accept & (arrivals == classified);
 
