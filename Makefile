@@ -22,7 +22,7 @@ $(BUILD)/dart_ctrl.vvp: rtl/dart_ctrl.sv | $(BUILD)
 # Control logic bench
 logic-bench: $(BUILD)/dart_ctrl_tb.vvp
 
-$(BUILD)/dart_ctrl_tb.vvp: tests/rtl/dart_ctrl_tb.sv rtl/dart_ctrl.sv | $(BUILD)
+$(BUILD)/dart_ctrl_tb.vvp: tests/rtl/dart_ctrl_tb.sv rtl/dart_ctrl.sv model/dart_gate.sv | $(BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s dart_ctrl_tb -o $@ $^
 
 logic-test: $(BUILD)/dart_ctrl_tb.vvp

@@ -9,7 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "build" / "dart_ctrl_tb.vvp"
 LOGIC = ROOT / "build" / "dart_ctrl.vvp"
-CASES = ["edges", "rounding", "overflow", "stuck_high", "miss", "reset"]
+CASES = ["edges", "rounding", "overflow", "stuck_high", "miss", "sweep", "burst", "reset"]
 
 
 def make(*targets):
@@ -51,3 +51,9 @@ def test_bench(bench, case):
     assert figure(text, "failures") == 0, text
     assert figure(text, "unknown_outputs") == 0, text
     assert process.returncode == 0, text
+
+
+def test_unknown_case_fails(bench):
+    run = subprocess.run(["vvp", "-n", str(bench), "+case=nocase"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0, run.stdout
+    assert figure(run.stdout, "failures") > 0, run.stdout

@@ -11,6 +11,7 @@ module dart_ctrl_tb;
   localparam realtime CAPTURE_WIDTH = 1.0;
   localparam int RESET_CYCLES = 4;
   localparam int RECOVERY_CYCLES = 24;
+  localparam int CLASSIFY_EDGES = 3;              // rising edges from a capture to its classification
   localparam real DONE_LIMIT_CYCLES = 62.5;
   localparam real STRETCH = 32.0;
 
@@ -21,20 +22,24 @@ module dart_ctrl_tb;
   localparam int HIGH = 3;   // stuck above
   localparam int NONE = -1;
 
-  // Device under test
+  // Device under test and the gate latch
   logic clk = 1'b0;
   logic capture = 1'b0;
   logic rst_n = 1'b0;
   logic cmp = 1'b0;
-  logic dis, chg, rst_off, ovf, unf, done, miss, stop;
-  logic rst;
-  assign rst = ~rst_off;
+  logic accept, e0_enable, hold, chg, ovf, unf, done, miss, stop;
   logic [5:0] code;
+  logic gate, dis, rst;
 
   dart_ctrl dut (
-      .clk(clk), .capture(capture), .rst_n(rst_n), .cmp(cmp),
-      .dis(dis), .chg(chg), .rst_off(rst_off),
+      .clk(clk), .capture(capture), .rst_n(rst_n), .cmp(cmp), .gate(gate),
+      .accept(accept), .e0_enable(e0_enable), .hold(hold), .chg(chg),
       .code(code), .ovf(ovf), .unf(unf), .done(done), .miss(miss), .stop(stop)
+  );
+
+  dart_gate gate_latch (
+      .capture(capture), .clk(clk), .rst_n(rst_n), .accept(accept), .e0_enable(e0_enable),
+      .hold(hold), .gate(gate), .dis(dis), .rst(rst)
   );
 
   // Clock
@@ -42,7 +47,8 @@ module dart_ctrl_tb;
   always #(HALF) clk = ~clk;
 
   // Capture pulse
-  always @(posedge capture) capture <= #(CAPTURE_WIDTH) 1'b0;
+  realtime capture_width = CAPTURE_WIDTH;
+  always @(posedge capture) capture <= #(capture_width) 1'b0;
 
   // Failures
   int failures = 0;
@@ -66,16 +72,30 @@ module dart_ctrl_tb;
     if (value != wanted) fail($sformatf("%s is %0d, expected %0d", name, value, wanted));
   endtask
 
+  function automatic real magnitude(input real value);
+    magnitude = (value < 0.0) ? -value : value;
+  endfunction
+
+  function automatic logic near(input realtime value, input realtime wanted);
+    near = magnitude(value - wanted) <= TOLERANCE;
+  endfunction
+
   task automatic expect_time(input string name, input realtime value, input realtime wanted);
-    if (value < wanted - TOLERANCE || value > wanted + TOLERANCE)
-      fail($sformatf("%s at %0.3f ns, expected %0.3f ns", name, value, wanted));
+    if (!near(value, wanted)) fail($sformatf("%s at %0.3f ns, expected %0.3f ns", name, value, wanted));
+  endtask
+
+  // Either of two times, for an event whose cause fell exactly on a clock edge
+  task automatic expect_time_either(input string name, input realtime value, input realtime wanted,
+                                    input realtime other);
+    if (!near(value, wanted) && !near(value, other))
+      fail($sformatf("%s at %0.3f ns, expected %0.3f or %0.3f ns", name, value, wanted, other));
   endtask
 
   function automatic int unknown_bits();
-    logic [13:0] outputs;
-    outputs = {dis, chg, rst, code, ovf, unf, done, miss, stop};
+    logic [14:0] outputs;
+    outputs = {accept, e0_enable, hold, chg, code, ovf, unf, done, miss, stop};
     unknown_bits = 0;
-    for (int i = 0; i < 14; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
+    for (int i = 0; i < 15; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
   endfunction
 
   // Unknown outputs after a reset
@@ -88,9 +108,14 @@ module dart_ctrl_tb;
 
   // Edge log
   int dis_rises, dis_falls, chg_rises, chg_falls, rst_rises, rst_falls;
-  int done_rises, done_falls, stop_rises, stop_falls, miss_rises, miss_falls, stop_seen;
+  int done_rises, done_falls, stop_rises, stop_falls, stop_seen;
+  int accept_rises, accept_falls, enable_rises, enable_falls, hold_rises, hold_falls;
+  int miss_changes;
   realtime dis_rise_at, dis_fall_at, chg_rise_at, chg_fall_at, rst_rise_at, rst_fall_at;
   realtime done_rise_at, done_fall_at, stop_rise_at, stop_fall_at, stop_seen_at;
+  realtime accept_rise_at, accept_fall_at, enable_rise_at, enable_fall_at, hold_rise_at, hold_fall_at;
+  realtime miss_change_at[4];
+  logic miss_change_to[4];
 
   always @(posedge dis) begin dis_rises++; dis_rise_at = $realtime; end
   always @(negedge dis) begin dis_falls++; dis_fall_at = $realtime; end
@@ -102,8 +127,19 @@ module dart_ctrl_tb;
   always @(negedge done) begin done_falls++; done_fall_at = $realtime; end
   always @(posedge stop) begin stop_rises++; stop_rise_at = $realtime; end
   always @(negedge stop) begin stop_falls++; stop_fall_at = $realtime; end
-  always @(posedge miss) miss_rises++;
-  always @(negedge miss) miss_falls++;
+  always @(posedge accept) begin accept_rises++; accept_rise_at = $realtime; end
+  always @(negedge accept) begin accept_falls++; accept_fall_at = $realtime; end
+  always @(posedge e0_enable) begin enable_rises++; enable_rise_at = $realtime; end
+  always @(negedge e0_enable) begin enable_falls++; enable_fall_at = $realtime; end
+  always @(posedge hold) begin hold_rises++; hold_rise_at = $realtime; end
+  always @(negedge hold) begin hold_falls++; hold_fall_at = $realtime; end
+  always @(miss) begin
+    if (miss_changes < 4) begin
+      miss_change_at[miss_changes] = $realtime;
+      miss_change_to[miss_changes] = miss;
+    end
+    miss_changes++;
+  end
 
   // Timer model
   // A timer flop reads STOP before this edge's updates, as a real flop would.
@@ -114,22 +150,25 @@ module dart_ctrl_tb;
 
   task automatic clear_log();
     dis_rises = 0; dis_falls = 0; chg_rises = 0; chg_falls = 0; rst_rises = 0; rst_falls = 0;
-    done_rises = 0; done_falls = 0; stop_rises = 0; stop_falls = 0; miss_rises = 0; miss_falls = 0;
-    stop_seen = 0;
+    done_rises = 0; done_falls = 0; stop_rises = 0; stop_falls = 0; stop_seen = 0;
+    accept_rises = 0; accept_falls = 0; enable_rises = 0; enable_falls = 0; hold_rises = 0; hold_falls = 0;
+    miss_changes = 0;
   endtask
 
   task automatic expect_quiet(input string where);
     if (dis_rises + dis_falls + chg_rises + chg_falls + rst_rises + rst_falls + done_rises
-        + done_falls + stop_rises + stop_falls + stop_seen != 0)
+        + done_falls + stop_rises + stop_falls + stop_seen + accept_rises + accept_falls
+        + enable_rises + enable_falls + hold_rises + hold_falls + miss_changes != 0)
       fail($sformatf("outputs moved %s", where));
   endtask
 
   // Overlap
-  always @(dis, chg, rst) begin
+  always @(dis, chg, rst, accept, e0_enable) begin
     #(STEP);
     if (dis === 1'b1 && chg === 1'b1) fail("dis and chg on together");
     if (dis === 1'b1 && rst === 1'b1) fail("dis and rst on together");
     if (chg === 1'b1 && rst === 1'b1) fail("chg and rst on together");
+    if (accept === 1'b1 && e0_enable === 1'b1) fail("accept and e0_enable high together");
   end
 
   // Flags hold between stops
@@ -139,8 +178,7 @@ module dart_ctrl_tb;
     at = $realtime;
     reset_low = (rst_n !== 1'b1);
     #(STEP);
-    if (!reset_low && (at < rst_rise_at - TOLERANCE || at > rst_rise_at + TOLERANCE))
-      fail("code or flags changed outside a stop");
+    if (!reset_low && !near(at, rst_rise_at)) fail("code or flags changed outside a stop");
   end
 
   // Comparator
@@ -189,16 +227,73 @@ module dart_ctrl_tb;
     stop_edge = e0 + ((first_above <= 56) ? first_above + 1 : 57) * PERIOD;
   endfunction
 
-  function automatic real magnitude(input real value);
-    magnitude = (value < 0.0) ? -value : value;
+  // First compare edge that finds RAMP above
+  function automatic int first_edge_above(input int comparator, input int flip, input realtime dt);
+    case (comparator)
+      RAMP:    first_edge_above = $rtoi($floor(STRETCH * dt / PERIOD + 0.5)) + 1;
+      EDGE:    first_edge_above = flip;
+      HIGH:    first_edge_above = 1;
+      default: first_edge_above = 999;
+    endcase
   endfunction
+
+  // First clock edge of either kind after a capture
+  function automatic realtime next_clock_edge(input realtime at);
+    next_clock_edge = ($floor((at + TOLERANCE) / HALF) + 1.0) * HALF;
+  endfunction
+
+  // Classification edge of a capture
+  // The third rising edge after it. A capture exactly on a rising edge may be counted by that edge or
+  // by the next one, so its classification may come one period earlier.
+  function automatic realtime classify_edge(input realtime at);
+    classify_edge = ($floor((at - HALF + TOLERANCE) / PERIOD) + CLASSIFY_EDGES) * PERIOD + HALF;
+  endfunction
+
+  function automatic logic on_rising_edge(input realtime at);
+    on_rising_edge = near(at - HALF, $floor((at - HALF + TOLERANCE) / PERIOD) * PERIOD);
+  endfunction
+
+  // Expected MISS changes
+  // MISS follows the latest classification: low if the captures classified at that edge were exactly
+  // the one that the gate latch took, high otherwise.
+  realtime expected_at[4];
+  logic expected_to[4];
+  logic expected_early[4];
+  int expected_changes;
+  logic expected_miss;
+
+  task automatic expect_misses_from(input logic start);
+    expected_changes = 0;
+    expected_miss = start;
+  endtask
+
+  task automatic expect_classification(input realtime capture_at, input logic value);
+    if (value !== expected_miss && expected_changes < 4) begin
+      expected_at[expected_changes] = classify_edge(capture_at);
+      expected_to[expected_changes] = value;
+      expected_early[expected_changes] = on_rising_edge(capture_at);
+      expected_changes++;
+    end
+    expected_miss = value;
+  endtask
+
+  task automatic check_misses(input string where);
+    expect_int({"miss changes ", where}, miss_changes, expected_changes);
+    for (int i = 0; i < expected_changes && i < miss_changes && i < 4; i++) begin
+      if (miss_change_to[i] !== expected_to[i])
+        fail($sformatf("miss change %0d %s is to %b, expected %b", i, where, miss_change_to[i],
+                       expected_to[i]));
+      if (expected_early[i])
+        expect_time_either($sformatf("miss change %0d %s", i, where), miss_change_at[i], expected_at[i],
+                           expected_at[i] - PERIOD);
+      else expect_time($sformatf("miss change %0d %s", i, where), miss_change_at[i], expected_at[i]);
+    end
+    expect_bit({"miss ", where}, miss, expected_miss);
+  endtask
 
   // Results
   real worst_rounding = 0.0;
   real longest_done_cycles = 0.0;
-  int codes_seen[64];
-  int last_code = -1;
-  int monotonic_breaks = 0;
 
   task automatic wait_done(input realtime deadline);
     while (done !== 1'b1 && $realtime < deadline) @(posedge done or negedge clk);
@@ -206,70 +301,36 @@ module dart_ctrl_tb;
     if (done !== 1'b1) fail("DONE did not rise in time");
   endtask
 
-  // One conversion
-  // anchor 0: capture at phase after the next falling edge; anchor 1: at phase after now.
-  // extra: further captures, relative to the first, which must be missed.
-  task automatic convert(input int anchor, input realtime phase, input int comparator, input int flip,
-                         input realtime extra_first, input realtime extra_second);
-    realtime t_capture, e0, dt, stop_at, done_at;
-    int first_above, code_wanted, misses;
-    logic ovf_wanted, unf_wanted, miss_before;
+  // Later captures of a conversion, from the first, in order
+  realtime extras[8];
+  int extra_count = 0;
+
+  // Checks of one conversion, from its capture
+  // The latch must not take the extra captures. DONE waits for the classification of every capture,
+  // so one in the last cycles of a conversion delays it.
+  task automatic finish_conversion(input realtime t_capture, input int first_above, input logic miss_before);
+    realtime e0, dt, stop_at, idle_at, done_at;
+    int code_wanted;
+    logic ovf_wanted, unf_wanted, together;
     real exact, cycles;
 
-    // Idle
-    if (done !== 1'b1) fail("not idle before a capture");
-    expect_quiet("while idle");
-    expect_bit("rst", rst, 1'b1);
-    expect_bit("dis", dis, 1'b0);
-    expect_bit("chg", chg, 1'b0);
-    if (anchor == 0) @(negedge clk);
-    if (phase > 0.0) #(phase);
-    t_capture = $realtime;
+    // Expected sequence
     e0 = edge_zero(t_capture);
     dt = e0 - t_capture;
-    model = comparator;
-    flip_edge = flip;
-    e0_expected = e0;
-    miss_before = miss;
-    clear_log();
-
-    // Expected result
-    case (comparator)
-      RAMP:    first_above = $rtoi($floor(STRETCH * dt / PERIOD + 0.5)) + 1;
-      EDGE:    first_above = flip;
-      HIGH:    first_above = 1;
-      default: first_above = 999;
-    endcase
     stop_at = stop_edge(e0, first_above);
-    done_at = stop_at + RESET_CYCLES * PERIOD;
+    idle_at = stop_at + RESET_CYCLES * PERIOD;
     code_wanted = (first_above <= 56) ? first_above - 1 : 56;
     ovf_wanted = (first_above > 56);
     unf_wanted = (first_above <= 7);
 
-    // Capture
-    capture = 1'b1;
-    #(STEP);
-    expect_bit("dis at capture", dis, 1'b1);
-    expect_bit("rst at capture", rst, 1'b0);
-    expect_bit("done at capture", done, 1'b0);
-    expect_bit("chg at capture", chg, 1'b0);
-    expect_bit("miss at capture", miss, 1'b0);
-
-    // Captures while busy
-    misses = 0;
-    if (extra_first > 0.0) begin
-      #(t_capture + extra_first - $realtime);
-      capture = 1'b1;
-      misses++;
-      #(STEP);
-      expect_bit("miss after a busy capture", miss, 1'b1);
-    end
-    if (extra_second > 0.0) begin
-      #(t_capture + extra_second - $realtime);
-      capture = 1'b1;
-      misses++;
-      #(STEP);
-      expect_bit("miss after a busy capture", miss, 1'b1);
+    // Expected classifications
+    done_at = idle_at;
+    together = (extra_count > 0 && near(classify_edge(t_capture + extras[0]), classify_edge(t_capture)));
+    expect_misses_from(miss_before);
+    expect_classification(t_capture, together);
+    for (int i = 0; i < extra_count; i++) begin
+      expect_classification(t_capture + extras[i], 1'b1);
+      if (classify_edge(t_capture + extras[i]) > done_at) done_at = classify_edge(t_capture + extras[i]);
     end
 
     wait_done(t_capture + 80 * PERIOD);
@@ -298,29 +359,88 @@ module dart_ctrl_tb;
     expect_time("done fall", done_fall_at, t_capture);
     expect_time("done rise", done_rise_at, done_at);
 
+    // Gate controls
+    expect_int("accept falls", accept_falls, 1);
+    expect_int("accept rises", accept_rises, 1);
+    if (on_rising_edge(t_capture))
+      expect_time_either("accept fall", accept_fall_at, next_clock_edge(t_capture), t_capture);
+    else expect_time("accept fall", accept_fall_at, next_clock_edge(t_capture));
+    expect_time("accept rise", accept_rise_at, done_at);
+    expect_int("e0_enable rises", enable_rises, 1);
+    expect_int("e0_enable falls", enable_falls, 1);
+    expect_time("e0_enable rise", enable_rise_at, e0 - HALF);
+    expect_time("e0_enable fall", enable_fall_at, e0 + HALF);
+    expect_int("hold rises", hold_rises, 1);
+    expect_int("hold falls", hold_falls, 1);
+    expect_time("hold rise", hold_rise_at, e0 - HALF);
+    expect_time("hold fall", hold_fall_at, stop_at);
+
     // Result
     expect_int("code", code, code_wanted);
     expect_bit("ovf", ovf, ovf_wanted);
     expect_bit("unf", unf, unf_wanted);
-    expect_bit("miss", miss, misses > 0);
-    expect_int("miss rises", miss_rises, misses > 0);
-    expect_int("miss falls", miss_falls, miss_before === 1'b1);
+    check_misses("after a conversion");
     if (unknown_bits() != 0) fail("unknown output after a conversion");
 
     // Interval and rounding
     cycles = (done_rise_at - t_capture) / PERIOD;
     if (cycles > longest_done_cycles) longest_done_cycles = cycles;
     if (cycles > DONE_LIMIT_CYCLES + 1e-6) fail($sformatf("DONE %0.3f cycles after capture", cycles));
-    if (comparator == RAMP) begin
+    if (model == RAMP) begin
       exact = STRETCH * dt / PERIOD;
       if (magnitude(code - exact) > worst_rounding) worst_rounding = magnitude(code - exact);
       if (magnitude(code - exact) > 0.5) fail($sformatf("code %0d for 32 dt/T = %0.4f", code, exact));
-      codes_seen[code]++;
-      if (last_code >= 0 && code > last_code) monotonic_breaks++;
-      last_code = code;
     end
     conversions++;
     clear_log();
+  endtask
+
+  // One conversion
+  // anchor 0: capture at phase after the next falling edge; anchor 1: at phase after now.
+  task automatic convert(input int anchor, input realtime phase, input int comparator, input int flip,
+                         input realtime extra_first, input realtime extra_second);
+    realtime t_capture;
+    logic miss_before;
+
+    // Idle
+    if (done !== 1'b1) fail("not idle before a capture");
+    expect_quiet("while idle");
+    expect_bit("rst", rst, 1'b1);
+    expect_bit("dis", dis, 1'b0);
+    expect_bit("chg", chg, 1'b0);
+    expect_bit("accept", accept, 1'b1);
+    expect_bit("e0_enable", e0_enable, 1'b0);
+    expect_bit("hold", hold, 1'b0);
+    if (anchor == 0) @(negedge clk);
+    if (phase > 0.0) #(phase);
+    t_capture = $realtime;
+    model = comparator;
+    flip_edge = flip;
+    e0_expected = edge_zero(t_capture);
+    miss_before = miss;
+    clear_log();
+
+    // Capture
+    // MISS keeps its value until the capture's classification.
+    capture = 1'b1;
+    #(STEP);
+    expect_bit("dis at capture", dis, 1'b1);
+    expect_bit("rst at capture", rst, 1'b0);
+    expect_bit("done at capture", done, 1'b0);
+    expect_bit("chg at capture", chg, 1'b0);
+    expect_bit("miss at capture", miss, miss_before);
+
+    // Captures while busy
+    extra_count = 0;
+    if (extra_first > 0.0) extras[extra_count++] = extra_first;
+    if (extra_second > 0.0) extras[extra_count++] = extra_second;
+    for (int i = 0; i < extra_count; i++) begin
+      #(t_capture + extras[i] - $realtime);
+      if (capture !== 1'b0) fail("bench: CAPTURE still high at a later capture");
+      capture = 1'b1;
+    end
+
+    finish_conversion(t_capture, first_edge_above(comparator, flip, e0_expected - t_capture), miss_before);
   endtask
 
   // Start a conversion and return at once
@@ -334,10 +454,92 @@ module dart_ctrl_tb;
     capture = 1'b1;
   endtask
 
+  // A capture placed against DONE's rise
+  // A fresh conversion first, then a capture at offset from the rising edge that ends its reset cycles,
+  // held high for width. The capture must be converted or flagged, never both and never neither; with
+  // this zero-delay latch one before the edge is flagged and one after it converted.
+  task automatic sweep_point(input realtime offset, input realtime width, output logic converted);
+    realtime t_first, e0_first, stop_first, idle_first, t_capture, classified;
+    int above_first;
+    logic flagged;
+
+    // First conversion
+    if (done !== 1'b1) fail("not idle before a sweep point");
+    @(negedge clk);
+    #(2.0);
+    t_first = $realtime;
+    model = RAMP;
+    e0_first = edge_zero(t_first);
+    above_first = first_edge_above(RAMP, 0, e0_first - t_first);
+    stop_first = stop_edge(e0_first, above_first);
+    idle_first = stop_first + RESET_CYCLES * PERIOD;
+    clear_log();
+    capture = 1'b1;
+    #(idle_first + offset - $realtime);
+    expect_int("first dis rises", dis_rises, 1);
+    expect_int("first stop rises", stop_rises, 1);
+    expect_int("first rst rises", rst_rises, 1);
+    expect_time("first rst rise", rst_rise_at, stop_first);
+    expect_int("first code", code, above_first - 1);
+    expect_bit("miss after the first conversion", miss, 1'b0);
+    if (offset > TOLERANCE) begin
+      expect_int("first done rises", done_rises, 1);
+      expect_time("first done rise", done_rise_at, idle_first);
+    end
+
+    // Capture against DONE's rise
+    clear_log();
+    t_capture = $realtime;
+    capture_width = width;
+    capture = 1'b1;
+    #(STEP);
+    capture_width = CAPTURE_WIDTH;
+    expect_bit("done at the capture", done, 1'b0);
+    wait_done(t_capture + 80 * PERIOD);
+    classified = classify_edge(t_capture);
+    if ($realtime < classified + STEP) #(classified + STEP - $realtime);
+    wait (capture === 1'b0);
+    @(posedge clk);
+    #(STEP);
+
+    // Outcome
+    converted = (dis_rises != 0);
+    flagged = (miss === 1'b1);
+    if (converted && flagged)
+      fail($sformatf("capture %0.3f ns from DONE's rise converted and flagged", offset));
+    if (!converted && !flagged)
+      fail($sformatf("capture %0.3f ns from DONE's rise neither converted nor flagged", offset));
+    if (offset < -TOLERANCE && converted) fail("capture before DONE's rise converted");
+    if (offset > TOLERANCE && !converted) fail("capture after DONE's rise not converted");
+
+    if (converted) begin
+      extra_count = 0;
+      finish_conversion(t_capture, first_edge_above(RAMP, 0, edge_zero(t_capture) - t_capture), 1'b0);
+    end else begin
+      // Flagged: nothing moves but DONE and MISS
+      expect_int("dis rises after a missed capture", dis_rises, 0);
+      expect_int("rst falls after a missed capture", rst_falls, 0);
+      expect_int("chg rises after a missed capture", chg_rises, 0);
+      expect_int("stop rises after a missed capture", stop_rises, 0);
+      expect_int("e0_enable rises after a missed capture", enable_rises, 0);
+      expect_int("hold rises after a missed capture", hold_rises, 0);
+      expect_int("code after a missed capture", code, above_first - 1);
+      expect_int("done rises after a missed capture", done_rises, 1);
+      expect_misses_from(1'b0);
+      expect_classification(t_capture, 1'b1);
+      check_misses("after a missed capture");
+      if (on_rising_edge(t_capture))
+        expect_time_either("done rise after a missed capture", done_rise_at, classified, classified - PERIOD);
+      else expect_time("done rise after a missed capture", done_rise_at, classified);
+      if (unknown_bits() != 0) fail("unknown output after a missed capture");
+      clear_log();
+    end
+  endtask
+
   // Reset pulse, from now
   // Checks the outputs at once, while low and through a recovery of 24 rising edges.
   task automatic reset_pulse(input realtime width, input realtime late_capture);
-    realtime released;
+    realtime late_at;
     int edges;
     clear_log();
     rst_n = 1'b0;
@@ -348,11 +550,18 @@ module dart_ctrl_tb;
     expect_int("rst falls at reset", rst_falls, 0);
     expect_int("done rises at reset", done_rises, 0);
     expect_int("stop rises at reset", stop_rises, 0);
+    expect_int("accept rises at reset", accept_rises, 0);
+    expect_int("e0_enable rises at reset", enable_rises, 0);
+    expect_int("hold rises at reset", hold_rises, 0);
+    if (miss_changes > 1 || (miss_changes == 1 && miss_change_to[0] !== 1'b0)) fail("miss rose at reset");
     expect_bit("dis in reset", dis, 1'b0);
     expect_bit("chg in reset", chg, 1'b0);
     expect_bit("rst in reset", rst, 1'b1);
     expect_bit("done in reset", done, 1'b0);
     expect_bit("stop in reset", stop, 1'b0);
+    expect_bit("accept in reset", accept, 1'b0);
+    expect_bit("e0_enable in reset", e0_enable, 1'b0);
+    expect_bit("hold in reset", hold, 1'b0);
     expect_int("code in reset", code, 0);
     expect_bit("ovf in reset", ovf, 1'b0);
     expect_bit("unf in reset", unf, 1'b0);
@@ -363,7 +572,6 @@ module dart_ctrl_tb;
     expect_quiet("while RST_N is low");
     expect_bit("done while RST_N is low", done, 1'b0);
     rst_n = 1'b1;
-    released = $realtime;
     count_unknown("at release");
     edges = 0;
     while (done !== 1'b1 && edges < 40) begin
@@ -372,9 +580,9 @@ module dart_ctrl_tb;
       if (edges == 2 && late_capture > 0.0) begin
         // A capture two cycles after the release
         #(late_capture);
+        late_at = $realtime;
         capture = 1'b1;
         #(STEP);
-        expect_bit("miss after a capture in recovery", miss, 1'b1);
         expect_bit("dis after a capture in recovery", dis, 1'b0);
         expect_bit("rst after a capture in recovery", rst, 1'b1);
       end
@@ -385,8 +593,14 @@ module dart_ctrl_tb;
     expect_int("chg rises in recovery", chg_rises, 0);
     expect_int("rst falls in recovery", rst_falls, 0);
     expect_int("stop rises in recovery", stop_rises, 0);
+    expect_int("e0_enable rises in recovery", enable_rises, 0);
+    expect_int("hold rises in recovery", hold_rises, 0);
+    expect_int("accept rises in recovery", accept_rises, 1);
     expect_bit("rst in idle", rst, 1'b1);
-    expect_bit("miss after recovery", miss, late_capture > 0.0);
+    expect_bit("accept in idle", accept, 1'b1);
+    expect_misses_from(1'b0);
+    if (late_capture > 0.0) expect_classification(late_at, 1'b1);
+    check_misses("after recovery");
     count_unknown("after recovery");
     clear_log();
   endtask
@@ -396,11 +610,14 @@ module dart_ctrl_tb;
     label = "power_up";
     rst_n = 1'b0;
     #(STEP);
-    // DIS, CHG, RST and DONE follow RST_N alone
+    // Switch and gate controls follow RST_N alone
     expect_bit("dis at power-up", dis, 1'b0);
     expect_bit("chg at power-up", chg, 1'b0);
     expect_bit("rst at power-up", rst, 1'b1);
     expect_bit("done at power-up", done, 1'b0);
+    expect_bit("accept at power-up", accept, 1'b0);
+    expect_bit("e0_enable at power-up", e0_enable, 1'b0);
+    expect_bit("hold at power-up", hold, 1'b0);
     #(2 * PERIOD + 1.0);
     count_unknown("two cycles into power-up");
     clear_log();
@@ -427,15 +644,22 @@ module dart_ctrl_tb;
   task automatic case_rounding();
     realtime delays[3] = '{2.8, 0.2, 3.0};
     realtime steps[3] = '{0.007, 0.031, 0.031};
+    int codes_seen[64];
     int start = conversions;
     int missing = 0;
+    int last_code;
+    int monotonic_breaks = 0;
     label = "rounding";
     foreach (codes_seen[c]) codes_seen[c] = 0;
     foreach (delays[d]) begin
       compare_delay = delays[d];
       last_code = -1;
-      for (realtime phase = 0.0; phase < PERIOD - STEP / 2; phase += steps[d])
+      for (realtime phase = 0.0; phase < PERIOD - STEP / 2; phase += steps[d]) begin
         convert(0, phase, RAMP, 0, NONE, NONE);
+        codes_seen[code]++;
+        if (last_code >= 0 && code > last_code) monotonic_breaks++;
+        last_code = code;
+      end
       $display("case rounding: comparator delay %0.1f ns swept, failures %0d", delays[d], failures);
     end
     compare_delay = 2.8;
@@ -467,40 +691,140 @@ module dart_ctrl_tb;
   endtask
 
   // Captures while busy
+  // Each is flagged by its classification, three rising edges after it, and one in the last cycles
+  // of a conversion holds DONE low until then.
   task automatic case_miss();
-    realtime e0, stop_at, done_at, t_capture;
+    realtime stop_at, done_at, idle_at;
+    logic converted;
     label = "miss";
     // Before E0, during the count, then the next capture clears MISS
     convert(0, 0.5, EDGE, 20, 3.0, edge_zero(0.5) - 0.5 + 10.3 * PERIOD);
     convert(0, 2.0, RAMP, 0, NONE, NONE);
-    // In the reset cycles, and a cycle before DONE (armed released, DONE still low)
+    $display("case miss: before E0 and while counting, failures %0d", failures);
+    // In the reset cycles, and a cycle before DONE
     stop_at = stop_edge(PERIOD + HALF, 12) - 0.7;
     convert(0, 0.7, EDGE, 12, stop_at + 1.5 * PERIOD, stop_at + 3 * PERIOD + 1.0);
+    $display("case miss: in the reset cycles, failures %0d", failures);
     // One step before DONE rises, then one step after it
     done_at = stop_edge(PERIOD + HALF, 30) - 1.1 + RESET_CYCLES * PERIOD;
     convert(0, 1.1, EDGE, 30, done_at - STEP, NONE);
     convert(0, 2.0, RAMP, 0, NONE, NONE);
     convert(0, 1.1, EDGE, 30, NONE, NONE);
     convert(1, STEP, EDGE, 25, NONE, NONE);
-    // On the very edge at which DONE rises: either taken or missed, never half of each
-    launch(0.4, EDGE, 20);
-    t_capture = $realtime;
-    done_at = stop_edge(edge_zero(t_capture), 20) + RESET_CYCLES * PERIOD;
-    #(done_at - $realtime);
-    e0_expected = edge_zero($realtime);
+    $display("case miss: a step either side of DONE's rise, failures %0d", failures);
+    // One in the last cycle, then one after the reset cycles while the first awaits its classification
+    // DONE is low for both, so neither may be converted.
+    launch(0.2, EDGE, 18);
+    idle_at = stop_edge(e0_expected, 18) + RESET_CYCLES * PERIOD;
+    #(idle_at - 0.5 - $realtime);
     capture = 1'b1;
-    #(STEP);
-    if (miss === 1'b1 && dis === 1'b0 && rst === 1'b1 && done === 1'b1)
-      $display("case miss: a capture on the edge that raises DONE was missed");
-    else if (miss === 1'b0 && dis === 1'b1 && rst === 1'b0 && done === 1'b0) begin
-      $display("case miss: a capture on the edge that raises DONE was taken");
-      wait_done($realtime + 80 * PERIOD);
-      expect_int("code after an edge capture", code, 19);
-    end else fail("a capture on the edge that raises DONE was half taken");
-    #(STEP);
+    #(1.2);
     clear_log();
+    expect_bit("done before a capture that waits", done, 1'b0);
+    if (capture !== 1'b0) fail("bench: CAPTURE still high at a second capture");
+    capture = 1'b1;
+    wait_done($realtime + 80 * PERIOD);
+    if ($realtime < idle_at + 3 * PERIOD + STEP) #(idle_at + 3 * PERIOD + STEP - $realtime);
+    expect_int("dis rises for a capture while DONE is low", dis_rises, 0);
+    expect_int("stop rises for a capture while DONE is low", stop_rises, 0);
+    expect_int("code after two missed captures", code, 17);
+    expect_int("done rises after two missed captures", done_rises, 1);
+    expect_time("done rise after two missed captures", done_rise_at, idle_at + 3 * PERIOD);
+    expect_misses_from(1'b0);
+    expect_classification(idle_at - 0.5, 1'b1);
+    expect_classification(idle_at + 0.7, 1'b1);
+    check_misses("after two missed captures");
+    clear_log();
+    $display("case miss: a capture while an earlier one awaits its classification, failures %0d", failures);
+    // On the very edge at which DONE rises
+    sweep_point(0.0, CAPTURE_WIDTH, converted);
+    $display("case miss: a capture on the edge that raises DONE was %0s, failures %0d",
+             converted ? "converted" : "flagged", failures);
     convert(0, 3.0, RAMP, 0, NONE, NONE);
     $display("case miss: failures %0d", failures);
+  endtask
+
+  // A burst of captures while idle
+  // The first is converted and MISS is raised for the rest. Spacing under a period puts them all in one
+  // or two classifications.
+  task automatic burst(input int edges, input realtime spacing);
+    realtime t_capture;
+    logic miss_before;
+    if (done !== 1'b1) fail("not idle before a burst");
+    @(negedge clk);
+    #(0.2);
+    t_capture = $realtime;
+    model = RAMP;
+    miss_before = miss;
+    clear_log();
+    capture_width = spacing / 2;
+    extra_count = 0;
+    for (int i = 1; i < edges; i++) extras[extra_count++] = i * spacing;
+    capture = 1'b1;
+    for (int i = 0; i < extra_count; i++) begin
+      #(t_capture + extras[i] - $realtime);
+      capture = 1'b1;
+    end
+    capture_width = CAPTURE_WIDTH;
+    finish_conversion(t_capture, first_edge_above(RAMP, 0, edge_zero(t_capture) - t_capture), miss_before);
+    $display("case %0s: %0d captures %0.1f ns apart, code %0d, miss %b, failures %0d", label, edges, spacing,
+             code, miss, failures);
+    // Recover from a failed burst, so that the next one starts from idle
+    while (done !== 1'b1 || dis !== 1'b0 || hold !== 1'b0) @(negedge clk);
+    clear_log();
+  endtask
+
+  // CAPTURE swept across DONE's rise
+  task automatic case_sweep();
+    realtime offset;
+    int taken = 0;
+    int flagged = 0;
+    logic converted;
+    label = "sweep";
+    // From 1 ns before to 1 ns after, in 0.05 ns steps
+    for (int i = -20; i <= 20; i++) begin
+      offset = i * 0.05;
+      sweep_point(offset, 0.1, converted);
+      if (converted) taken++;
+      else flagged++;
+      $display("case sweep: capture %6.3f ns from DONE's rise %0s, failures %0d", offset,
+               converted ? "converted" : "flagged", failures);
+    end
+    $display("case sweep: %0d converted, %0d flagged, failures %0d", taken, flagged, failures);
+
+    // Held high across DONE's rise
+    sweep_point(-0.5, 1.0, converted);
+    $display("case sweep: capture held high across the end of the reset cycles %0s, failures %0d",
+             converted ? "converted" : "flagged", failures);
+    sweep_point(-2.0, 3 * PERIOD, converted);
+    $display("case sweep: capture held high across DONE's rise %0s, failures %0d",
+             converted ? "converted" : "flagged", failures);
+    convert(0, 1.5, RAMP, 0, NONE, NONE);
+
+    // Two captures while idle, 0.2 ns and 3 ns apart
+    capture_width = 0.1;
+    convert(0, 0.5, RAMP, 0, 0.2, NONE);
+    convert(0, 3.0, RAMP, 0, 0.2, NONE);    // a rising edge between them
+    convert(0, 6.1, RAMP, 0, 0.2, NONE);    // a falling edge between them
+    capture_width = CAPTURE_WIDTH;
+    $display("case sweep: two captures 0.2 ns apart, failures %0d", failures);
+    convert(0, 1.0, RAMP, 0, 3.0, NONE);    // a rising edge between them
+    convert(0, 3.5, RAMP, 0, 3.0, NONE);    // a falling edge between them
+    convert(0, 2.0, RAMP, 0, NONE, NONE);
+    $display("case sweep: two captures 3 ns apart, failures %0d", failures);
+    burst(3, 0.5);
+  endtask
+
+  // Bursts of captures while idle
+  task automatic case_burst();
+    label = "burst";
+    burst(3, 0.5);
+    burst(3, 2.5);
+    burst(4, 0.5);
+    burst(5, 0.5);
+    burst(4, 2.5);
+    convert(0, 2.0, RAMP, 0, NONE, NONE);
+    $display("case burst: failures %0d", failures);
   endtask
 
   // RST_N in every state
@@ -514,12 +838,18 @@ module dart_ctrl_tb;
     reset_pulse(2.3 * PERIOD, 0.0);
     convert(0, 1.0, RAMP, 0, NONE, NONE);
     $display("case reset: idle, failures %0d", failures);
-    // Armed, before E0, with a capture two cycles after the release
+    // Gate latch set, before its sample, with a capture two cycles after the release
     launch(0.2, EDGE, 20);
     #(2.0);
     reset_pulse(1.7 * PERIOD, 1.0);
     convert(0, 1.0, RAMP, 0, NONE, NONE);
-    $display("case reset: armed, failures %0d", failures);
+    $display("case reset: latch set, failures %0d", failures);
+    // Gate latch sampled, before E0
+    launch(0.2, EDGE, 20);
+    #(e0_expected - 1.0 - $realtime);
+    reset_pulse(0.8, 0.0);
+    convert(0, 1.0, RAMP, 0, NONE, NONE);
+    $display("case reset: latch sampled, failures %0d", failures);
     // Between E0 and the start of the recharge
     launch(0.2, EDGE, 20);
     #(e0_expected + 1.0 - $realtime);
@@ -547,6 +877,15 @@ module dart_ctrl_tb;
     reset_pulse(0.6, 0.0);
     convert(0, 4.0, RAMP, 0, NONE, NONE);
     $display("case reset: reset cycles, failures %0d", failures);
+    // A missed capture waiting for its classification is dropped
+    launch(0.2, EDGE, 18);
+    e0 = e0_expected;
+    #(stop_edge(e0, 18) + 2 * PERIOD + 0.5 - $realtime);
+    capture = 1'b1;
+    #(PERIOD + 1.0);
+    reset_pulse(0.6, 0.0);
+    convert(0, 4.0, RAMP, 0, NONE, NONE);
+    $display("case reset: missed capture before its classification, failures %0d", failures);
     // During a recovery: the 24 cycles start again
     rst_n = 1'b0;
     #(PERIOD);
@@ -559,11 +898,13 @@ module dart_ctrl_tb;
     // A capture while RST_N is low is neither converted nor flagged
     rst_n = 1'b0;
     #(PERIOD + 0.3);
+    clear_log();
     capture = 1'b1;
     #(STEP);
     expect_bit("dis after a capture in reset", dis, 1'b0);
     expect_bit("miss after a capture in reset", miss, 1'b0);
     #(PERIOD);
+    expect_quiet("after a capture in reset");
     reset_pulse(PERIOD, 0.0);
     convert(0, 4.0, RAMP, 0, NONE, NONE);
     $display("case reset: capture in reset, failures %0d", failures);
@@ -574,12 +915,18 @@ module dart_ctrl_tb;
     string selected;
     if (!$value$plusargs("case=%s", selected)) selected = "all";
     $display("dart_ctrl bench: case %s", selected);
+    if (selected != "all" && selected != "edges" && selected != "rounding" && selected != "overflow"
+        && selected != "stuck_high" && selected != "miss" && selected != "sweep" && selected != "burst"
+        && selected != "reset")
+      fail($sformatf("no case named %s", selected));
     case_power_up();
     if (selected == "all" || selected == "edges") case_edges();
     if (selected == "all" || selected == "rounding") case_rounding();
     if (selected == "all" || selected == "overflow") case_overflow();
     if (selected == "all" || selected == "stuck_high") case_stuck_high();
     if (selected == "all" || selected == "miss") case_miss();
+    if (selected == "all" || selected == "sweep") case_sweep();
+    if (selected == "all" || selected == "burst") case_burst();
     if (selected == "all" || selected == "reset") case_reset();
     #(10 * PERIOD);
     $display("dart_ctrl bench: %0d conversions checked", conversions);

@@ -36,3 +36,4 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is 50 ps, longer than the benches' 20 ps longest step.
 8. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
 9. **A capture converted while DONE was low.** accept rose at the end of the reset cycles even while a capture from the last cycle before it waited for its classification, so a capture just after was converted with DONE low. The waiting capture then took the converted one's classification (MISS low) and the converted one was flagged. Fix: accept also stays low until every capture that the clock domain has counted is classified. It compares the sampled count, so it never moves at a capture edge, where the gate latch's enable must hold.
+10. **Four capture edges in one clock period read as none.** The capture count is a 2-bit Gray code, so four edges between two rising clock edges leave the count where it was: DONE rises during the conversion that the first edge started, and MISS is not raised (five edges read as one). Not fixed: the testbench's burst case fails on it.
