@@ -2,7 +2,7 @@
 * Every branch runs from NB, the filtered reference gate: no feedback amplifier and no self-biased loop.
 * Filters of NB and NC are referred to VSS, of PB and PC to VDD, so the mirrors' gate-source voltages hold
 * while VDD moves. MOS capacitors are about 7.6 fF/um2.
-.subckt dart_bias VDD VSS NG PG NB NC PB PC VSTART NT
+.subckt dart_bias VDD VSS NG PG NB NC NCD PB PC VSTART NT
 
 * Reference gate decoupling
 * 3 pF with the diode's 100 uS closes the reference loop near 5 MHz, well damped
@@ -33,13 +33,14 @@ XPBD BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.38 ps
 XCBP VDD BP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS cascode gate
-* 1.7 uA into a narrow long diode: its gate exceeds a cascode's by about 0.25 V, the sink units' drain
-* voltage, and tracks it over the corners (0.22 to 0.27 V)
-XPNC NCR BP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=8 ad=1.57 as=1.57 pd=11.38 ps=11.38
-XNCD NCR NCR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 100 kOhm into 15 pF: 1.5 us. The resistance is low because the sink's RAMP cascode gate takes about
-* 25 fC from NC at each discharge; its mean current, 64 nA at the highest rate, moves NC 6 mV.
-XRNC NCR NC VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* 10 uA into a narrow long diode: its gate exceeds a cascode's by about 0.25 V, the sink units' drain
+* voltage, and tracks it over the corners (0.22 to 0.27 V). The diode node is NCD, which drives the
+* sink's switched cascode gates: at 10 uA its 21 kOhm and 2 pF recover from a gate's 45 fC in 40 ns.
+XPNC NCD BP VDD VDD sky130_fd_pr__pfet_01v8 w=32.4 l=8 nf=4 ad=4.7 as=7.05 pd=34.4 ps=51.6
+XNCD NCD NCD VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=4.7 nf=6 ad=0.37 as=0.42 pd=3.86 ps=4.41
+XCNCD VSS NCD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* NC for the sink's static cascodes: 100 kOhm into 15 pF, 1.5 us
+XRNC NCD NC VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XCNC1 VSS NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCNC2 VSS NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCNC3 VSS NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

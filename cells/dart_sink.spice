@@ -4,7 +4,7 @@
 * and sits at the same voltage before, during and after a discharge. Every leg stacks main units and a
 * cascode at the same density, so each main unit sees the same drain voltage, about 0.25 V (NC is made
 * for it in dart_bias).
-.subckt dart_sink VDD VSS IREF NG NB NC DIS DISB RAMP IPD
+.subckt dart_sink VDD VSS IREF NG NB NC NCD DIS DISB RAMP IPD
 
 * Reference to diode gate
 * No DC current flows in it; it damps the diode loop against the reference pin's capacitance
@@ -35,14 +35,18 @@ XCR RAMP GR X VSS sky130_fd_pr__nfet_01v8 w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=29
 XCV VDD GV X VSS sky130_fd_pr__nfet_01v8 w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=29.16 ps=58.32
 
 * Cascode gate drivers
-* Inverters whose high level is NC: a cascode conducts with its gate at NC and is off at VSS. DIS and DISB
-* overlap at each change, so one gate rises before the other falls and the drain never collapses; the
-* current moves where the two gates cross, at the same point of the edges at the start and at the stop.
-* PMOS: low threshold with its n-well on NC, for a V_SG of NC alone (0.94 to 1.02 V)
+* Inverters whose high level is NCD, the unfiltered twin of NC: a cascode conducts with its gate at NCD
+* and is off at VSS. DIS and DISB overlap at each change, so one gate rises before the other falls and
+* the drain never collapses; the current moves where the two gates cross, at the same point of the
+* edges at the start and at the stop.
+* Each gate takes about 45 fC at each rise. Drawn from the filtered NC, that charge sagged NC, and with it
+* the output units' drain, by 20 mV over five conversions, and the crossing moved 45 ps (input-referred).
+* NCD recovers within 0.1 us, so each conversion finds it settled.
+* PMOS: low threshold with its n-well on NCD, for a V_SG of NCD alone (0.94 to 1.02 V)
 * NMOS: narrow and long, so a gate falls about as fast as the other rises
-XGRP GR DISB NC NC sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGRP GR DISB NCD NCD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGRN GR DISB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGVP GV DIS NC NC sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGVP GV DIS NCD NCD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGVN GV DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Copy leg

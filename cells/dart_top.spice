@@ -11,9 +11,9 @@ XRRST RST_N VSS VSS VDD VDD rst_n_rx sky130_fd_sc_hd__clkbuf_2
 XRLAT CLK VSS VSS VDD VDD clk_latch sky130_fd_sc_hd__clkbuf_4
 
 * Ramp core
-XSINK VDD VSS IREF ng nb nc dis_g dis_b_g ramp ipd dart_sink
+XSINK VDD VSS IREF ng nb nc ncd dis_g dis_b_g ramp ipd dart_sink
 XSOURCE VDD VSS ipd pg pb pc chg_g chg_b_g ramp dart_source
-XBIAS VDD VSS ng pg nb nc pb pc vstart nt dart_bias
+XBIAS VDD VSS ng pg nb nc ncd pb pc vstart nt dart_bias
 XRESET VDD VSS rst_g rst_b_g ramp vstart dart_reset
 XCAP ramp VSS dart_cap
 
@@ -44,6 +44,22 @@ XGCLR clk_rx clk_late_b e0_enable_held VSS VSS VDD VDD clear_b sky130_fd_sc_hd__
 XLSET set_b gate_b VDD VSS VSS VDD VDD gate sky130_fd_sc_hd__nand3_2
 XLCLR clear_b gate rst_n_rx VSS VSS VDD VDD gate_b sky130_fd_sc_hd__nand3_2
 
+* Logic clock
+* A replica of the latch's set path, the same two cells with the same loads, so the logic's falling-edge
+* sample of the latch finds a capture that came up to the falling clock edge itself: E0's boundary stays
+* at the falling edge (R15). The clock edges that the logic sees lag the receiver by the same delay.
+XCLKR1 clk_rx VDD VDD VSS VSS VDD VDD clk_replica_b sky130_fd_sc_hd__nand3_1
+XCLKR2 clk_replica_b VDD VDD VSS VSS VDD VDD clk_logic sky130_fd_sc_hd__nand3_2
+* The replica's falling edge passes the rise of the first cell and the fall of the second, the set path
+* the other two: an extra input on the first cell's output evens them out (within 10 ps at ss_cold).
+XCLKL0 clk_replica_b VDD VDD VSS VSS VDD VDD clk_load0 sky130_fd_sc_hd__nand3_1
+XCLKL1 clk_logic VDD VDD VSS VSS VDD VDD clk_load1 sky130_fd_sc_hd__nand3_2
+XCLKL2 clk_logic VSS VSS VDD VDD clk_load2 sky130_fd_sc_hd__clkinv_2
+XCLKL3 clk_logic VSS VSS VSS VDD VDD clk_load3 sky130_fd_sc_hd__nor2_2
+XCLKL4 clk_logic VSS VSS VSS VDD VDD clk_load4 sky130_fd_sc_hd__or2_2
+* the capture receiver gets the replica's input load, so both receivers stay equal
+XCAPL capture_rx VDD VDD VSS VSS VDD VDD capture_load sky130_fd_sc_hd__nand3_1
+
 * Switch drivers
 * At each change the latch output that moves first is the one that turns a sink cascode on, so the
 * sink's two cascodes overlap and never leave its drain floating.
@@ -69,7 +85,7 @@ XDCHGB chg_b VSS VSS VDD VDD chg_b_g sky130_fd_sc_hd__buf_2
 .model dart_receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model dart_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 .model dart_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dart_ctrl.vvp"] delay=50p
-ARECEIVE [clk_rx capture_rx rst_n_rx cmp gate] [clk_d capture_d rst_n_d cmp_d gate_d] dart_receiver
+ARECEIVE [clk_logic capture_rx rst_n_rx cmp gate] [clk_d capture_d rst_n_d cmp_d gate_d] dart_receiver
 ALOGIC [clk_d capture_d rst_n_d cmp_d gate_d]
 + [accept_d e0_enable_d hold_d chg_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d]
 + dart_logic
@@ -103,6 +119,8 @@ CWOUTN outn VSS 3f
 CWCMP cmp VSS 3f
 CWGATE gate VSS 3f
 CWGATEB gate_b VSS 3f
+CWCLKL clk_logic VSS 3f
+CWCLKR clk_replica_b VSS 2f
 CWSET set_b VSS 2f
 CWCLEAR clear_b VSS 2f
 CWDIS dis_g VSS 10f
@@ -113,6 +131,7 @@ CWRSTG rst_g VSS 10f
 CWRSTB rst_b_g VSS 10f
 CWNB nb VSS 10f
 CWNC nc VSS 10f
+CWNCD ncd VSS 10f
 CWPB pb VSS 10f
 CWPC pc VSS 10f
 CWNT nt VSS 10f

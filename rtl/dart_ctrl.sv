@@ -55,10 +55,13 @@ module dart_ctrl (
 
   // Capture count
   // Every capture edge counts, taken or not. Gray code, so the clock domain never samples a count that
-  // was not there. RST_N held low from power-up has no edge, so the clear is the registered resetting.
+  // was not there. The count stops three ahead of the classified ones, so a burst of edges cannot wrap
+  // it round to look like none; those past the third are misses anyway. classified is read across the
+  // domains, and a stale value only stops the count early. RST_N held low from power-up has no edge, so
+  // the clear is the registered resetting.
   always_ff @(posedge capture or posedge resetting) begin
     if (resetting) arrivals <= 2'b00;
-    else arrivals <= next_gray(arrivals);
+    else if (binary(arrivals) - binary(classified) != 2'd3) arrivals <= next_gray(arrivals);
   end
 
   function automatic logic [1:0] next_gray(input logic [1:0] value);

@@ -21,8 +21,8 @@ VCHG chg 0 {vdd-0.025}
 VCHGB chgb 0 0
 
 * Device under test
-XB vddb 0 ng pg nb nc pb pc vstart nt dart_bias
-XS vdd 0 iref ng nb nc dis disb rs ipd dart_sink
+XB vddb 0 ng pg nb nc ncd pb pc vstart nt dart_bias
+XS vdd 0 iref ng nb nc ncd dis disb rs ipd dart_sink
 XP vdd 0 ipd pg pb pc chg chgb rc dart_source
 VRS rs 0 1.0
 VRC rc 0 1.0

@@ -31,8 +31,8 @@ RCHG chg_s chg 50
 RCHGB chgb_s chgb 50
 
 * Ramp core
-XB vdd 0 ng pg nb nc pb pc vstart nt dart_bias
-XS vdd 0 iref ng nb nc dis disb ramp ipd dart_sink
+XB vdd 0 ng pg nb nc ncd pb pc vstart nt dart_bias
+XS vdd 0 iref ng nb nc ncd dis disb ramp ipd dart_sink
 XP vdd 0 ipd pg pb pc chg chgb ramp dart_source
 XR vdd 0 rst rstb ramp vstart dart_reset
 XC ramp 0 dart_cap
