@@ -8,7 +8,7 @@ IVERILOG_FLAGS := -g2012 -Wall
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic logic-bench logic-test test demo check signoff clean
+.PHONY: all logic logic-bench logic-test test demo crossings check signoff clean
 
 all: logic
 
@@ -36,6 +36,10 @@ test: logic
 demo: logic
 	$(SIGNOFF) sim signoff/dart.toml code --corner tt --samples 0 > $(BUILD)/demo.log 2>&1 || { cat $(BUILD)/demo.log; exit 1; }
 	$(PYTHON) -m meas.transfer $(BUILD)/signoff/dart.sim.code/spec/code/tt $(BUILD)/transfer.png
+
+# Each block's shortest bench at the crossing corners, two at a time
+crossings: | $(BUILD)
+	$(PYTHON) benches/blocks/crossings.py $(BUILD)/crossings.md
 
 # Sign-off of every configuration, then the list of what is still open
 signoff: logic

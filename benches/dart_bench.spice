@@ -8,7 +8,8 @@ RVDD vdd_src vdd 1
 
 * Reference current
 * a mirror output on the same rail: 10 MOhm and 0.2 pF beside the source
-IREF vdd iref 10u
+.param reference_current=10u
+IREF vdd iref {reference_current}
 RREF vdd iref 10Meg
 CREF vdd iref 0.2p
 

@@ -1,19 +1,22 @@
 Dart-Stretch ripple bench
 .include dart_bench.spice
 
-* Conversions of 1.0 T: the first ripple-free, then one at each of eight ripple phases
-* k advances by 49 cycles, one period of the clock more than six ripple periods
+* Conversions of 1.0 T at each of eight ripple phases
+* 41 cycles apart: a conversion ends about 38 cycles after its capture, and 41 is odd, so the
+* capture steps one eighth of the 8-cycle ripple period each time and meets every phase once.
 .param dt={period}
-.param k1=32 k2=81 k3=130 k4=179 k5=228 k6=277 k7=326 k8=375 k9=424
-.param tc1={k1*period-dt} tc2={k2*period-dt} tc3={k3*period-dt} tc4={k4*period-dt} tc5={k5*period-dt} tc6={k6*period-dt} tc7={k7*period-dt} tc8={k8*period-dt} tc9={k9*period-dt}
-.param width={2*period} tstop={470*period}
+.param k1=32 k2=73 k3=114 k4=155 k5=196 k6=237 k7=278 k8=319
+.param tc1={k1*period-dt} tc2={k2*period-dt} tc3={k3*period-dt} tc4={k4*period-dt}
+.param tc5={k5*period-dt} tc6={k6*period-dt} tc7={k7*period-dt} tc8={k8*period-dt}
+.param width={2*period} tstop={366*period}
 
 * Supply ripple
-* 50 mV pp square at 20 MHz with 1 ns edges, from 8 cycles before the second capture;
-* its first step is half height, so the filters start at their mean
-.param ripple_start={(k2-9)*period}
-VSTEP vdd_src vdd_mid pwl(0 0 {ripple_start} 0 {ripple_start+1n} 25m)
-VRIPPLE vdd_mid vdd_dc pulse(0 -50m {ripple_start+25n} 1n 1n 24n 50n)
+* 20 MHz square with 1 ns edges, from 9 cycles before the first capture. Its first step is half
+* height, so the filters start at their mean. meas.ripple sets ripple_pp to 50m in one run and to 0
+* in the other, which keeps the same sources and breakpoints with the supply held at {vdd}.
+.param ripple_start={(k1-9)*period}
+VSTEP vdd_src vdd_mid pwl(0 0 {ripple_start} 0 {ripple_start+1n} {ripple_pp/2})
+VRIPPLE vdd_mid vdd_dc pulse(0 {-ripple_pp} {ripple_start+25n} 1n 1n 24n 50n)
 VVDD vdd_dc 0 {vdd}
 
 * Capture through 50 ohm
@@ -25,8 +28,7 @@ VCAP cap_src 0 pwl(0 0
 + {tc5-50p} 0 {tc5+50p} {vdd} {tc5+width} {vdd} {tc5+width+100p} 0
 + {tc6-50p} 0 {tc6+50p} {vdd} {tc6+width} {vdd} {tc6+width+100p} 0
 + {tc7-50p} 0 {tc7+50p} {vdd} {tc7+width} {vdd} {tc7+width+100p} 0
-+ {tc8-50p} 0 {tc8+50p} {vdd} {tc8+width} {vdd} {tc8+width+100p} 0
-+ {tc9-50p} 0 {tc9+50p} {vdd} {tc9+width} {vdd} {tc9+width+100p} 0)
++ {tc8-50p} 0 {tc8+50p} {vdd} {tc8+width} {vdd} {tc8+width+100p} 0)
 RCAP cap_src capture 50
 
 * Reset at power-up
@@ -52,9 +54,7 @@ VCOMB13 comb13 comb12 pulse(0 1 {tc7-lead} 0.5p 0.5p 0.5p 2p {teeth})
 VCOMB14 comb14 comb13 pulse(0 1 {k7*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
 VCOMB15 comb15 comb14 pulse(0 1 {tc8-lead} 0.5p 0.5p 0.5p 2p {teeth})
 VCOMB16 comb16 comb15 pulse(0 1 {k8*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB17 comb17 comb16 pulse(0 1 {tc9-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB18 comb18 comb17 pulse(0 1 {k9*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-RCOMB comb18 0 1k
+RCOMB comb16 0 1k
 
 .tran 20p {tstop} 0 20p
 .control

@@ -5,6 +5,13 @@ import numpy as np
 from meas.waves import PERIOD, MeasureError, crossings, first_after
 
 IDLE_TOLERANCE = 1e-3
+IREF_OPEN_IDLE = ("DONE high, STOP low and RAMP within 1 mV of VSTART, a quarter period before every rising clock edge "
+                  "from then to the end of the run")
+RIPPLE_PERIOD = 50e-9
+
+# A capture this many cycles after DONE still counts as back to back: the bench's captures are fixed,
+# its codes are not, and the filters that carry the history have time constants of 1 us and more.
+BACK_TO_BACK_CYCLES = 4
 
 # Receiver bridge delay of the top level (dart_receiver in cells/dart_top.spice)
 RECEIVER_DELAY = 10e-12
@@ -12,7 +19,7 @@ LAG_LIMIT = 1e-12
 
 
 def code_errors(conversions):
-    """Raw error, and error after a gain and offset fit through the first and last conversion, in LSB."""
+    """Raw error, error after a gain and offset fit through the first and last conversion, gain, intercept and offset, in LSB."""
     if len(conversions) < 3:
         raise MeasureError(f"the code bench needs at least 3 conversions, and found {len(conversions)}")
     for conversion in conversions:
@@ -29,9 +36,14 @@ def code_errors(conversions):
     gain = (code[last] - code[first]) / (ideal[last] - ideal[first])
     if gain <= 0:
         raise MeasureError(f"the code falls as the interval grows (gain {gain:.3f})")
-    offset = code[first] - gain * ideal[first]
-    fitted = np.abs((code - offset) / gain - ideal)
-    return float(raw.max()), float(fitted.max()), float(gain), float(offset)
+    intercept = code[first] - gain * ideal[first]
+    fitted = np.abs((code - intercept) / gain - ideal)
+
+    # Offset at the fit
+    # The fit line's code less 32 dt/T midway between the two fit points. The bench's end intervals lie
+    # equally far from a code, so codes of round(32 dt/T) give 0 there, and codes one lower give -1.
+    offset = (code[first] + code[last] - ideal[first] - ideal[last]) / 2
+    return float(raw.max()), float(fitted.max()), float(gain), float(intercept), float(offset)
 
 
 def stretch_factor(conversions):
@@ -45,18 +57,20 @@ def stretch_factor(conversions):
     return ((last.crossing() - last.e0) - (first.crossing() - first.e0)) / step
 
 
-def ripple_shifts(conversions):
-    """Shift of each rippled conversion's crossing against the first, ripple-free one, divided by 32, in seconds."""
-    if len(conversions) < 2:
-        raise MeasureError(f"the ripple bench needs a ripple-free conversion and rippled ones, and found {len(conversions)}")
-    reference = conversions[0]
+def ripple_shifts(rippled, quiet):
+    """Shift of each rippled conversion's crossing against the same conversion of the ripple-free run, divided by 32, in seconds."""
+    if not rippled or not quiet:
+        raise MeasureError("the ripple bench needs a rippled run and a ripple-free run, each with its conversions")
+    if len(rippled) != len(quiet):
+        raise MeasureError(f"the rippled run has {len(rippled)} conversions and the ripple-free run {len(quiet)}")
     shifts = []
-    for conversion in conversions[1:]:
-        if abs(conversion.interval - reference.interval) > 1e-12:
-            raise MeasureError(f"conversion {conversion.index} has another interval than the ripple-free one "
-                               f"({conversion.interval * 1e12:.2f} against {reference.interval * 1e12:.2f} ps)")
-        delay = conversion.crossing() - conversion.capture
-        shifts.append((delay - (reference.crossing() - reference.capture)) / 32)
+    for with_ripple, without in zip(rippled, quiet):
+        if abs(with_ripple.capture - without.capture) > 1e-12 or abs(with_ripple.interval - without.interval) > 1e-12:
+            raise MeasureError(f"conversion {with_ripple.index} has another capture or interval in the two runs "
+                               f"({with_ripple.capture * 1e9:.4f} ns, {with_ripple.interval * 1e12:.2f} ps against "
+                               f"{without.capture * 1e9:.4f} ns, {without.interval * 1e12:.2f} ps)")
+        delay = with_ripple.crossing() - with_ripple.capture
+        shifts.append((delay - (without.crossing() - without.capture)) / 32)
     return shifts
 
 
@@ -70,13 +84,60 @@ def supply_swings(waves, conversions):
     return swings
 
 
-def check_ripple(swings, quiet=1e-3, low=45e-3, high=55e-3):
-    """The first conversion must be ripple-free and every other one rippled, about 50 mV peak to peak."""
-    if swings[0] > quiet:
-        raise MeasureError(f"the reference conversion sees {swings[0] * 1e3:.1f} mV of supply swing, not a quiet supply")
-    for number, swing in enumerate(swings[1:], 2):
+def check_ripple(rippled, quiet, quiet_limit=1e-3, low=45e-3, high=55e-3):
+    """Each conversion of the rippled run must see about 50 mV peak to peak, and each of the other run a quiet supply."""
+    for number, swing in enumerate(quiet, 1):
+        if swing > quiet_limit:
+            raise MeasureError(f"conversion {number} of the ripple-free run sees {swing * 1e3:.1f} mV of supply swing, not a quiet supply")
+    for number, swing in enumerate(rippled, 1):
         if not low <= swing <= high:
-            raise MeasureError(f"conversion {number} sees {swing * 1e3:.1f} mV of supply swing, not the 50 mV ripple")
+            raise MeasureError(f"conversion {number} of the rippled run sees {swing * 1e3:.1f} mV of supply swing, not the 50 mV ripple")
+
+
+def ripple_phases(waves, vdd, conversions, period=RIPPLE_PERIOD):
+    """Phase of each capture in the supply ripple, in eighths of its period after the last falling ripple edge."""
+    falls = crossings(waves["time"], waves["vdd_src"], vdd, "fall")
+    phases = []
+    for conversion in conversions:
+        before = falls[falls < conversion.capture]
+        if not len(before):
+            raise MeasureError(f"conversion {conversion.index}: no falling ripple edge before its capture")
+        phases.append(round(8 * ((conversion.capture - before[-1]) % period) / period) % 8)
+    return phases
+
+
+def check_phases(phases):
+    """Eight conversions must meet each eighth of the ripple period once."""
+    if sorted(phases) != list(range(8)):
+        raise MeasureError(f"the captures meet the ripple at the eighths {phases}, not at each of the eight once")
+
+
+def history_shifts(conversions):
+    """Shift of each repeated conversion's crossing against the first one's, divided by 32, in seconds."""
+    if len(conversions) < 2:
+        raise MeasureError(f"the history bench needs a first conversion and repeated ones, and found {len(conversions)}")
+    first = conversions[0]
+    shifts = []
+    for conversion in conversions[1:]:
+        if abs(conversion.interval - first.interval) > 1e-12:
+            raise MeasureError(f"conversion {conversion.index} has another interval than the first "
+                               f"({conversion.interval * 1e12:.2f} against {first.interval * 1e12:.2f} ps)")
+        delay = conversion.crossing() - conversion.capture
+        shifts.append((delay - (first.crossing() - first.capture)) / 32)
+    return shifts
+
+
+def waits_after_done(conversions):
+    """Clock cycles from each conversion's DONE to the next capture."""
+    return [(after.capture - before.done) / PERIOD for before, after in zip(conversions, conversions[1:])]
+
+
+def check_back_to_back(waits, most=BACK_TO_BACK_CYCLES):
+    """Each capture after the first must come after DONE and within a few cycles of it."""
+    for number, wait in enumerate(waits, 2):
+        if not 0 < wait <= most:
+            raise MeasureError(f"conversion {number} was captured {wait:.2f} cycles after DONE, not back to back "
+                               f"(within {most} cycles)")
 
 
 def worst(values):
@@ -86,27 +147,70 @@ def worst(values):
     return max(values, key=abs)
 
 
-def idle_after(waves, vdd, capture, until, vstart_idle):
-    """Clock cycles from a capture edge until DONE is high, RST on, RAMP at VSTART and VSTART at its idle value, and stay so.
+def cycle_samples(waves, vdd, capture, until, names):
+    """Times a quarter period before each rising clock edge between a capture and a time, and the named columns there.
 
-    The conditions are judged once a cycle, a quarter period before each rising clock edge, away from the
-    comparator's kicks."""
+    These points lie away from the comparator's kicks."""
     time = waves["time"]
-    half = vdd / 2
-    edges = crossings(time, waves["clk_src"], half, "rise")
+    edges = crossings(time, waves["clk_src"], vdd / 2, "rise")
     points = edges[(edges > capture) & (edges < until)] - PERIOD / 4
     points = points[points > capture]
     if not len(points):
         raise MeasureError("no clock edge between the capture and the end of its window")
-    sample = {name: np.interp(points, time, waves[name]) for name in ("done", "rst", "ramp", "vstart")}
+    return points, {name: np.interp(points, time, waves[name]) for name in names}
+
+
+def lasting_from(points, idle):
+    """Index of the first point from which idle holds to the last point, or None if it does not hold at the last."""
+    if not idle[-1]:
+        return None
+    busy = np.nonzero(~idle)[0]
+    return int(busy[-1] + 1) if len(busy) else 0
+
+
+def idle_after(waves, vdd, capture, until, vstart_idle):
+    """Clock cycles from a capture edge until DONE is high, RST on, RAMP at VSTART and VSTART at its idle value, and stay so."""
+    half = vdd / 2
+    points, sample = cycle_samples(waves, vdd, capture, until, ("done", "rst", "ramp", "vstart"))
     idle = ((sample["done"] > half) & (sample["rst"] > half)
             & (np.abs(sample["ramp"] - sample["vstart"]) <= IDLE_TOLERANCE)
             & (np.abs(sample["vstart"] - vstart_idle) <= IDLE_TOLERANCE))
-    if not idle[-1]:
+    first = lasting_from(points, idle)
+    if first is None:
         raise MeasureError(f"not idle at {points[-1] * 1e9:.2f} ns, the end of the window after the capture at {capture * 1e9:.2f} ns")
-    busy = np.nonzero(~idle)[0]
-    first = busy[-1] + 1 if len(busy) else 0
     return (points[first] - capture) / PERIOD
+
+
+def flagged_and_idle(waves, vdd):
+    """With the reference open: 1 if the one conversion ended with UNF or OVF, else 0; clock cycles from its capture
+    until idle as IREF_OPEN_IDLE says; and a line on what was seen.
+
+    A run that never comes back to idle gives its own length after the capture, a lower bound."""
+    time, half = waves["time"], vdd / 2
+    captures = crossings(time, waves["cap_src"], half, "rise")
+    if len(captures) != 1:
+        raise MeasureError(f"the IREF-open bench needs one capture edge, and found {len(captures)}")
+    capture = float(captures[0])
+    fell = first_after(crossings(time, waves["done"], half, "fall"), capture - 0.1 * PERIOD)
+    if fell is None:
+        raise MeasureError("DONE never fell, so the capture was not taken")
+    rose = first_after(crossings(time, waves["done"], half, "rise"), fell)
+    if rose is None:
+        flagged, seen = 0, "DONE never rose again"
+    else:
+        raised = [name.upper() for name in ("ovf", "unf") if np.interp(rose, time, waves[name]) > half]
+        code = sum(int(np.interp(rose, time, waves[f"code{bit}"]) > half) << bit for bit in range(6))
+        flagged = int(bool(raised))
+        seen = (f"DONE rose {(rose - capture) / PERIOD:.2f} cycles after the capture with code {code} "
+                f"and flags {' '.join(raised) or 'none'}")
+
+    points, sample = cycle_samples(waves, vdd, capture, time[-1], ("done", "stop", "ramp", "vstart"))
+    idle = ((sample["done"] > half) & (sample["stop"] < half)
+            & (np.abs(sample["ramp"] - sample["vstart"]) <= IDLE_TOLERANCE))
+    first = lasting_from(points, idle)
+    if first is None:
+        return flagged, (time[-1] - capture) / PERIOD, seen + "; not idle at the end of the run, so idle_cycles is the run's length after the capture"
+    return flagged, (points[first] - capture) / PERIOD, seen
 
 
 def window_mean(waves, name, start, end):

@@ -8,6 +8,7 @@ from meas import conversion, figures
 from meas.waves import PERIOD, MeasureError, read, read_events, run_folder, supply_volts
 
 EVENTS = ["xdut.capture_d", "xdut.clk_d"]
+RIPPLE_PHASES = 8
 
 
 def timed(waves, vdd, events):
@@ -22,9 +23,9 @@ def timed(waves, vdd, events):
 
 def code(waves, vdd, events):
     found = timed(waves, vdd, events)
-    raw, fitted, gain, offset = figures.code_errors(found)
-    print(f"fit through the end points: gain {gain:.4f}, offset {offset:.3f} LSB")
-    return {"raw_error_lsb": raw, "error_lsb": fitted}
+    raw, fitted, gain, intercept, offset = figures.code_errors(found)
+    print(f"fit through the end points: gain {gain:.4f}, intercept {intercept:.3f} LSB, offset at the fit {offset:+.3f} LSB")
+    return {"raw_error_lsb": raw, "error_lsb": fitted, "offset_lsb": offset}
 
 
 def stretch(waves, vdd, events):
@@ -32,15 +33,45 @@ def stretch(waves, vdd, events):
     return {"factor": figures.stretch_factor(found)}
 
 
-def ripple(waves, vdd, events):
-    found = timed(waves, vdd, events)
-    swings = figures.supply_swings(waves, found)
-    print("supply source peak to peak in each conversion: " + ", ".join(f"{swing * 1e3:.1f}" for swing in swings) + " mV")
-    figures.check_ripple(swings)
-    shifts = figures.ripple_shifts(found)
-    for phase, shift in enumerate(shifts):
-        print(f"ripple phase {phase}: shift {shift * 1e12:+.2f} ps")
+def ripple(rippled, quiet, vdd):
+    """Shift of the rippled run's crossings against the ripple-free run's; each run is (waves, events)."""
+    found = {}
+    for name, (waves, events) in (("rippled", rippled), ("ripple-free", quiet)):
+        print(f"{name} run:")
+        found[name] = timed(waves, vdd, events)
+    swings = {name: figures.supply_swings(waves, found[name]) for name, (waves, _) in (("rippled", rippled), ("ripple-free", quiet))}
+    for name, values in swings.items():
+        print(f"supply source peak to peak in each conversion of the {name} run: " + ", ".join(f"{swing * 1e3:.1f}" for swing in values) + " mV")
+    figures.check_ripple(swings["rippled"], swings["ripple-free"])
+    if len(found["rippled"]) != RIPPLE_PHASES:
+        raise MeasureError(f"the rippled run has {len(found['rippled'])} conversions, not one at each of {RIPPLE_PHASES} ripple phases")
+    phases = figures.ripple_phases(rippled[0], vdd, found["rippled"])
+    figures.check_phases(phases)
+    shifts = figures.ripple_shifts(found["rippled"], found["ripple-free"])
+    for one, phase, shift in zip(found["rippled"], phases, shifts):
+        print(f"conversion {one.index}, {phase}/8 of a ripple period after a falling ripple edge: shift {shift * 1e12:+.2f} ps")
     return {"shift_ps": abs(figures.worst(shifts)) * 1e12}
+
+
+def history(waves, vdd, events):
+    found = timed(waves, vdd, events)
+    first = found[0]
+    print(f"interval {first.interval * 1e12:.1f} ps, {first.interval / PERIOD:.4f} periods")
+    waits = figures.waits_after_done(found)
+    print("captures after the previous DONE: " + ", ".join(f"{wait:.2f}" for wait in waits) + " cycles")
+    figures.check_back_to_back(waits)
+    shifts = figures.history_shifts(found)
+    for one, shift in zip(found[1:], shifts):
+        print(f"conversion {one.index} against the first: shift {shift * 1e12:+.2f} ps")
+    return {"shift_ps": abs(figures.worst(shifts)) * 1e12}
+
+
+def iref_open(waves, vdd):
+    judged = figures.IREF_OPEN_IDLE
+    flagged, cycles, text = figures.flagged_and_idle(waves, vdd)
+    print(text)
+    print(f"idle judged as: {judged}")
+    return {"flagged": flagged, "idle_cycles": cycles}
 
 
 def reset(waves, vdd):
@@ -80,10 +111,12 @@ def supply(waves, vdd):
 
 
 TIMED = ["ramp", "vstart", "capture_rx", "clk_rx"]
+RIPPLE_NEEDED = conversion.NEEDED + TIMED + ["vdd_src"]
 BENCHES = {
     "code": (code, conversion.NEEDED + TIMED),
     "stretch": (stretch, conversion.NEEDED + TIMED),
-    "ripple": (ripple, conversion.NEEDED + TIMED + ["vdd_src"]),
+    "history": (history, conversion.NEEDED + TIMED),
+    "iref_open": (iref_open, conversion.NEEDED + ["ramp", "vstart"]),
     "reset": (reset, conversion.NEEDED + ["ramp", "vstart", "rst", "rstn_src"]),
     "supply": (supply, conversion.NEEDED + ["i_vdd"]),
 }
@@ -102,7 +135,7 @@ def main(argv=None):
         vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
         print(f"reading {path}")
         waves = read(path, needed)
-        if function in (code, stretch, ripple):
+        if function in (code, stretch, history):
             events = read_events(arguments.events or Path(path).parent / "events.vcd", EVENTS)
             values = function(waves, vdd, events)
         else:

@@ -35,8 +35,9 @@ def sample(points, time):
 class Bench:
     """Conversions of an ideal interpolator: capture at K*T - interval, E0 at K*T, recharge from E0 + T/2."""
 
-    def __init__(self, stretch=32.0, end=None, lag=0.0, stop_shift=0.0):
+    def __init__(self, stretch=32.0, end=None, lag=0.0, stop_shift=0.0, ripple_start=None):
         self.stretch = stretch
+        self.ripple_start = ripple_start
         self.stop_shift = stop_shift
         self.lag = lag
         self.conversions = []
@@ -98,9 +99,11 @@ class Bench:
             columns[name] = sample(flags[name] + [(end, flags[name][-1][1])], time)
         columns["rstn_src"] = np.full_like(time, VDD)
         columns["i_vdd"] = np.full_like(time, 150e-6)
-        ripple_start = captures[1] - 2 * PERIOD if len(captures) > 1 else end
-        square = np.where(np.mod(time - ripple_start, 50e-9) < 25e-9, 25e-3, -25e-3)
-        columns["vdd_src"] = VDD + np.where(time > ripple_start, square, 0.0)
+        # Supply ripple
+        columns["vdd_src"] = np.full_like(time, VDD)
+        if self.ripple_start is not None:
+            square = np.where(np.mod(time - self.ripple_start, 50e-9) < 25e-9, 25e-3, -25e-3)
+            columns["vdd_src"] += np.where(time > self.ripple_start, square, 0.0)
         return columns
 
 

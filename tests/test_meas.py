@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from meas import conversion, figures, post
+from meas import conversion, figures, post, ripple, runs
 from meas.waves import MeasureError, crossings, read, read_events
 from synthetic import PERIOD, VDD, Bench, write, write_events
 
@@ -21,7 +21,7 @@ def code_bench(codes, **flags):
 def figures_of(bench, name, tmp_path):
     path = write(bench.waves(), tmp_path / "waves.txt")
     function, needed = post.BENCHES[name]
-    if name in ("code", "stretch", "ripple"):
+    if name in ("code", "stretch", "history"):
         events = read_events(write_events(bench, tmp_path / "events.vcd"), post.EVENTS)
         return function(read(path, needed), VDD, events)
     return function(read(path, needed), VDD)
@@ -55,6 +55,13 @@ def test_code_errors_worst_in_either_order(tmp_path):
     assert late["raw_error_lsb"] == pytest.approx(3.0, abs=1e-3)
 
 
+def test_code_offset_known_answer(tmp_path):
+    # Codes of round(32 dt/T) sit on the ideal line; one lower, one under it; one higher, one over it
+    for shift in (0, -1, 1):
+        codes = [round(ideal) + shift for ideal in IDEALS]
+        assert figures_of(code_bench(codes), "code", tmp_path)["offset_lsb"] == pytest.approx(shift, abs=1e-3)
+
+
 def test_code_with_a_flag_is_no_measurement(tmp_path):
     with pytest.raises(MeasureError, match="OVF"):
         figures_of(code_bench([16, 20, 24, 56, 40, 44, 48], ovf=1), "code", tmp_path)
@@ -72,35 +79,164 @@ def test_missing_crossing_fails(tmp_path):
         figures_of(bench, "stretch", tmp_path)
 
 
-def ripple_bench(shifts):
-    bench = Bench().add(10, PERIOD, 32)
-    for number, shift in enumerate(shifts, 1):
-        bench.add(10 + 48 * number, PERIOD, 32, cross_shift=shift)
+RIPPLE_SPACING = 41
+
+
+def ripple_run(drifts, rippled, spacing=RIPPLE_SPACING, skip=None):
+    """Eight 1.0-period conversions whose crossings move by the given drifts, with or without the ripple."""
+    bench = Bench(ripple_start=(10 - 9) * PERIOD if rippled else None)
+    for number, drift in enumerate(drifts):
+        if number != skip:
+            bench.add(10 + spacing * number, PERIOD, 32, cross_shift=drift)
     return bench
 
 
+def saved(bench, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    write(bench.waves(), folder / "waves.txt")
+    write_events(bench, folder / "events.vcd")
+    return folder
+
+
+def ripple_shift(rippled, quiet, tmp_path):
+    saved(rippled, tmp_path / "rippled")
+    saved(quiet, tmp_path / "quiet")
+    return ripple.measure(tmp_path, VDD)["shift_ps"]
+
+
+HISTORY = [0.0, 1.6e-9, 1.2e-9, 0.96e-9, 0.64e-9, 0.32e-9, 0.16e-9, 0.0]
+
+
+def test_ripple_history_alone_gives_no_shift(tmp_path):
+    # The same drift of the crossing in both runs, as the history of earlier conversions gives
+    shift = ripple_shift(ripple_run(HISTORY, True), ripple_run(HISTORY, False), tmp_path)
+    assert shift == pytest.approx(0.0, abs=0.05)
+
+
 def test_ripple_shift_known_answer_in_either_order(tmp_path):
-    # Crossing shifts of +1.28 ns and -2.56 ns are +40 ps and -80 ps at the input
-    for shifts in ([1.28e-9, -2.56e-9], [-2.56e-9, 1.28e-9]):
-        assert figures_of(ripple_bench(shifts), "ripple", tmp_path)["shift_ps"] == pytest.approx(80, abs=0.2)
+    # Crossing shifts of +1.28 ns and -2.56 ns are +40 ps and -80 ps at the input, on top of the history
+    for ripple_only in ([0, 1.28e-9, 0, 0, 0, -2.56e-9, 0, 0], [0, -2.56e-9, 0, 0, 0, 1.28e-9, 0, 0]):
+        rippled = ripple_run([drift + extra for drift, extra in zip(HISTORY, ripple_only)], True)
+        assert ripple_shift(rippled, ripple_run(HISTORY, False), tmp_path) == pytest.approx(80, abs=0.2)
 
 
-def test_ripple_needs_a_quiet_reference_and_rippled_runs(tmp_path):
-    bench = ripple_bench([0.0, 0.0])
-    columns = bench.waves()
-    events = read_events(write_events(bench, tmp_path / "events.vcd"), post.EVENTS)
-    columns["vdd_src"] = np.full_like(columns["time"], VDD)
-    with pytest.raises(MeasureError, match="not the 50 mV ripple"):
-        post.ripple(columns, VDD, events)
-    columns["vdd_src"] = VDD + 25e-3 * np.sign(np.sin(columns["time"] * 2 * np.pi * 20e6))
+def test_ripple_compares_conversion_by_conversion(tmp_path):
+    # A ripple-free run that drifts the other way: each shift is the difference at the same conversion
+    rippled = ripple_run([0, 0, 0, 0.64e-9, 0, 0, 0, 0], True)
+    quiet = ripple_run([0, 0, 0, -0.64e-9, 0, 0, 0, 0], False)
+    assert ripple_shift(rippled, quiet, tmp_path) == pytest.approx(40, abs=0.2)
+
+
+def test_ripple_missing_run_fails(tmp_path):
+    saved(ripple_run(HISTORY, True), tmp_path / "rippled")
+    with pytest.raises(MeasureError, match="no such waveform file"):
+        ripple.measure(tmp_path, VDD)
+    assert ripple.main(["--measure", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_ripple_missing_conversion_fails(tmp_path):
+    with pytest.raises(MeasureError, match="7"):
+        ripple_shift(ripple_run(HISTORY, True), ripple_run(HISTORY, False, skip=4), tmp_path)
+    with pytest.raises(MeasureError, match="not one at each"):
+        ripple_shift(ripple_run(HISTORY, True, skip=4), ripple_run(HISTORY, False), tmp_path)
+
+
+def test_ripple_needs_a_quiet_run_and_a_rippled_one(tmp_path):
     with pytest.raises(MeasureError, match="not a quiet supply"):
-        post.ripple(columns, VDD, events)
+        ripple_shift(ripple_run(HISTORY, True), ripple_run(HISTORY, True), tmp_path)
+    with pytest.raises(MeasureError, match="not the 50 mV ripple"):
+        ripple_shift(ripple_run(HISTORY, False), ripple_run(HISTORY, False), tmp_path)
 
 
-def test_ripple_needs_equal_intervals(tmp_path):
-    bench = Bench().add(10, PERIOD, 32).add(60, 0.9 * PERIOD, 29)
-    with pytest.raises(MeasureError, match="another interval"):
-        figures_of(bench, "ripple", tmp_path)
+def test_ripple_needs_each_phase_once(tmp_path):
+    # 40 cycles is five ripple periods, so every capture meets the same phase
+    rippled, quiet = ripple_run(HISTORY, True, spacing=40), ripple_run(HISTORY, False, spacing=40)
+    with pytest.raises(MeasureError, match="not at each of the eight"):
+        ripple_shift(rippled, quiet, tmp_path)
+
+
+def test_ripple_needs_equal_captures(tmp_path):
+    rippled = ripple_run(HISTORY, True)
+    rippled.conversions[3]["interval"] = 0.9 * PERIOD
+    with pytest.raises(MeasureError, match="another capture or interval"):
+        ripple_shift(rippled, ripple_run(HISTORY, False), tmp_path)
+
+
+def history_bench(shifts, spacing=56):
+    bench = Bench()
+    for number, shift in enumerate(shifts):
+        bench.add(10 + spacing * number, 1.5 * PERIOD - 60e-12, 48, cross_shift=shift)
+    return bench
+
+
+def test_history_known_answer_in_either_order(tmp_path):
+    # Against the first conversion, +1.28 ns and -2.56 ns of crossing are +40 ps and -80 ps at the input
+    for shifts in ([0, 1.28e-9, 0, -2.56e-9, 0], [0, -2.56e-9, 0, 1.28e-9, 0]):
+        assert figures_of(history_bench(shifts), "history", tmp_path)["shift_ps"] == pytest.approx(80, abs=0.2)
+
+
+def test_history_is_taken_against_the_first_conversion(tmp_path):
+    # A first conversion 1.6 ns late, and four equal ones: 50 ps
+    values = figures_of(history_bench([1.6e-9, 0, 0, 0, 0]), "history", tmp_path)
+    assert values["shift_ps"] == pytest.approx(50, abs=0.2)
+
+
+def test_history_missing_crossing_fails(tmp_path):
+    bench = history_bench([0, 0, 0, 0])
+    bench.conversions[2]["crosses"] = False
+    with pytest.raises(MeasureError, match="never rose"):
+        figures_of(bench, "history", tmp_path)
+
+
+def test_history_needs_back_to_back_captures(tmp_path):
+    with pytest.raises(MeasureError, match="not back to back"):
+        figures_of(history_bench([0, 0, 0], spacing=62), "history", tmp_path)
+
+
+def test_history_needs_repeated_conversions(tmp_path):
+    with pytest.raises(MeasureError, match="found 1"):
+        figures_of(history_bench([0]), "history", tmp_path)
+
+
+def iref_open_waves(**flags):
+    # Capture at 9 T, E0 at 10 T, crossing at 42.5 T, stop at 44 T, DONE at 48 T
+    return Bench().add(10, PERIOD, 3, **flags).waves()
+
+
+def test_iref_open_known_answer():
+    for flags in ({"unf": 1}, {"ovf": 1}):
+        flagged, cycles, _ = figures.flagged_and_idle(iref_open_waves(**flags), VDD)
+        assert flagged == 1
+        # First sample with DONE high: a quarter period before the edge at 49 T
+        assert cycles == pytest.approx(48.75 - 9, abs=1e-3)
+
+
+def test_iref_open_plain_code_is_not_flagged():
+    flagged, _, text = figures.flagged_and_idle(iref_open_waves(), VDD)
+    assert flagged == 0
+    assert "flags none" in text
+
+
+def test_iref_open_never_idle_gives_the_run_length():
+    waves = iref_open_waves(unf=1)
+    waves["done"] = np.where(waves["time"] < 9 * PERIOD + 0.3e-9, VDD, 0.0)
+    flagged, cycles, text = figures.flagged_and_idle(waves, VDD)
+    assert flagged == 0
+    assert cycles == pytest.approx((waves["time"][-1] - 9 * PERIOD) / PERIOD, abs=1e-3)
+    assert "never rose" in text
+
+
+def test_iref_open_needs_one_capture():
+    waves = Bench().add(10, PERIOD, 3, unf=1).add(60, PERIOD, 3, unf=1).waves()
+    with pytest.raises(MeasureError, match="one capture edge, and found 2"):
+        figures.flagged_and_idle(waves, VDD)
+
+
+def test_iref_open_prints_figures(tmp_path, capsys):
+    path = write(iref_open_waves(ovf=1), tmp_path / "waves.txt")
+    assert post.main(["iref_open", "--waves", str(path), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "flagged = 1" in out and "idle_cycles = 39.75" in out
 
 
 def test_supply_current_is_time_weighted(tmp_path):
@@ -205,3 +341,56 @@ def test_stop_on_another_edge_fails(tmp_path):
     bench = Bench(stop_shift=-PERIOD).add(10, 1.4 * PERIOD, 45)
     with pytest.raises(MeasureError, match="another clock edge"):
         conversion.find(bench.waves(), VDD)
+
+
+def small_decks(tmp_path, body):
+    """A fixture file and a deck that includes it, with a d_cosim model line naming a file under $ROOT."""
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "Logic.vvp").write_text("")
+    (tmp_path / "benches" / "fixture.spice").write_text(
+        "* fixture\n.model logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/Logic.vvp\"]\nR1 a 0 1k\n")
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text("Title to drop\n.include fixture.spice\n" + body + "\n.end\n")
+    (tmp_path / "header.spice").write_text("* header\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt divider top bottom\nR1 top bottom 1k\n.ends divider\n")
+    return deck
+
+
+def test_deck_reads_includes_and_links_the_logic(tmp_path):
+    deck = small_decks(tmp_path, "X1 a 0 divider")
+    path = runs.write_deck(deck, tmp_path, tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice",
+                           {"height": "50m"}, "Run title")
+    lines = path.read_text().split("\n")
+    assert lines[0] == "Run title"
+    assert lines[3] == ".param height=50m"
+    assert "Title to drop" not in lines and ".end" == lines[-2]
+    assert "R1 a 0 1k" in lines
+    assert any('sim_args=["./logic.vvp"]' in line for line in lines)
+    assert (tmp_path / "run" / "logic.vvp").resolve() == (tmp_path / "build" / "Logic.vvp").resolve()
+
+
+def test_deck_with_a_cell_missing_from_the_netlist_fails(tmp_path):
+    deck = small_decks(tmp_path, "X1 a 0 divider\nX2 a 0 absent_cell")
+    with pytest.raises(MeasureError, match="lacks absent_cell"):
+        runs.write_deck(deck, tmp_path, tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", {}, "Run")
+
+
+def test_runs_together_and_fails_on_either(tmp_path):
+    good = "V1 top 0 {vdd}\nX1 top a divider\n.control\nop\nprint v(a)\n.endc"
+    bad = "V1 top 0 {vdd}\nX1 top a divider\n.control\nop\nnot_a_command\n.endc"
+    decks = []
+    for name, body in (("good", good), ("bad", bad)):
+        folder = tmp_path / name
+        folder.mkdir()
+        deck = small_decks(folder, body)
+        decks.append(runs.write_deck(deck, folder, folder / name, folder / "header.spice", folder / "cells.spice", {}, name))
+    runs.run_together(decks[:1])
+    assert "v(a) = 9.000000e-01" in (tmp_path / "good" / "good" / "run.log").read_text()
+    with pytest.raises(MeasureError, match="bad: no such command"):
+        runs.run_together(decks)
+
+
+def test_ripple_command_without_sign_off_settings_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert ripple.main(["--folder", str(tmp_path), "--vdd", "1.8"]) == 1

@@ -1,0 +1,55 @@
+Dart-Stretch history bench
+.include dart_bench.spice
+VVDD vdd_src 0 {vdd}
+
+* Five conversions of 1.5 T - 60 ps, the deepest discharge
+* The first starts from the operating point; the others follow back to back. 56 cycles apart, a
+* capture comes half a period after DONE for code 48, 3.5 periods after it for code 45, and is
+* missed for code 49.
+.param dt={1.5*period-60p}
+.param k1=32 k2=88 k3=144 k4=200 k5=256
+.param tc1={k1*period-dt} tc2={k2*period-dt} tc3={k3*period-dt} tc4={k4*period-dt} tc5={k5*period-dt}
+.param width={2*period} tstop={316*period}
+
+* Capture through 50 ohm
+VCAP cap_src 0 pwl(0 0
++ {tc1-50p} 0 {tc1+50p} {vdd} {tc1+width} {vdd} {tc1+width+100p} 0
++ {tc2-50p} 0 {tc2+50p} {vdd} {tc2+width} {vdd} {tc2+width+100p} 0
++ {tc3-50p} 0 {tc3+50p} {vdd} {tc3+width} {vdd} {tc3+width+100p} 0
++ {tc4-50p} 0 {tc4+50p} {vdd} {tc4+width} {vdd} {tc4+width+100p} 0
++ {tc5-50p} 0 {tc5+50p} {vdd} {tc5+width} {vdd} {tc5+width+100p} 0)
+RCAP cap_src capture 50
+
+* Reset at power-up
+VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
+RRSTN rstn_src rst_n 50
+
+* Time points every half picosecond around each capture and E0 edge
+* adc_bridge takes an edge at the time point where it finds it, so the steps there must be short
+.param lead=60p teeth=200
+VCOMB1 comb1 0 pulse(0 1 {tc1-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB2 comb2 comb1 pulse(0 1 {k1*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB3 comb3 comb2 pulse(0 1 {tc2-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB4 comb4 comb3 pulse(0 1 {k2*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB5 comb5 comb4 pulse(0 1 {tc3-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB6 comb6 comb5 pulse(0 1 {k3*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB7 comb7 comb6 pulse(0 1 {tc4-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB8 comb8 comb7 pulse(0 1 {k4*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB9 comb9 comb8 pulse(0 1 {tc5-lead} 0.5p 0.5p 0.5p 2p {teeth})
+VCOMB10 comb10 comb9 pulse(0 1 {k5*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
+RCOMB comb10 0 1k
+
+.tran 20p {tstop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+save cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.capture_rx) v(xdut.clk_rx)
+run
+let ramp = v(xdut.ramp)
+let vstart = v(xdut.vstart)
+let capture_rx = v(xdut.capture_rx)
+let clk_rx = v(xdut.clk_rx)
+wrdata waves.txt cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 ramp vstart capture_rx clk_rx
+eprvcd xdut.capture_d xdut.clk_d > events.vcd
+.endc
+.end

@@ -1,0 +1,67 @@
+"""Ripple bench: one sequence with and without the supply ripple"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from meas import post, runs
+from meas.waves import MeasureError, read, read_events, run_folder, supply_volts
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "ripple.sp"
+
+# Two processes, because Icarus runs one simulation a process: a second tran, or a reset and run,
+# in the same ngspice finds the logic dead ("This VVP simulation has already run") and converts nothing.
+RUNS = {"rippled": "50m", "quiet": "0"}
+
+
+def environment(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    return Path(text)
+
+
+def simulate(folder, deck=DECK):
+    """Write and run the two decks in subfolders of the run folder."""
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    decks = []
+    for name, height in RUNS.items():
+        title = f"Dart-Stretch ripple bench, {name} run"
+        decks.append(runs.write_deck(deck, ROOT, folder / name, header, netlist, {"ripple_pp": height}, title))
+    runs.run_together(decks)
+
+
+def measure(folder, vdd):
+    """The ripple shift from the two runs' waveforms and logic events."""
+    loaded = []
+    for name in RUNS:
+        path = folder / name / "waves.txt"
+        print(f"reading {path}")
+        loaded.append((read(path, post.RIPPLE_NEEDED), read_events(folder / name / "events.vcd", post.EVENTS)))
+    return post.ripple(*loaded, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Ripple shift of Dart-Stretch against a ripple-free run")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--measure", action="store_true", help="measure the runs already in the folder")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(arguments.folder) if arguments.folder else run_folder()
+        vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
+        if not arguments.measure:
+            simulate(folder)
+        values = measure(folder, vdd)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -35,3 +35,8 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 6. **The last interval of the code bench read code 16 at ss_cold.** The capture 60 ps after a falling clock edge came before it at the logic: the buf_2 receivers' fall delay exceeded their rise delay by 62 ps at ss_cold. Fix: clock buffers as receivers, within 21 ps; the post scripts now also fail a conversion whose STOP does not follow the bench's own E0.
 7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is 50 ps, longer than the benches' 20 ps longest step.
 8. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
+
+## Benches
+
+1. **The ripple figure was mostly history.** Each rippled conversion was held against the first conversion of the same run, the only one that starts from the operating point. In a ripple-free run of the same sequence at tt, the second conversion's crossing came 0.6 ns (19 ps at the input) later than the first's. Fix: the ripple bench runs its sequence twice, with and without the ripple, and takes the shift conversion by conversion; the history is a row of its own (history bench).
+2. **A second analysis in one ngspice run converts nothing.** An `alter` of the ripple sources followed by a second `tran`, and a `reset` followed by `tran`, both found the logic dead: Icarus printed "This VVP simulation has already run and can not be reused", d_cosim saw no inputs or outputs, and DONE stayed low. Fix: the ripple bench writes its two decks and runs them as two ngspice processes at once (meas/ripple.py).
