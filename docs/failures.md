@@ -36,4 +36,9 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is 50 ps, longer than the benches' 20 ps longest step.
 8. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
 9. **A capture converted while DONE was low.** accept rose at the end of the reset cycles even while a capture from the last cycle before it waited for its classification, so a capture just after was converted with DONE low. The waiting capture then took the converted one's classification (MISS low) and the converted one was flagged. Fix: accept also stays low until every capture that the clock domain has counted is classified. It compares the sampled count, so it never moves at a capture edge, where the gate latch's enable must hold.
-10. **Four capture edges in one clock period read as none.** The capture count is a 2-bit Gray code, so four edges between two rising clock edges leave the count where it was: DONE rises during the conversion that the first edge started, and MISS is not raised (five edges read as one). Not fixed: the testbench's burst case fails on it.
+10. **Four capture edges in one clock period read as none.** The capture count is a 2-bit Gray code, so four edges between two rising clock edges leave the count where it was: DONE rises during the conversion that the first edge started, and MISS is not raised (five edges read as one). Fix: the count stops three ahead of the classified ones, so a burst never wraps it; every capture past the first of a burst is a miss anyway (burst case of the testbench).
+
+## Benches
+
+1. **The ripple figure was mostly history.** Each rippled conversion was held against the first conversion of the same run, the only one that starts from the operating point. In a ripple-free run of the same sequence at tt, the second conversion's crossing came 0.6 ns (19 ps at the input) later than the first's. Fix: the ripple bench runs its sequence twice, with and without the ripple, and takes the shift conversion by conversion; the history is a row of its own (history bench).
+2. **A second analysis in one ngspice run converts nothing.** An `alter` of the ripple sources followed by a second `tran`, and a `reset` followed by `tran`, both found the logic dead: Icarus printed "This VVP simulation has already run and can not be reused", d_cosim saw no inputs or outputs, and DONE stayed low. Fix: the ripple bench writes its two decks and runs them as two ngspice processes at once (meas/ripple.py).
