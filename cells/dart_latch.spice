@@ -86,20 +86,4 @@ XBP2 BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 XBP3 OUTP BP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBP4 OUTP BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* estimated wire loads
-CWTAIL TAIL VSS 1f
-CWXN XN VSS 1f
-CWXP XP VSS 1f
-CWPN PN VSS 2f
-CWPP PP VSS 2f
-CWS S VSS 0.5f
-CWDN DN VSS 0.5f
-CWDP DP VSS 0.5f
-CWAN AN VSS 0.5f
-CWAP AP VSS 0.5f
-CWBN BN VSS 0.3f
-CWBP BP VSS 0.3f
-CWOUTN OUTN VSS 1f
-CWOUTP OUTP VSS 1f
-CWCLK CLK VSS 2f
 .ends dart_latch

@@ -10,6 +10,4 @@ XN RAMP RST VSTART VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * overlap charge that the switch leaves on RAMP as it opens. It is on through the whole conversion, so
 * RAMP sees it alike in both phases.
 XPD RAMP RST RAMP VSTART sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Wire loads
-CW_RAMP RAMP VSS 2f
 .ends dart_reset
