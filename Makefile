@@ -4,11 +4,14 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+KLAYOUT ?= klayout
 IVERILOG_FLAGS := -g2012 -Wall
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := dart_cap dart_reset dart_latch
 
-.PHONY: all logic logic-bench logic-test test demo check signoff clean
+.PHONY: all logic logic-bench logic-test test demo layout layout-plots check signoff clean
 
 all: logic
 
@@ -37,8 +40,21 @@ demo: logic
 	$(SIGNOFF) sim signoff/dart.toml code --corner tt --samples 0 > $(BUILD)/demo.log 2>&1 || { cat $(BUILD)/demo.log; exit 1; }
 	$(PYTHON) -m meas.transfer $(BUILD)/signoff/dart.sim.code/spec/code/tt $(BUILD)/transfer.png
 
+# Drawn core: Magic in batch, one GDS a block in build/layout
+layout:
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && rm -f $(addsuffix .gds,$(DRAWN)) && \
+	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/dart_core.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep "Magic DRC" $(BUILD)/layout/magic.log
+	@for cell in $(DRAWN); do test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds"; exit 1; }; done
+
+# Pictures of the drawn blocks
+layout-plots: layout
+	$(KLAYOUT) -zz -r docs/layout/plot_layout.py -rd source=$(BUILD)/layout -rd target=docs/layout -rd cells="$(DRAWN)"
+
 # Sign-off of every configuration, then the list of what is still open
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=$$?; \

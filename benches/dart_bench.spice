@@ -1,5 +1,6 @@
 * Dart-Stretch bench fixture
 .include ../cells/dart_top.spice
+.include ../cells/dart_bias.spice
 .param period=6.25n
 
 * Supply through 1 ohm

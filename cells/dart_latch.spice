@@ -33,14 +33,16 @@ XCN PN INN XN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 XCP PP INN XP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loads
-* 50 kOhm at tt (w 0.5 l 74): 0.5 V drop at 10 uA, gain 8.6 (tt), 10.7 (ss_cold), 6.9 (ff_hot);
+* 50 kOhm at tt (w 0.69 l 105.25): 0.5 V drop at 10 uA, gain 8.6 (tt), 10.8 (ss_cold), 6.9 (ff_hot);
 * the StrongARM's input common mode stays near 1 V at ss_cold 1.62 V
-XRN VDD PN VSS sky130_fd_pr__res_high_po w=0.5 l=74
-XRP VDD PP VSS sky130_fd_pr__res_high_po w=0.5 l=74
+* The kit's generator draws high-po only in fixed widths: 0.69 um, at the length that Magic
+* extracts from the drawn four-bar snake.
+XRN VDD PN VSS sky130_fd_pr__res_high_po_0p69 l=105.25
+XRP VDD PP VSS sky130_fd_pr__res_high_po_0p69 l=105.25
 
 * output band limit, MOS capacitors to VSS
 * W 1.5 L 1: about 12 fF in inversion (PP and PN stay above 0.9 V near balance); bandwidth
-* 116 to 152 MHz, which keeps most of the cascodes' noise above 100 MHz out, and soaks up
+* 114 to 156 MHz, which keeps most of the cascodes' noise above 100 MHz out, and soaks up
 * the StrongARM's kick
 XKN VSS PN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKP VSS PP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

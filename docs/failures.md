@@ -35,3 +35,16 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 6. **The last interval of the code bench read code 16 at ss_cold.** The capture 60 ps after a falling clock edge came before it at the logic: the buf_2 receivers' fall delay exceeded their rise delay by 62 ps at ss_cold. Fix: clock buffers as receivers, within 21 ps; the post scripts now also fail a conversion whose STOP does not follow the bench's own E0.
 7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is 50 ps, longer than the benches' 20 ps longest step.
 8. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
+
+## Layout
+
+1. **Port labels lost on device metal.** Magic moves a label whose layer is not painted in the block's own cell to space, so a label on the MIM's top plate, which belongs to the generator's cell, vanished from the GDS. Fix: the label procedure paints a small patch of the label's layer under it.
+2. **Magic commands called by a qualified name fail.** `::label` returned an error with an empty message: Magic dispatches its commands by the name typed. Fix: the script's own procedures have names of their own (`port_label`) and call Magic's commands unqualified.
+3. **Unused gate contact under m1's minimum area.** The generator puts m1 over each poly contact, and an unconnected one of a 0.15 or 0.3 um gate is 0.067 um2 (met1.6). Fix: gate contacts on li only (`viagate 0`); the script adds mcon and m1 where a gate is wired.
+4. **One gate contact moves the device.** With only a top or bottom poly contact the generator centres the device's bounding box, not its channel, on the cell's origin: the channel sits 0.155 um (nfet) or 0.1775 um (pfet) off, and the vias missed the contacts. Fix: every transistor gets both contacts, so the channel stays on the origin.
+5. **High-po loads read back as plain poly.** After Magic's full DRC had run in the same session, `gds write` left out the RPM layer (86/20), and the loads extracted as `res_generic_po` (LVS: "res_generic_po: 2 in the layout, 0 in the schematic"). Fix: the script writes every block's GDS first and runs Magic's DRC report afterwards.
+6. **Estimated wire loads fail LVS.** The sign-off LVS refuses a schematic with ideal capacitors ("the schematic holds ideal elements"). Fix: the drawn reset switch and comparator lose their estimated wire loads; the extraction gives the real ones.
+7. **No 0.5 um high-po resistor.** The kit's generator draws high-po only 0.35, 0.69, 1.41, 2.85 or 5.73 um wide. Fix: the loads are 0.69 um wide (`res_high_po_0p69`, the model that Magic extracts) and 105.25 um long, which keeps 50.09 kOhm at tt (ngspice .op with the kit's combined models, which the benches use: 50.09 kOhm for w 0.5 l 74, 50.10 kOhm for w 0.69 l 105.25, within 0.03% at both resistor corners and at -40 and 85 C). The kit's older discrete models in libs.tech/ngspice give the 0.69 um resistor its own sheet resistance, 6% above the scalable one, and would have asked for 98.77 um; a first version drawn that way lowered the preamplifier's gain by 6% in the block bench.
+8. **Snake length off the 10 nm grid.** Magic extracts a four-bar snake as 4 bars + 0.57 um, but bars of 24.545 um came out as 99.22 um, not 98.75. Fix: bars on the 10 nm grid (26.17 um, extracted 105.25 um), and the schematic says 105.25.
+9. **N-well short of the n-tap's end.** The well ended 0.095 um past the VDD tap rail (diff/tap.10 needs 0.18 um). Fix: a wider well.
+10. **MIM top plate counted against its bottom plate.** Magic's extraction adds 35 fF from the MIM's m4 top-plate connection to the m3 bottom plate under it, through the MIM layer that shields them in silicon. Not fixed: it is the same in discharge and recharge, so it moves the swing (about 5% less) and not the stretch factor.
