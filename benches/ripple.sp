@@ -60,13 +60,10 @@ RCOMB comb16 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.capture_rx) v(xdut.clk_rx) vdd_src
+save cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) vdd_src
 run
 let ramp = v(xdut.ramp)
 let vstart = v(xdut.vstart)
-let capture_rx = v(xdut.capture_rx)
-let clk_rx = v(xdut.clk_rx)
-wrdata waves.txt cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 ramp vstart capture_rx clk_rx vdd_src
-eprvcd xdut.capture_d xdut.clk_d > events.vcd
+wrdata waves.txt cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 ramp vstart vdd_src
 .endc
 .end

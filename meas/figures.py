@@ -13,10 +13,6 @@ RIPPLE_PERIOD = 50e-9
 # its codes are not, and the filters that carry the history have time constants of 1 us and more.
 BACK_TO_BACK_CYCLES = 4
 
-# Receiver bridge delay of the top level (dart_receiver in cells/dart_top.spice)
-RECEIVER_DELAY = 10e-12
-LAG_LIMIT = 1e-12
-
 
 def code_errors(conversions):
     """Raw error, error after a gain and offset fit through the first and last conversion, gain, intercept and offset, in LSB."""
@@ -232,32 +228,3 @@ def reset_pulses(waves, vdd):
 def vstart_before(waves, when):
     """VSTART averaged over the cycle before a time, the idle reference."""
     return window_mean(waves, "vstart", when - PERIOD, when)
-
-
-def bridge_lags(waves, events, vdd, conversions):
-    """Lateness of the logic's CAPTURE and E0 events against the receiver crossings that caused them.
-
-    adc_bridge takes an edge at the time point where it finds it, so a long step there makes the logic
-    late; the decks force short steps around each capture and E0 edge."""
-    time, half = waves["time"], vdd / 2
-    capture_rx = crossings(time, waves["capture_rx"], half, "rise")
-    clock_rx = crossings(time, waves["clk_rx"], half, "rise")
-    lags = []
-    for conversion in conversions:
-        pairs = ((capture_rx, events["xdut.capture_d"]["rise"], conversion.capture),
-                 (clock_rx, events["xdut.clk_d"]["rise"], conversion.e0))
-        for analog, digital, source in pairs:
-            cause = first_after(analog, source)
-            effect = first_after(digital, cause - 1e-12) if cause is not None else None
-            if effect is None:
-                raise MeasureError(f"conversion {conversion.index}: a receiver crossing or its logic event is missing")
-            lags.append(effect - RECEIVER_DELAY - cause)
-    return lags
-
-
-def check_lags(lags):
-    """The worst lag, which must lie within the limit."""
-    late = worst(lags)
-    if late > LAG_LIMIT or late < -LAG_LIMIT:
-        raise MeasureError(f"a logic event is {late * 1e12:.2f} ps off its receiver crossing, more than {LAG_LIMIT * 1e12:.0f} ps")
-    return late

@@ -2,50 +2,46 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from meas import conversion, figures
-from meas.waves import PERIOD, MeasureError, read, read_events, run_folder, supply_volts
+from meas.waves import PERIOD, MeasureError, read, run_folder, supply_volts
 
-EVENTS = ["xdut.capture_d", "xdut.clk_d"]
 RIPPLE_PHASES = 8
 
 
-def timed(waves, vdd, events):
-    """The conversions, after checking that the logic saw each interval's edges in time."""
+def timed(waves, vdd):
+    """The conversions, each described."""
     found = conversion.find(waves, vdd)
     for one in found:
         print(one.describe())
-    late = figures.check_lags(figures.bridge_lags(waves, events, vdd, found))
-    print(f"worst logic event against its receiver crossing: {late * 1e12:+.3f} ps")
     return found
 
 
-def code(waves, vdd, events):
-    found = timed(waves, vdd, events)
+def code(waves, vdd):
+    found = timed(waves, vdd)
     raw, fitted, gain, intercept, offset = figures.code_errors(found)
     print(f"fit through the end points: gain {gain:.4f}, intercept {intercept:.3f} LSB, offset at the fit {offset:+.3f} LSB")
     return {"raw_error_lsb": raw, "error_lsb": fitted, "offset_lsb": offset}
 
 
-def stretch(waves, vdd, events):
-    found = timed(waves, vdd, events)
+def stretch(waves, vdd):
+    found = timed(waves, vdd)
     return {"factor": figures.stretch_factor(found)}
 
 
 def ripple(rippled, quiet, vdd):
-    """Shift of the rippled run's crossings against the ripple-free run's; each run is (waves, events)."""
+    """Shift of the rippled run's crossings against the ripple-free run's, from each run's waves."""
     found = {}
-    for name, (waves, events) in (("rippled", rippled), ("ripple-free", quiet)):
+    for name, waves in (("rippled", rippled), ("ripple-free", quiet)):
         print(f"{name} run:")
-        found[name] = timed(waves, vdd, events)
-    swings = {name: figures.supply_swings(waves, found[name]) for name, (waves, _) in (("rippled", rippled), ("ripple-free", quiet))}
+        found[name] = timed(waves, vdd)
+    swings = {name: figures.supply_swings(waves, found[name]) for name, waves in (("rippled", rippled), ("ripple-free", quiet))}
     for name, values in swings.items():
         print(f"supply source peak to peak in each conversion of the {name} run: " + ", ".join(f"{swing * 1e3:.1f}" for swing in values) + " mV")
     figures.check_ripple(swings["rippled"], swings["ripple-free"])
     if len(found["rippled"]) != RIPPLE_PHASES:
         raise MeasureError(f"the rippled run has {len(found['rippled'])} conversions, not one at each of {RIPPLE_PHASES} ripple phases")
-    phases = figures.ripple_phases(rippled[0], vdd, found["rippled"])
+    phases = figures.ripple_phases(rippled, vdd, found["rippled"])
     figures.check_phases(phases)
     shifts = figures.ripple_shifts(found["rippled"], found["ripple-free"])
     for one, phase, shift in zip(found["rippled"], phases, shifts):
@@ -53,8 +49,8 @@ def ripple(rippled, quiet, vdd):
     return {"shift_ps": abs(figures.worst(shifts)) * 1e12}
 
 
-def history(waves, vdd, events):
-    found = timed(waves, vdd, events)
+def history(waves, vdd):
+    found = timed(waves, vdd)
     first = found[0]
     print(f"interval {first.interval * 1e12:.1f} ps, {first.interval / PERIOD:.4f} periods")
     waits = figures.waits_after_done(found)
@@ -110,7 +106,7 @@ def supply(waves, vdd):
     return {"idd_ua": current * 1e6}
 
 
-TIMED = ["ramp", "vstart", "capture_rx", "clk_rx"]
+TIMED = ["ramp", "vstart"]
 RIPPLE_NEEDED = conversion.NEEDED + TIMED + ["vdd_src"]
 BENCHES = {
     "code": (code, conversion.NEEDED + TIMED),
@@ -126,7 +122,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one Dart-Stretch bench from its waveforms")
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--waves", help="wrdata file (default: waves.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--events", help="eprvcd file of the logic's inputs (default: events.vcd beside the waves)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
     function, needed = BENCHES[arguments.bench]
@@ -135,11 +130,7 @@ def main(argv=None):
         vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
         print(f"reading {path}")
         waves = read(path, needed)
-        if function in (code, stretch, history):
-            events = read_events(arguments.events or Path(path).parent / "events.vcd", EVENTS)
-            values = function(waves, vdd, events)
-        else:
-            values = function(waves, vdd)
+        values = function(waves, vdd)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from meas import post, runs
-from meas.waves import MeasureError, read, read_events, run_folder, supply_volts
+from meas.waves import MeasureError, read, run_folder, supply_volts
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ripple.sp"
@@ -34,12 +34,12 @@ def simulate(folder, deck=DECK):
 
 
 def measure(folder, vdd):
-    """The ripple shift from the two runs' waveforms and logic events."""
+    """The ripple shift from the two runs' waveforms."""
     loaded = []
     for name in RUNS:
         path = folder / name / "waves.txt"
         print(f"reading {path}")
-        loaded.append((read(path, post.RIPPLE_NEEDED), read_events(folder / name / "events.vcd", post.EVENTS)))
+        loaded.append(read(path, post.RIPPLE_NEEDED))
     return post.ripple(*loaded, vdd)
 
 

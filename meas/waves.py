@@ -39,51 +39,6 @@ def read(path, needed=()):
     return columns
 
 
-def read_events(path, needed=()):
-    """Rise and fall times of digital nodes in a VCD file that ngspice's eprvcd wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such event file")
-    scale, codes, changes, now = None, {}, {}, None
-    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
-    words = path.read_text().split()
-    index = 0
-    while index < len(words):
-        word = words[index]
-        if word == "$timescale":
-            number, unit = words[index + 1], words[index + 2]
-            if unit not in units or not number.isdigit():
-                raise MeasureError(f"{path}: timescale {number} {unit} is not understood")
-            scale = int(number) * units[unit]
-            index += 3
-        elif word == "$var":
-            codes[words[index + 3]] = words[index + 4].lower()
-            index += 5
-        elif word.startswith("#"):
-            if scale is None:
-                raise MeasureError(f"{path}: a time comes before the timescale")
-            try:
-                now = int(word[1:]) * scale
-            except ValueError:
-                raise MeasureError(f"{path}: {word} is not a time") from None
-        elif word[0] in "01xz" and word[1:] in codes:
-            if word[0] in "01":
-                changes.setdefault(codes[word[1:]], []).append((now or 0.0, int(word[0])))
-        elif not word.startswith("$") and word not in ("1", "wire") and now is not None:
-            raise MeasureError(f"{path}: '{word}' is not a value change")
-        index += 1
-    if missing := [name for name in needed if name not in codes.values()]:
-        raise MeasureError(f"{path}: no node {', '.join(missing)}")
-    edges = {}
-    for name, values in changes.items():
-        rises = [time for (time, value), (_, before) in zip(values[1:], values[:-1]) if value == 1 and before == 0]
-        falls = [time for (time, value), (_, before) in zip(values[1:], values[:-1]) if value == 0 and before == 1]
-        edges[name] = {"rise": np.array(rises), "fall": np.array(falls)}
-    for name in needed:
-        edges.setdefault(name, {"rise": np.array([]), "fall": np.array([])})
-    return edges
-
-
 def _plain(name):
     name = name.lower()
     if name.startswith("v(") and name.endswith(")"):

@@ -8,7 +8,6 @@ EDGE = 100e-12
 STEP = 20e-12
 VSTART = 1.1
 DISCHARGE = 53.3e6  # V/s, 40 uA on 0.75 pF
-RECEIVER = 150e-12
 
 
 def pulse_points(rises, falls, high=VDD, edge=EDGE):
@@ -35,11 +34,10 @@ def sample(points, time):
 class Bench:
     """Conversions of an ideal interpolator: capture at K*T - interval, E0 at K*T, recharge from E0 + T/2."""
 
-    def __init__(self, stretch=32.0, end=None, lag=0.0, stop_shift=0.0, ripple_start=None):
+    def __init__(self, stretch=32.0, end=None, stop_shift=0.0, ripple_start=None):
         self.stretch = stretch
         self.ripple_start = ripple_start
         self.stop_shift = stop_shift
-        self.lag = lag
         self.conversions = []
         self.end = end
 
@@ -57,11 +55,6 @@ class Bench:
                    "clk_src": sample(clock_points(end), time),
                    "cap_src": sample(pulse_points(captures, [t + 2 * PERIOD for t in captures]), time)}
 
-        # Receivers 150 ps late; DIS from the capture's receiver edge to E0's, through the bridges
-        columns["clk_rx"] = sample(clock_points(end), time - RECEIVER)
-        columns["capture_rx"] = sample(pulse_points(captures, [t + 2 * PERIOD for t in captures]), time - RECEIVER)
-        self.events = {"capture": [t + RECEIVER + 10e-12 + self.lag for t in captures],
-                       "clock": list(np.arange(PERIOD, end, PERIOD) + RECEIVER + 10e-12)}
         ramp = [(0.0, VSTART)]
         done_rises, done_falls, bits, flags = [], [], {bit: [(0.0, 0.0)] for bit in range(6)}, {"ovf": [(0.0, 0.0)], "unf": [(0.0, 0.0)]}
         rst_rises, rst_falls = [], []
@@ -112,17 +105,4 @@ def write(columns, path):
     data = np.column_stack([columns[name] for name in names])
     header = " ".join(f"{name if name in ('time', 'i_vdd') else f'v({name})':<16}" for name in names)
     np.savetxt(path, data, fmt="%.8e", header=header, comments=" ")
-    return path
-
-
-def write_events(bench, path):
-    """A VCD file as ngspice's eprvcd writes it, with the logic's capture and clock inputs."""
-    changes = [(time, "!", 1) for time in bench.events["capture"]] + [(time + PERIOD, "!", 0) for time in bench.events["capture"]]
-    changes += [(time, '"', 1) for time in bench.events["clock"]] + [(time + PERIOD / 2, '"', 0) for time in bench.events["clock"]]
-    lines = ["$date today $end", "$version ngspice 45 $end", "$timescale 1 fs $end",
-             "$var wire 1 ! xdut.capture_d $end", '$var wire 1 " xdut.clk_d $end', "$enddefinitions $end",
-             "$dumpvars", "0!", '0"', "$end"]
-    for time, code, value in sorted(changes):
-        lines += [f"#{round(time * 1e15)}", f"{value}{code}"]
-    path.write_text("\n".join(lines) + "\n")
     return path

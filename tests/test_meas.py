@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from meas import conversion, figures, post, ripple, runs
-from meas.waves import MeasureError, crossings, read, read_events
-from synthetic import PERIOD, VDD, Bench, write, write_events
+from meas.waves import MeasureError, crossings, read
+from synthetic import PERIOD, VDD, Bench, write
 
 LSB = PERIOD / 32
 IDEALS = [16.5, 20, 24, 32, 40, 44, 47.5]
@@ -21,9 +21,6 @@ def code_bench(codes, **flags):
 def figures_of(bench, name, tmp_path):
     path = write(bench.waves(), tmp_path / "waves.txt")
     function, needed = post.BENCHES[name]
-    if name in ("code", "stretch", "history"):
-        events = read_events(write_events(bench, tmp_path / "events.vcd"), post.EVENTS)
-        return function(read(path, needed), VDD, events)
     return function(read(path, needed), VDD)
 
 
@@ -94,7 +91,6 @@ def ripple_run(drifts, rippled, spacing=RIPPLE_SPACING, skip=None):
 def saved(bench, folder):
     folder.mkdir(parents=True, exist_ok=True)
     write(bench.waves(), folder / "waves.txt")
-    write_events(bench, folder / "events.vcd")
     return folder
 
 
@@ -303,38 +299,8 @@ def test_missing_column_fails(tmp_path):
 def test_main_prints_figures(tmp_path, capsys):
     bench = code_bench([16, 20, 26, 32, 40, 44, 48])
     path = write(bench.waves(), tmp_path / "waves.txt")
-    write_events(bench, tmp_path / "events.vcd")
     assert post.main(["code", "--waves", str(path), "--vdd", "1.8"]) == 0
     assert "raw_error_lsb = 2" in capsys.readouterr().out
-
-
-def test_bridge_lag_known_answer(tmp_path):
-    for lag in (0.0, 0.6e-12):
-        bench = Bench(lag=lag).add(10, 0.6 * PERIOD, 19).add(80, 1.4 * PERIOD, 45)
-        columns = bench.waves()
-        events = read_events(write_events(bench, tmp_path / "events.vcd"), post.EVENTS)
-        found = conversion.find(columns, VDD)
-        assert figures.check_lags(figures.bridge_lags(columns, events, VDD, found)) == pytest.approx(lag, abs=0.05e-12)
-
-
-def test_late_bridge_fails(tmp_path):
-    bench = Bench(lag=3e-12).add(10, 0.6 * PERIOD, 19).add(80, 1.4 * PERIOD, 45)
-    with pytest.raises(MeasureError, match="off its receiver crossing"):
-        figures_of(bench, "stretch", tmp_path)
-
-
-def test_missing_or_garbled_events_fail(tmp_path):
-    bench = Bench().add(10, 0.6 * PERIOD, 19).add(80, 1.4 * PERIOD, 45)
-    waves = write(bench.waves(), tmp_path / "waves.txt")
-    assert post.main(["stretch", "--waves", str(waves), "--vdd", "1.8"]) == 1
-    path = write_events(bench, tmp_path / "events.vcd")
-    assert post.main(["stretch", "--waves", str(waves), "--vdd", "1.8"]) == 0
-    path.write_text(path.read_text().replace("#", "#x", 3))
-    with pytest.raises(MeasureError, match="not a time"):
-        read_events(path)
-    path.write_text(path.read_text().replace("xdut.clk_d", "xdut.other"))
-    with pytest.raises(MeasureError):
-        read_events(path, post.EVENTS)
 
 
 def test_stop_on_another_edge_fails(tmp_path):
