@@ -1,7 +1,8 @@
 Ramp currents over the swing
 * Sink and source biased by dart_bias, each into its own voltage source on RAMP.
 * The supply sits 25 mV under {vdd}, the trough of the supply ripple. The sink is swept over RAMP
-* 0.40 to 1.25 V; the source from 0.40 V up to 0.36 V under the supply, or 1.25 V if lower.
+* 0.40 to 1.35 V, past the highest VSTART (1.29 V with fast transistors and high-resistance poly); the
+* source from 0.40 V up to 0.36 V under the supply, or 1.35 V if lower.
 * Prints VSTART; the comparator tail bias NT and its diode's current nt_ua; the bias current bias_ua; the
 * supply current of the three cells with the reference, the sink's 40 uA counted as if dumped to VDD,
 * supply_ua; the discharge current id_ua, the recharge current ic_ua and their ratio at VSTART; and each
@@ -31,8 +32,8 @@ VRC rc 0 1.0
 op
 let vst = v(vstart)
 let vtop = v(vdd)-0.36
-if vtop > 1.25
-  let vtop = 1.25
+if vtop > 1.35
+  let vtop = 1.35
 end
 echo "vstart = $&vst"
 let bias_ua = -1e6*i(vddb)
@@ -46,7 +47,7 @@ echo "nt_ua = $&nt_ua"
 print v(ng) v(nb) v(nc) v(pg) v(pb) v(pc) v(nt) v(xb.n) v(xb.g) v(xb.bp) v(xs.x) v(xs.xd) v(xs.xc) v(ipd) v(xp.x) v(xp.xd)
 set vs = $&vst
 set vt = $&vtop
-dc VRS 0.40 1.25 0.005
+dc VRS 0.40 1.35 0.005
 let id = -i(vrs)
 meas dc id_at find id at=$vs
 let id_spread = 100*(vecmax(id)-vecmin(id))/id_at
