@@ -21,6 +21,15 @@ BENCHES = {
 }
 PARALLEL = 2
 
+# Limits held at every crossing corner: the budgets of the blocks, and the cases that failed there once
+# (the reset switch gave 18 kOhm at ss_cold_rc_low). Each is (least, most); None is no bound.
+LIMITS = {
+    "ramp_currents": {"id_spread_pct": (None, 1.0), "ic_spread_pct": (None, 1.0), "ratio": (30.4, 33.6)},
+    "ramp_vstart": {"vstart_ripple_mv": (None, 0.5), "zout_1meg_kohm": (None, 3.0)},
+    "ramp_reset": {"ron_kohm": (None, 2.0), "reset_cycles": (None, 64.0)},
+    "latch_offset": {"ends_right": (2.0, None)},
+}
+
 
 def command(bench, corner, out):
     return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
@@ -40,6 +49,21 @@ def simulate(bench, corner, build):
         return None, f"signoff sim ended with exit code {done.returncode}; see {log}"
     figures = dict(part.split("=", 1) for part in line[1].split(", ") if "=" in part)
     return figures, ""
+
+
+def misses(bench, corner, figures, limits=LIMITS):
+    """Each limit of the bench that its figures at the corner miss, or cannot show, as text."""
+    found = []
+    for name, (least, most) in limits.get(bench, {}).items():
+        text = (figures or {}).get(name)
+        try:
+            value = float(text)
+        except (TypeError, ValueError):
+            found.append(f"{bench} at {corner}: {name} is {'missing' if text is None else repr(text)}, so its limit cannot be judged")
+            continue
+        if (least is not None and value < least) or (most is not None and value > most):
+            found.append(f"{bench} at {corner}: {name} = {value:g}, outside {least} to {most}")
+    return found
 
 
 def corner_table(config):
@@ -85,10 +109,18 @@ def main(argv=None):
                 failed += 1
                 lines.append(f"\nNo figures at {corner}: {results[bench, corner][1]}")
         lines.append("")
+
+    # Hold the limits
+    lines += ["## Limits", "", "| bench | figure | least | most |", "|---|---|---|---|"]
+    lines += [f"| {bench} | {name} | {least} | {most} |" for bench, names in LIMITS.items() for name, (least, most) in names.items()]
+    missed = [line for bench, corner in jobs for line in misses(bench, corner, results[bench, corner][0])]
+    lines += [""] + ([f"Missed: {line}" for line in missed] or ["Every limit is met at every crossing corner."]) + [""]
     Path(arguments.table).write_text("\n".join(lines))
     print(f"wrote {arguments.table}")
-    if failed:
-        print(f"Error: {failed} of {len(jobs)} runs gave no figures")
+    for line in missed:
+        print(f"Missed: {line}")
+    if failed or missed:
+        print(f"Error: {failed} of {len(jobs)} runs gave no figures, and {len(missed)} limits were missed")
         return 1
     return 0
 
