@@ -70,15 +70,30 @@ def subcircuits_used(lines):
     return called - defined
 
 
+def without_cells(lines, names):
+    """The lines less the definitions of the named subcircuits, as the sign-off command drops a deck's own copies."""
+    kept, dropping = [], False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            dropping = True
+        if not dropping:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            dropping = False
+    return kept
+
+
 def write_deck(deck, root, folder, header, netlist, parameters, title):
     """A deck in its own run folder on the sign-off header and netlist, with parameters set ahead of its body."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = expand(deck, root, folder)
 
-    # Check that the netlist holds every cell
+    # Take every cell that the netlist holds from it, and check that it holds the rest
     have = {words[1].lower() for words in (line.split() for line in Path(netlist).read_text().split("\n"))
             if len(words) > 1 and words[0].lower() == ".subckt"}
+    body = without_cells(body, have)
     if missing := sorted(subcircuits_used(body) - have):
         raise MeasureError(f"the bench's cell list lacks {', '.join(missing)}, which {deck} instantiates")
 

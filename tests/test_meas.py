@@ -336,6 +336,15 @@ def test_deck_reads_includes_and_links_the_logic(tmp_path):
     assert (tmp_path / "run" / "logic.vvp").resolve() == (tmp_path / "build" / "Logic.vvp").resolve()
 
 
+def test_deck_takes_a_listed_cell_from_the_netlist(tmp_path):
+    # The deck's own copy of divider, which calls a kit device, gives way to the netlist's
+    deck = small_decks(tmp_path, ".subckt divider top bottom\nXR top bottom kit_resistor\n.ends divider\nX1 a 0 divider")
+    path = runs.write_deck(deck, tmp_path, tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", {}, "Run")
+    text = path.read_text()
+    assert "kit_resistor" not in text and ".subckt divider" not in text
+    assert "X1 a 0 divider" in text
+
+
 def test_deck_with_a_cell_missing_from_the_netlist_fails(tmp_path):
     deck = small_decks(tmp_path, "X1 a 0 divider\nX2 a 0 absent_cell")
     with pytest.raises(MeasureError, match="lacks absent_cell"):
