@@ -9,11 +9,14 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 3. **Follower gate below VSS at ss_cold.** A pfet_01v8 follower needs V_SG of about 1.1 V at a 1.17 V output. Fix: low-threshold replica and follower (gate at 0.55 V at ss_cold).
 4. **Reset switch open at ss_cold.** With its n-well on VDD the reset PMOS gave 19 kOhm at 1.1 V. Fix: n-well on VSTART and W=10, for 1.2 kOhm.
 5. **First conversion after idle off by 0.47 LSB.** With static cascode gates, the node between an open switch and its RAMP cascode crept in subthreshold for as long as the switch was open, so the charge it later took from RAMP depended on the idle time (stretch 33.07 against a slope ratio of 32.2). Fix: the RAMP cascode's gate is switched off with DIS (CHG).
-6. **Switched gates kicked their nodes.** Cascode gate and switch changing together pushed the node under the cascode 0.3 V below VSS, and the gate charge made NC sag 30 mV over five conversions (stretch 31.19). Fix: 50 kOhm (sink) and 100 kOhm (source) in each switch gate, so the cascode is off before its switch opens, and NC and PC filters of 100 kOhm with 15 pF.
+6. **Switched gates kicked their nodes.** Cascode gate and switch changing together pushed the node under the cascode 0.3 V below VSS, and the gate charge made NC sag 30 mV over five conversions (stretch 31.19). Fix: 50 kOhm (sink) and 100 kOhm (source) in each switch gate, so the cascode is off before its switch opens, and NC and PC filters of 100 kOhm with 15 pF. The sink has since lost its switches (item 11); the source keeps this fix.
 7. **Cascode gain against gate charge.** A small RAMP cascode (W=10 L=0.15) left 7 fF more on RAMP while discharging (stretch 31.13); a long one (W=40 L=0.5) drew so much charge from NC that the first conversion after idle moved 3.7 ns. Fix: W=28 L=0.35, about 4 fF, stretch 31.71.
 8. **VSTART spread 20 mV sigma.** The bias PMOS mirror at L=4 dominated. Fix: L=8 at twice the width.
 9. **Reset release stepped RAMP by +2.6 to +4.7 mV.** A wider NMOS made it worse. Fix: a half-size PMOS dummy driven by RST takes the charge back (-1.2 to -2.4 mV, a fixed offset).
 10. **VSTART overshot 4 mV for 200 ns after a reset from the bottom of a discharge.** The follower ties its gate G to VSTART through about 0.4 pF (gate to channel and to its n-well on VSTART), against 0.1 pF from G to anything quiet, so G followed the 25 mV dip and the follower stayed on. VSTART came back only as fast as the 0.4 uA replica recharged G, then overshot. Fix: 11.6 pF of MOS capacitance from G to VSS; G now moves less than 1 mV and the follower's current source recharges VSTART with no overshoot (reset bench, idle 54 cycles at every corner).
+11. **Start and stop of the discharge on unequal edges.** The RAMP cascode's gate rose through its pass gate's 0.4 ns RC about 0.7 ns after the capture receiver, and the discharge stopped about 0.3 ns after E0, so the codes sat 1.1 LSB under round(32 dt/T) at tt. Fix: the sink is steered by its two cascodes' gates, driven in opposite directions from the gate latch by inverters whose high level is NCD; the current moves where the two gates cross, at the same point of the edges at both ends of the interval (codes within 1 LSB of 32 dt/T at every corner).
+12. **The sink's cascode gates sagged NC.** Each gate takes about 45 fC at each rise. Drawn from the filtered NC (100 kOhm), the charge sagged NC and the output units' drain by 20 mV over five back-to-back conversions, the drain coupled into NB, and a conversion repeated back to back crossed 45 ps (tt) to 51 ps (ss_cold) earlier, input-referred, than the first one from idle. Fix: the drivers take their high level from NCD, the unfiltered diode node of NC's generator, now at 10 uA with 2 pF, which recovers in about 40 ns; the history figure fell to 3.1 to 7.3 ps over the three corners.
+13. **Reset switch at 18 kOhm at a crossing corner.** With slow transistors at -40 C and low-resistance poly, VSTART falls to 0.91 V, where neither the standard PMOS nor the NMOS of the reset switch conducted well (crossing run of the reset bench). Fix: low-threshold PMOS, NMOS and dummy, 1.5 kOhm there and 0.47 to 0.75 kOhm at the three corners.
 
 ## Comparator
 
@@ -31,17 +34,20 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 2. **Two logic instances in one run crash.** Icarus holds one simulation a process. Fix: one dart_top a deck.
 3. **d_cosim's own delay of 1 ns.** Fix: delay=10p on the model, like the bridges.
 4. **RST_N low from time 0 gives no edge.** Fix: the clocked flops reset on the first clock edge while RST_N is low, and DIS, CHG, RST and DONE are gated by RST_N directly.
-5. **VSTART ran 150 mV up over the first microsecond, and the first capture read code 29 at 0.6 T.** d_cosim starts every output low and reports only changes, so at the operating point both steering switches of the sink were open and its mirror drain sat at 0 V; when DISB closed, the drain's step kicked NB through the mirror's gate-drain capacitance, and NB's 1.9 us filter carried the error into every bias current. Fix: the logic gives one signal a switch and inverting bridges make the complements, and the reset switch is driven by its off state, so the operating point is the idle state.
+5. **VSTART ran 150 mV up over the first microsecond, and the first capture read code 29 at 0.6 T.** d_cosim starts every output low and reports only changes, so at the operating point both steering switches of the sink were open and its mirror drain sat at 0 V; when DISB closed, the drain's step kicked NB through the mirror's gate-drain capacitance, and NB's 1.9 us filter carried the error into every bias current. Fix: the logic gives one signal a switch and inverting bridges make the complements, and the reset switch is driven by its off state, so the operating point is the idle state. The inverting bridges have since gone: every complement now comes from a kit cell, and the operating point is still the idle state (item 11).
 6. **The last interval of the code bench read code 16 at ss_cold.** The capture 60 ps after a falling clock edge came before it at the logic: the buf_2 receivers' fall delay exceeded their rise delay by 62 ps at ss_cold. Fix: clock buffers as receivers, within 21 ps; the post scripts now also fail a conversion whose STOP does not follow the bench's own E0.
 7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is 50 ps, longer than the benches' 20 ps longest step.
 8. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
 9. **A capture converted while DONE was low.** accept rose at the end of the reset cycles even while a capture from the last cycle before it waited for its classification, so a capture just after was converted with DONE low. The waiting capture then took the converted one's classification (MISS low) and the converted one was flagged. Fix: accept also stays low until every capture that the clock domain has counted is classified. It compares the sampled count, so it never moves at a capture edge, where the gate latch's enable must hold.
 10. **Four capture edges in one clock period read as none.** The capture count is a 2-bit Gray code, so four edges between two rising clock edges leave the count where it was: DONE rises during the conversion that the first edge started, and MISS is not raised (five edges read as one). Fix: the count stops three ahead of the classified ones, so a burst never wraps it; every capture past the first of a burst is a miss anyway (burst case of the testbench).
+11. **The gate latch did not set.** Three minimum inverters made the capture's edge pulse about 60 ps long, shorter than the latch's own loop, so the latch's output rose half way and fell back. Fix: a clock delay buffer sets a pulse of 0.5 to 1 ns, and each gate's enable is held by a latch from the receiver's edge, so an enable that rises after a capture edge cannot take that capture late.
+12. **E0 one period late for a capture 60 ps before a falling edge.** The logic sampled the gate latch at the clock receiver's falling edge, but the latch sets about 0.2 ns (tt) to 0.33 ns (ss_cold) after its capture receiver, so such a capture was seen one falling edge later and converted as 1.5 T + 60 ps (design review finding R15). Fix: the logic's clock passes a replica of the latch's set path (the same two cells with the same loads); the boundary now sits within 5 ps of the falling edge at the three corners.
 
 ## Benches
 
 1. **The ripple figure was mostly history.** Each rippled conversion was held against the first conversion of the same run, the only one that starts from the operating point. In a ripple-free run of the same sequence at tt, the second conversion's crossing came 0.6 ns (19 ps at the input) later than the first's. Fix: the ripple bench runs its sequence twice, with and without the ripple, and takes the shift conversion by conversion; the history is a row of its own (history bench).
 2. **A second analysis in one ngspice run converts nothing.** An `alter` of the ripple sources followed by a second `tran`, and a `reset` followed by `tran`, both found the logic dead: Icarus printed "This VVP simulation has already run and can not be reused", d_cosim saw no inputs or outputs, and DONE stayed low. Fix: the ripple bench writes its two decks and runs them as two ngspice processes at once (meas/ripple.py).
+3. **The ripple command bench found the bias twice.** Its deck reads the bench fixture, which includes the bias cell's own file, and its check counted the kit devices inside as cells missing from the sign-off netlist. Fix: the command bench takes every cell that the sign-off netlist holds from it and drops the deck's own copy, as the sign-off command does for deck benches.
 
 ## Layout
 
