@@ -9,7 +9,7 @@ KLAYOUT ?= klayout
 IVERILOG_FLAGS := -g2012 -Wall
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := dart_cap dart_reset dart_latch
+DRAWN := dart_cap dart_reset dart_latch dart_sink dart_source
 
 .PHONY: all logic logic-bench logic-test test demo crossings layout layout-plots check signoff clean
 

@@ -54,13 +54,4 @@ XMC1 XC NB VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=5 nf=2 ad=2.18 as=4.35 pd=15.5
 XMC2 XC NB VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=5 nf=2 ad=2.18 as=4.35 pd=15.58 ps=31.16
 XCC IPD NC XC VSS sky130_fd_pr__nfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* Wire loads
-CW_IREF IREF VSS 5f
-CW_X X VSS 8f
-CW_GR GR VSS 2f
-CW_GV GV VSS 2f
-CW_XD XD VSS 4f
-CW_XC XC VSS 4f
-CW_RAMP RAMP VSS 3f
-CW_IPD IPD VSS 10f
 .ends dart_sink

@@ -48,10 +48,4 @@ XGRN GR CHG PC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * pull-up: fast, ahead of the switch gate's 0.4 ns
 XGRU GR CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Wire loads
-CW_IPD IPD VSS 5f
-CW_X X VSS 3f
-CW_GR GR VSS 2f
-CW_XD XD VSS 6f
-CW_RAMP RAMP VSS 3f
 .ends dart_source

@@ -188,6 +188,21 @@ proc dart::column {name j} {
     return [snap [expr {[get $name x] + $offset}]]
 }
 
+# Generator geometry of a high-po resistor, by width: bar pitch, end contact
+# below the bar's end, guard ring outside the outer bar, and the end contact
+# beyond a straight bar (measured on the generator's output)
+proc dart::resistor {name} {
+    set geometry {
+        res_high_po_0p35 {0.83 -1.08 0.74 1.0}
+        res_high_po_0p69 {1.17 0.26 0.91 {}}
+    }
+    set model [get $name model]
+    if {![dict exists $geometry $model]} {
+        error "$name: no geometry for $model"
+    }
+    return [dict get $geometry $model]
+}
+
 # Centre of a terminal: d, s (middle of the first drain or source column),
 # gn, gs (gate contact above or below the first finger, li only)
 proc dart::pin {name terminal} {
@@ -206,20 +221,33 @@ proc dart::pin {name terminal} {
             }
         }
         res {
-            # high-po snake of an even number of bars, 1.17 um apart, both
-            # ends below: a on the first bar, b on the last; ring is the
-            # middle of its guard ring's left side
+            # high-po snake of an even number of bars, both ends below: a on
+            # the first bar, b on the last; or one straight bar, a below and
+            # b above. ring is the middle of the guard ring's left side.
+            lassign [resistor $name] pitch end ring straight
             set nx [get $name nx]
+            set l [get $name l]
+            set side [expr {[get $name mirror] ? -1 : 1}]
+            set half [expr {($nx - 1) * $pitch / 2.0}]
+            set ring [expr {$x - $half - $ring}]
+            if {$nx == 1 && ![get $name snake]} {
+                if {$straight eq {}} {
+                    error "$name: no straight bar of [get $name model] is placed"
+                }
+                set reach [expr {$l / 2.0 + $straight}]
+                switch $terminal {
+                    a {return [list [snap $x] [snap [expr {$y - $reach}]]]}
+                    b {return [list [snap $x] [snap [expr {$y + $reach}]]]}
+                    ring {return [list [snap $ring] [snap $y]]}
+                }
+            }
             if {![get $name snake] || $nx % 2} {
                 error "$name: only snakes of an even number of bars are placed"
             }
-            set l [get $name l]
-            set side [expr {[get $name mirror] ? -1 : 1}]
-            set end [expr {$y - $l / 2.0 - 0.26}]
-            set ring [expr {$x - ($nx - 1) * 0.585 - 0.91}]
+            set end [expr {$y - $l / 2.0 - $end}]
             switch $terminal {
-                a {return [list [snap [expr {$x - $side * ($nx - 1) * 0.585}]] [snap $end]]}
-                b {return [list [snap [expr {$x + $side * ($nx - 1) * 0.585}]] [snap $end]]}
+                a {return [list [snap [expr {$x - $side * $half}]] [snap $end]]}
+                b {return [list [snap [expr {$x + $side * $half}]] [snap $end]]}
                 ring {return [list [snap $ring] [snap $y]]}
             }
         }
@@ -258,6 +286,27 @@ proc dart::drop {name terminal y {layer m2}} {
     }
 }
 
+# Gate contacts of every finger on one side (n above, s below) joined on li,
+# li from their middle out to y, and a via to layer there; returns {x y}
+# The via's li pad is wider than the riser, so it either sits on the contact
+# or leaves a full li space to it.
+proc dart::gate {name side y {layer m1}} {
+    set nf [get $name nf]
+    lassign [pin $name g$side] first contact
+    set reach [expr {abs($y - $contact)}]
+    if {$reach > 0.001 && $reach < 0.34} {
+        error "$name: gate via at $y is [format %.3f $reach] um from its contact"
+    }
+    set last [snap [expr {([column $name [expr {$nf - 1}]] + [column $name $nf]) / 2.0}]]
+    set middle [snap [expr {($first + $last) / 2.0}]]
+    wire li $first $contact $last $contact
+    wire li $middle $contact $middle $y
+    if {$layer ne "li"} {
+        via $middle $y li $layer h
+    }
+    return [list $middle $y]
+}
+
 # Block
 proc dart::begin {name ports} {
     set dart::ports $ports
@@ -290,6 +339,13 @@ proc dart::check {name} {
     set count 0
     foreach {why boxes} [drc listall why] {
         puts "$name: $why ([llength $boxes]): [lrange $boxes 0 3]"
+
+        # every box in um, with DART_DRC_ALL set
+        if {[info exists ::env(DART_DRC_ALL)]} {
+            foreach box $boxes {
+                puts "    [lmap value $box {expr {$value * 0.005}}]"
+            }
+        }
         incr count [llength $boxes]
     }
     puts "$name: Magic DRC, full rules: $count errors"
@@ -314,15 +370,16 @@ proc dart::dart_cap {} {
 # Ramp reset switch
 proc dart::dart_reset {} {
     begin dart_reset {VDD VSS RST RSTB RAMP VSTART}
-    device XP pfet_01v8 2.0 6.0 {w 10 l 0.15}
-    device XPD pfet_01v8 3.6 6.0 {w 5 l 0.15}
-    device XN nfet_01v8 6.5 6.0 {w 2 l 0.15}
+    device XP pfet_01v8_lvt 2.0 6.0 {w 10 l 0.35}
+    device XPD pfet_01v8_lvt 3.6 6.0 {w 5 l 0.35}
+    device XN nfet_01v8_lvt 6.5 6.0 {w 2 l 0.15}
 
     # n-well on VSTART, substrate on VSS
     well 0.2 0 4.5 12.0
     tap n 0.7 1.0 0.7 11.0
     tap p 7.8 4.5 7.8 7.5
     via 7.8 6.0 m1 m2
+    wire m2 7.8 6.0 7.8 6.8
 
     # RAMP
     set y 6.6
@@ -358,9 +415,295 @@ proc dart::dart_reset {} {
     port_label VSTART m2 5.0 5.4
     port_label RST m2 5.0 9.4
     port_label RSTB m2 2.0 12.2
-    port_label VSS m2 7.8 6.0
+    port_label VSS m2 7.8 6.7
     port_label VDD m1 8.8 11.8
     finish dart_reset
+}
+
+# Ramp sink
+# The twelve mirror units stand in one row between two dummies, with the
+# cascodes and the resistor on the left and the steering cascodes and their
+# gate drivers on the right, away from NB and NG.
+proc dart::dart_sink {} {
+    begin dart_sink {VDD VSS IREF NG NB NC NCD DIS DISB RAMP IPD}
+
+    # mirror row: C O O D O O O O D O O C, every group centred on the row
+    # Each unit is two fingers of 7.5 um (the schematic's w is the total),
+    # its drain in the middle column and VSS on the outer two.
+    set pitch 11.4
+    set drains {XMC -1.2 XMD 0.0 XMO 1.2}
+    set gates {XMC 5.6 XMD 6.4 XMO 5.6}
+    set order {XDUMMY1 XMC1 XMO1 XMO2 XMD1 XMO3 XMO4 XMO5 XMO6 XMD2 XMO7 XMO8 XMC2 XDUMMY2}
+    foreach name $order {
+        set x [expr {[lsearch $order $name] * $pitch}]
+        device $name nfet_01v8 $x 0 {w 7.5 l 5 nf 2}
+        drop $name 0 -5.6 m1
+        drop $name 2 -5.6 m1
+        set group [string range $name 0 2]
+        if {$group eq "XDU"} {
+            drop $name 1 -5.6 m1
+            gate $name s -4.6
+        } else {
+            drop $name 1 [dict get $drains $group]
+            set bus [dict get $gates $group]
+            gate $name n 4.6
+            wire m1 $x 4.6 $x $bus
+            via $x $bus m1 m2
+        }
+    }
+    tap p -12.0 -5.6 154.5 -5.6
+
+    # X, XD and XC along the row, NB and NG above it
+    wire m2 22.8 1.2 160.24 1.2
+    wire m2 -10.18 0.0 102.6 0.0
+    wire m2 -7.68 -1.2 136.8 -1.2
+    wire m2 11.4 5.6 136.8 5.6
+    path m2 {-14.0 11.0 -14.0 6.4 102.6 6.4}
+
+    # cascodes of the diode and copy legs, gates on NC
+    device XCD nfet_01v8 -10.5 0 {w 7 l 0.35}
+    device XCC nfet_01v8 -8.0 0 {w 7 l 0.35}
+    drop XCD s 0.0
+    drop XCC s -1.2
+    drop XCD d -2.4
+    drop XCC d -2.4
+    wire m2 -8.32 -2.4 -8.32 -3.4
+    gate XCD n 4.6
+    gate XCC n 4.6
+    wire m1 -10.5 4.6 -8.0 4.6
+
+    # reference resistor: IREF below, NG above, guard ring to VSS
+    device XRG res_high_po_0p35 -14.0 0 {l 20 nx 1 snake 0 guard 1}
+    lassign [pin XRG a] x y
+    via $x $y m1 m2
+    path m2 [list $x $y $x -2.4 -10.82 -2.4]
+    lassign [pin XRG b] x y
+    via $x $y m1 m2
+    lassign [pin XRG ring] left
+    set right [expr {2 * -14.0 - $left}]
+    via $right -5.6 li m1
+    wire m1 $right -5.6 -12.0 -5.6
+
+    # steering cascodes, alike and side by side: X outside, drain in the middle
+    # RAMP leaves downwards, the gates upwards.
+    device XCV nfet_01v8 157.0 0 {w 14 l 0.35 nf 2}
+    device XCR nfet_01v8 159.6 0 {w 14 l 0.35 nf 2}
+    foreach name {XCV XCR} {
+        drop $name 0 1.2
+        drop $name 2 1.2
+        drop $name 1 -8.6
+        gate $name n 7.7 m2
+    }
+    wire m2 159.6 -8.6 161.0 -8.6
+    wire m2 157.0 -8.6 155.6 -8.6
+
+    # substrate ties beside the cascodes and under the drivers
+    tap p 154.5 -5.6 154.5 8.8
+    tap p 154.5 8.8 158.6 8.8
+
+    # gate drivers: n-channel row, drains on the gate risers
+    device XGVN nfet_01v8 157.395 10.0 {w 0.42 l 0.5}
+    device XGRN nfet_01v8 159.205 10.0 {w 0.42 l 0.5} h
+    foreach name {XGVN XGRN} {
+        drop $name d 10.0
+        drop $name s 8.8 m1
+        gate $name n 10.9
+    }
+
+    # p-channel row in its own n-well on NCD
+    device XGVP pfet_01v8_lvt 157.32 15.0 {w 4 l 0.35}
+    device XGRP pfet_01v8_lvt 159.28 15.0 {w 4 l 0.35} h
+    foreach name {XGVP XGRP} {
+        drop $name d 15.0
+        drop $name s 17.9 m1
+        gate $name s 12.3
+    }
+    well 156.3 12.3 160.5 18.4
+    tap n 156.8 17.9 160.0 17.9
+    wire m1 160.0 17.9 161.0 17.9
+
+    # GV and GR up from the cascode gates; DIS and DISB between the rows
+    wire m2 157.0 7.7 157.0 15.0
+    wire m2 159.6 7.7 159.6 15.0
+    path m1 {157.395 10.9 157.395 11.6 157.32 11.6 157.32 12.3}
+    path m1 {159.205 10.9 159.205 11.6 159.28 11.6 159.28 12.3}
+
+    port_label VDD m2 155.7 -8.6
+    port_label VSS m1 -12.7 -5.6
+    port_label IREF m2 -12.5 -2.4
+    port_label NG m2 -14.0 8.0
+    port_label NB m2 17.0 5.6
+    port_label NC m1 -9.25 4.6
+    port_label NCD m1 160.8 17.9
+    port_label DIS m1 157.395 11.4
+    port_label DISB m1 159.205 11.4
+    port_label RAMP m2 160.9 -8.6
+    port_label IPD m2 -8.32 -3.3
+    finish dart_sink
+}
+
+# x of a steering device of the source, dx from the output unit's drain
+proc dart::steer {dx} {
+    return [snap [expr {-5.145 + $dx}]]
+}
+
+# Ramp source
+# The nine mirror units stand in one row between two dummies, with the diode
+# leg's switch, cascode and resistor on the left; the steering switches, split
+# cascodes, their gate resistors and the RAMP cascode's driver sit above the
+# output unit in the middle.
+proc dart::dart_source {} {
+    begin dart_source {VDD VSS IPD PG PB PC CHG CHGB RAMP}
+
+    # mirror row: D D D D O D D D D, drains on the left column, VDD on the right
+    set pitch 11.6
+    set order {XDUMMY1 XMD1 XMD2 XMD3 XMD4 XMO XMD5 XMD6 XMD7 XMD8 XDUMMY2}
+    foreach name $order {
+        set x [expr {([lsearch $order $name] - 5) * $pitch}]
+        device $name pfet_01v8 $x 0 {w 30 l 10}
+        drop $name 1 16.6 m1
+        switch [string range $name 0 2] {
+            XDU {
+                drop $name 0 16.6 m1
+                gate $name n 16.6 li
+            }
+            XMD {
+                drop $name 1 -16.8 m1
+                drop $name 0 -6.0
+                gate $name s -15.9 m2
+                wire m2 $x -15.9 $x -17.8
+                via $x -17.8 m2 m3
+            }
+            XMO {
+                drop $name 1 -16.8 m1
+                drop $name 0 10.0
+                gate $name s -15.9 m2
+                wire m2 $x -15.9 $x -18.8
+            }
+        }
+    }
+
+    # n-well taps round every unit and beside the diode leg's devices
+    # A tap above and below is not enough: the middle of a 30 um unit is
+    # more than 15 um from both (latch-up rule LU.3).
+    tap n -68.3 16.6 63.3 16.6
+    tap n -68.3 -16.8 63.3 -16.8
+    foreach x {-64.2 -52.2 -40.6 -29.0 -17.4 -5.8 5.8 17.4 29.0 40.6 52.2} {
+        tap n $x -16.8 $x 16.6
+    }
+    well -69.0 -17.3 64.0 17.2
+
+    # XD along the row, PG under it
+    wire m2 -65.28 -6.0 41.255 -6.0
+    wire m3 -72.0 -17.8 46.4 -17.8
+
+    # always-on switch and cascode of the diode leg
+    device XSD pfet_01v8 -65.5 0 {w 8 l 0.15}
+    device XCD pfet_01v8 -67.5 0 {w 16 l 0.35}
+    drop XSD s -6.0
+    drop XSD d 2.0
+    drop XCD s 2.0
+    wire m2 -67.18 2.0 -65.72 2.0
+    drop XCD d 6.0
+    gate XSD n 4.8 m2
+    gate XCD s -8.8 m3
+
+    # diode resistor: PG below, IPD above, guard ring to VSS
+    device XRG res_high_po_0p35 -72.0 0 {l 20 nx 1 snake 0 guard 1}
+    lassign [pin XRG a] x y
+    via $x $y m1 m3
+    wire m3 $x $y $x -17.8
+    lassign [pin XRG b] x y
+    via $x $y m1 m2
+    path m2 [list $x $y -67.82 $y -67.82 6.0]
+    lassign [pin XRG ring] left
+    set right [expr {2 * -72.0 - $left}]
+    via $right 4.8 li m2
+    wire m2 $right 4.8 -65.5 4.8
+
+    # switches over the output unit's drain: X between them, gates below
+    device XSV pfet_01v8 [steer -1.5] 21.0 {w 1 l 0.15}
+    device XSR pfet_01v8 [steer 1.5] 21.0 {w 1 l 0.15} h
+    foreach name {XSV XSR} {
+        drop $name s 21.0
+        gate $name s 20.18
+    }
+    path m2 [list [steer 0] 10.0 [steer 0] 21.0]
+    wire m2 [steer -1.28] 21.0 [steer 1.28] 21.0
+
+    # split cascodes on the switch drains
+    device XCV pfet_01v8 [steer -2.0] 25.5 {w 2 l 0.35}
+    device XCR pfet_01v8 [steer 2.0] 25.5 {w 2 l 0.35} h
+    wire m1 [steer -1.72] 21.5 [steer -1.72] 24.6
+    wire m1 [steer 1.72] 21.5 [steer 1.72] 24.6
+
+    # RAMP cascode gate driver: pull-up in the well, pull-down outside it
+    device XGRU pfet_01v8 [steer -1.0] 30.0 {w 0.42 l 0.15} h
+    device XGRN nfet_01v8 [steer 2.6] 30.0 {w 0.42 l 0.15}
+    well [steer -3.6] 17.0 [steer 3.0] 27.3
+    well [steer -3.6] 27.3 [steer -0.2] 31.0
+
+    # GR: cascode gate up to both drains
+    gate XCR n 26.82
+    wire m1 [steer 2.0] 26.82 [steer 2.0] 30.0
+    wire m1 [steer -0.78] 30.0 [steer 2.38] 30.0
+
+    # CHG on both driver gates
+    gate XGRU n 30.9
+    gate XGRN n 30.9
+    wire m1 [steer -1.0] 30.9 [steer 2.6] 30.9
+
+    # switch gate resistors, the switch ends inside
+    device XRSV res_high_po_0p35 [steer -8.0] 29.0 {l 17.25 nx 6 snake 1 guard 1}
+    device XRSR res_high_po_0p35 [steer 8.0] 29.0 {l 17.25 nx 6 snake 1 guard 1} h
+    foreach {resistor switch} {XRSV XSV XRSR XSR} {
+        lassign [pin $resistor b] x y
+        lassign [pin $switch gs] xs ys
+        via $x $y li m1
+        path m1 [list $x $y $x $ys $xs $ys]
+    }
+    lassign [pin XRSV a] x y
+    via $x $y li m2
+    path m2 [list $x $y $x 39.2 [steer 0.8] 39.2 [steer 0.8] 30.9]
+    via [steer 0.8] 30.9 m1 m2
+    lassign [pin XRSR a] x y
+    via $x $y li m2
+    wire m2 $x $y $x 19.6
+
+    # RAMP out to the right, below the gate wiring
+    drop XCR d 24.8
+    wire m2 [steer 2.32] 24.8 [steer 4.3] 24.8
+
+    # PC: diode leg's cascode, dump cascode and GR pull-down
+    gate XCV n 26.82 m3
+    via [steer 2.82] 30.0 m1 m3
+    path m3 [list -67.5 -8.8 -67.5 28.2 [steer 2.82] 28.2 [steer 2.82] 30.0]
+    wire m3 [steer -2.0] 26.82 [steer -2.0] 28.2
+
+    # VDD up to the pull-up
+    via [steer -3.4] 16.6 m1 m2
+    path m2 [list [steer -3.4] 16.6 [steer -3.4] 30.0 [steer -1.22] 30.0]
+    via [steer -1.22] 30.0 m1 m2
+
+    # VSS: cascode drain to the left ring, joined to the left end on m4
+    lassign [pin XRSV ring] left
+    set right [expr {2 * [steer -8.0] - $left}]
+    via $right 25.5 li m1
+    wire m1 [steer -2.32] 25.5 $right 25.5
+    via [steer -4.0] 25.5 m1 m4
+    via -69.0 4.8 m2 m4
+    path m4 [list -69.0 4.8 -69.0 40.0 [steer -4.0] 40.0 [steer -4.0] 25.5]
+
+    port_label VDD m2 [steer -3.4] 18.0
+    port_label VSS m2 -69.5 4.8
+    port_label IPD m2 -70.0 11.0
+    port_label PG m3 -50.0 -17.8
+    port_label PB m2 0.0 -18.7
+    port_label PC m3 -67.5 0.0
+    port_label CHG m2 [steer -4.0] 39.2
+    port_label CHGB m2 [steer 10.075] 20.0
+    port_label RAMP m2 [steer 4.2] 24.8
+    finish dart_source
 }
 
 # Comparator
@@ -626,7 +969,7 @@ proc dart::dart_latch {} {
 }
 
 if {[catch {
-    set blocks {dart_cap dart_reset dart_latch}
+    set blocks {dart_cap dart_reset dart_latch dart_sink dart_source}
     foreach block $blocks {
         dart::$block
     }

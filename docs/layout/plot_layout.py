@@ -7,6 +7,8 @@ import sys
 import pya
 
 WIDTH = 640
+LEAST_HEIGHT = 240
+MOST_WIDTH = 1600
 CUTS = {(66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (71, 44)}
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
@@ -18,7 +20,11 @@ def picture(gds, png):
     box = top.dbbox()
     if box.empty():
         raise RuntimeError(f"{gds} holds no shapes")
-    height = max(120, round(WIDTH * box.height() / box.width()))
+    # widen a long, flat block rather than shrink it below a readable height
+    width = WIDTH
+    if WIDTH * box.height() / box.width() < LEAST_HEIGHT:
+        width = min(MOST_WIDTH, round(LEAST_HEIGHT * box.width() / box.height()))
+    height = max(120, round(width * box.height() / box.width()))
 
     view = pya.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -38,8 +44,8 @@ def picture(gds, png):
 
     view.max_hier()
     view.zoom_box(box.enlarged(0.5, 0.5))
-    view.save_image(png, WIDTH, height)
-    print(f"plot_layout: {png} ({WIDTH} x {height}, {os.path.getsize(png)} bytes)")
+    view.save_image(png, width, height)
+    print(f"plot_layout: {png} ({width} x {height}, {os.path.getsize(png)} bytes)")
 
 
 def main():

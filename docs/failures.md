@@ -55,3 +55,9 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 8. **Snake length off the 10 nm grid.** Magic extracts a four-bar snake as 4 bars + 0.57 um, but bars of 24.545 um came out as 99.22 um, not 98.75. Fix: bars on the 10 nm grid (26.17 um, extracted 105.25 um), and the schematic says 105.25.
 9. **N-well short of the n-tap's end.** The well ended 0.095 um past the VDD tap rail (diff/tap.10 needs 0.18 um). Fix: a wider well.
 10. **MIM top plate counted against its bottom plate.** Magic's extraction adds 35 fF from the MIM's m4 top-plate connection to the m3 bottom plate under it, through the MIM layer that shields them in silicon. Not fixed: it is the same in discharge and recharge, so it moves the swing (about 5% less) and not the stretch factor.
+11. **Finger width read twice.** The kit's generator takes w as the width of one finger, while ngspice reads the schematic's w as the total of its nf fingers, so the sink's units (w=15 nf=2) and steering cascodes (w=28 nf=2) drawn as written would have come out twice as wide. It was found on the generator's output before the blocks were drawn. Fix: the script draws w/nf a finger (7.5 and 14 um), and LVS merges the fingers back into the schematic's device.
+12. **Gate via too close to its contact.** A gate's via, 0.045 to 0.155 um beyond the poly contact and joined to it by a narrower li riser, left a notch under the wider li pad (li.3 and li.c2, 48 errors in the sink's cascodes and drivers). Fix: the gate procedure puts the via on the contact or at least 0.34 um beyond it, and stops with an error otherwise.
+13. **Wells of the generator below the drawn well.** A pfet cell carries its own n-well 0.5 um past the gate's ends, so the sink's drivers had two device wells 0.67 um apart below the drawn well's edge (nwell.2a, hvi.5). Fix: the drawn well reaches past every generator well inside it.
+14. **Middle of a tall PMOS unit too far from a tap.** The source's units are 30 um tall, so their middle lies more than 15 um from tap strips above and below the row (LU.3, 26 errors). Fix: an n-well tap column between every two units and beside the diode leg's switch, so each unit sees the same taps.
+15. **The 0.35 um high-po snake is not the 0.69 um one.** Its end contacts lie inside the outer bars, so Magic extracts six bars of 17.25 um as 99.99 um (n bars less 4.16 um plus 0.13 um a bend), not as bars plus a bend allowance; a straight bar extracts at its drawn length. Fix: the resistor procedure keeps the pitch, end and ring offsets of each width, measured on the generator's output, and refuses a width it has none for.
+16. **Labels on a via.** A port label placed on a via's centre moved to the via layer ("Moving label ... to via1"). Fix: every label sits on plain metal, on a short stub where needed.
