@@ -24,22 +24,7 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-* Time points every half picosecond around each capture and E0 edge
-* adc_bridge takes an edge at the time point where it finds it, so the steps there must be short
-.param lead=60p teeth=200
-VCOMB1 comb1 0 pulse(0 1 {tc1-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB2 comb2 comb1 pulse(0 1 {k1*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB3 comb3 comb2 pulse(0 1 {tc2-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB4 comb4 comb3 pulse(0 1 {k2*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB5 comb5 comb4 pulse(0 1 {tc3-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB6 comb6 comb5 pulse(0 1 {k3*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB7 comb7 comb6 pulse(0 1 {tc4-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB8 comb8 comb7 pulse(0 1 {k4*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB9 comb9 comb8 pulse(0 1 {tc5-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB10 comb10 comb9 pulse(0 1 {k5*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-RCOMB comb10 0 1k
-
-.tran 20p {tstop} 0 20p
+.tran 50p {tstop} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

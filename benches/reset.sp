@@ -23,16 +23,7 @@ VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd}
 + {reset_at-50p} {vdd} {reset_at+50p} 0 {reset_at+period-50p} 0 {reset_at+period+50p} {vdd})
 RRSTN rstn_src rst_n 50
 
-* Time points every half picosecond around each capture and E0 edge
-* adc_bridge takes an edge at the time point where it finds it, so the steps there must be short
-.param lead=60p teeth=200
-VCOMB1 comb1 0 pulse(0 1 {tc1-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB2 comb2 comb1 pulse(0 1 {k1*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB3 comb3 comb2 pulse(0 1 {tc3-lead} 0.5p 0.5p 0.5p 2p {teeth})
-VCOMB4 comb4 comb3 pulse(0 1 {k3*period-lead} 0.5p 0.5p 0.5p 2p {teeth})
-RCOMB comb4 0 1k
-
-.tran 20p {tstop} 0 20p
+.tran 50p {tstop} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

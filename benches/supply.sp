@@ -20,7 +20,7 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-.tran 20p {tstop} 0 20p
+.tran 50p {tstop} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

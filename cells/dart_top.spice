@@ -77,14 +77,14 @@ XDCHGB chg_b VSS VSS VDD VDD chg_b_g sky130_fd_sc_hd__buf_2
 
 * Control logic
 * Thresholds at vdd/2 and 10 ps delays: default bridges pass each edge through UNKNOWN and count it twice.
-* The logic's 50 ps delay is longer than the 20 ps longest step of the benches, so d_cosim never has to
+* The logic's 100 ps delay is longer than the 50 ps longest step of the benches, so d_cosim never has to
 * cut back a step that Icarus has already run past (ngspice reports a time reversal then).
 * No bridge output drives a switch: the logic's outputs only open the latch's gates, hold the reset
 * switch open and start the recharge. The operating point is taken before the logic's first event, with
 * every logic output low, which is the idle state: latch clear, reset switch closed, sink dumped.
 .model dart_receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model dart_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-.model dart_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dart_ctrl.vvp"] delay=50p
+.model dart_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dart_ctrl.vvp"] delay=100p
 ARECEIVE [clk_logic capture_rx rst_n_rx cmp gate] [clk_d capture_d rst_n_d cmp_d gate_d] dart_receiver
 ALOGIC [clk_d capture_d rst_n_d cmp_d gate_d]
 + [accept_d e0_enable_d hold_d chg_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d]

@@ -104,14 +104,28 @@ covers it. Its status today is kept in the review table of the documentation (``
 Changes made during design
 --------------------------
 
-These change the plan and have not yet had a review of their own. Each is covered by the run named.
+These change the plan. The first four came with the first whole circuit; the rest came with the gate
+latch, the corners and the drawn core, and were reviewed as the next section shows. Each is covered by the
+run named.
 
-- The RAMP-side cascode of the sink and of the source has its gate switched with DIS (CHG), through a
-  gate resistor, because the node under a static cascode crept while its switch was open and moved the
-  first conversion after idle by 0.47 LSB (stretch and code benches).
+- The RAMP-side cascode of the source has its gate switched with CHG, through a gate resistor, because
+  the node under a static cascode crept while its switch was open and moved the first conversion after
+  idle by 0.47 LSB (stretch and code benches).
 - The recharge starts on the falling edge after E0 rather than at E0. This half period is the +0.5 LSB
   of R8, set by the clock instead of a comparator offset (logic test's rounding case, code bench).
-- The logic drives the switches with one signal each, and their complements come from inverting bridges,
-  because d_cosim starts every output low and the operating point otherwise had both steering switches
-  of the sink open (every bench's start).
 - The logic drives the reset switch through its off state, so the operating point holds RAMP at VSTART.
+- The two edges that bound the interval pass through a gate latch of kit cells at transistor level in
+  the top level, set by the capture receiver and cleared by the clock receiver (R12), with edge pulses of
+  a clock delay buffer and enables held by latches while the receiver is high; every switch complement
+  comes from a kit cell, and no bridge drives a switch (netlist test, code and ripple benches).
+- The sink is steered by the gates of its two cascodes, which share the output units' drain, instead of
+  by switches at that drain: the drain then carries 40 uA at all times, and the discharge starts and stops
+  where the two gates cross, on equal edges at both ends of the interval (R16; code bench).
+- The sink's cascode gates are driven from NCD, the unfiltered diode node of NC's generator (10 uA), because
+  their charge sagged the filtered NC and moved a back-to-back conversion by up to 51 ps (history bench).
+- The logic's clock passes a replica of the gate latch's set path, so the falling-edge sample of the latch
+  puts E0's boundary at the falling clock edge itself (R15; code bench's first interval).
+- The logic counts captures in Gray code, classifies them two rising edges later, and flags as MISS every
+  capture that the gate latch did not take (R14; logic test's sweep, miss and burst cases).
+- The reset switch uses low-threshold devices, because VSTART falls to 0.91 V with slow transistors,
+  cold, and low-resistance poly, where the standard devices gave 18 kOhm (crossing runs).

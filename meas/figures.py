@@ -15,7 +15,7 @@ BACK_TO_BACK_CYCLES = 4
 
 
 def code_errors(conversions):
-    """Raw error, error after a gain and offset fit through the first and last conversion, gain, intercept and offset, in LSB."""
+    """Raw error, error after a gain and offset fit through the first and last conversion, the fit's gain and intercept, and the codes' mean offset, in LSB."""
     if len(conversions) < 3:
         raise MeasureError(f"the code bench needs at least 3 conversions, and found {len(conversions)}")
     for conversion in conversions:
@@ -35,10 +35,11 @@ def code_errors(conversions):
     intercept = code[first] - gain * ideal[first]
     fitted = np.abs((code - intercept) / gain - ideal)
 
-    # Offset at the fit
-    # The fit line's code less 32 dt/T midway between the two fit points. The bench's end intervals lie
-    # equally far from a code, so codes of round(32 dt/T) give 0 there, and codes one lower give -1.
-    offset = (code[first] + code[last] - ideal[first] - ideal[last]) / 2
+    # Offset of the codes
+    # The mean of code less 32 dt/T over the bench's intervals, whose fractions of an LSB spread evenly
+    # over one LSB: codes of round(32 dt/T) give about 0 and codes one lower about -1. The two end codes
+    # alone would read it only to the nearest half LSB.
+    offset = float(np.mean(code - ideal))
     return float(raw.max()), float(fitted.max()), float(gain), float(intercept), float(offset)
 
 

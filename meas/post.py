@@ -20,7 +20,7 @@ def timed(waves, vdd):
 def code(waves, vdd):
     found = timed(waves, vdd)
     raw, fitted, gain, intercept, offset = figures.code_errors(found)
-    print(f"fit through the end points: gain {gain:.4f}, intercept {intercept:.3f} LSB, offset at the fit {offset:+.3f} LSB")
+    print(f"fit through the end points: gain {gain:.4f}, intercept {intercept:+.3f} LSB; mean of code less 32 dt/T {offset:+.3f} LSB")
     return {"raw_error_lsb": raw, "error_lsb": fitted, "offset_lsb": offset}
 
 

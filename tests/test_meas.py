@@ -57,6 +57,8 @@ def test_code_offset_known_answer(tmp_path):
     for shift in (0, -1, 1):
         codes = [round(ideal) + shift for ideal in IDEALS]
         assert figures_of(code_bench(codes), "code", tmp_path)["offset_lsb"] == pytest.approx(shift, abs=1e-3)
+    # Half an LSB over at both ends only: a seventh of an LSB
+    assert figures_of(code_bench([17, 20, 24, 32, 40, 44, 48]), "code", tmp_path)["offset_lsb"] == pytest.approx(1 / 7, abs=1e-3)
 
 
 def test_code_with_a_flag_is_no_measurement(tmp_path):

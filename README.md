@@ -1,25 +1,30 @@
 # Dart-Stretch
 
-Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130 microcontroller. It measures the interval between an asynchronous capture edge and the clock edge E0 that ends it, 0.5 to 1.5 periods of a 160 MHz clock, and returns it as a 6-bit code in steps of 1/32 of a period (195 ps). The timer appends the code to its coarse count. The design is at transistor level on sky130A, with its control logic in SystemVerilog run inside ngspice through d_cosim.
+Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130 microcontroller. It measures the interval between an asynchronous capture edge and the clock edge E0 that ends it, 0.5 to 1.5 periods of a 160 MHz clock, and returns it as a 6-bit code in steps of 1/32 of a period (195 ps). The timer appends the code to its coarse count. The design is at transistor level on sky130A, with its control logic in SystemVerilog run inside ngspice through d_cosim. The sink, source, reset switch, capacitor and comparator are drawn in Magic from the kit's device generators, and the sign-off runs simulate their extracted layouts.
 
 A 40 uA sink discharges a 0.75 pF MIM capacitor (RAMP) from the start level VSTART for the interval, and a 1.25 uA source recharges it. The recharge takes 32 times as long as the discharge, and the logic counts the clock edges until a comparator finds RAMP back above VSTART. The code rests on the ratio of two mirrors fed from one reference and on one comparator threshold. The capacitor, the sink, its filtered gates and VSTART are all referred to VSS, and the source's gates are filtered to VDD, so the ramp does not follow the supply bounce of the CPU core beside it.
+
+The two edges that bound the interval never pass through the logic. A gate latch of sky130_fd_sc_hd cells at transistor level is set by the capture receiver and cleared by the clock receiver at E0, through gates that the logic opens, and it steers the sink's 40 uA between RAMP and VDD by the gates of two cascodes that share the mirror's drain.
 
 ## Block diagram
 
                       +------------------- dart_bias --------------------+
-    NG (diode gate) ->| C to VSS; R -> NB, NC, filtered to VSS           |
+    NG (diode gate) ->| C to VSS; R -> NB, NC, filtered to VSS; NCD      |
     PG (diode gate) ->| R -> PB, PC, filtered to VDD                     |
                       | VSTART = I * R, PMOS follower with replica; NT   |
                       +-----+----------------+------------+--------------+
-                       NB,NC|           PB,PC|      VSTART|NT
+                  NB,NC,NCD |           PB,PC|      VSTART|NT
     IREF --> dart_sink <----+                v            |
-             40 uA, steered by DIS        dart_source: 1.25 uA, steered by CHG
+             40 uA, cascode gates steered   dart_source: 1.25 uA, steered by CHG
+             by DIS/DISB
                   +------------------ RAMP ----+---- dart_cap: 0.75 pF MIM to VSS
                                       +-- dart_reset (RST) -- VSTART
                                       +-- INP  dart_latch  INN -- VSTART;  CLK, NT
                                                preamplifier + StrongARM -> SR latch -> CMP
-    CAPTURE, CLK, RST_N -> hd receivers -> d_cosim: rtl/dart_ctrl.sv -> DIS CHG RST -> hd drivers -> switches
-                                                                  +-> CODE[5:0] OVF UNF DONE MISS STOP
+    CAPTURE -> hd receiver -+-> gate latch (hd cells): set by CAPTURE when accepted, cleared by E0
+    CLK ----> hd receiver --+      when enabled -> DIS/DISB, RST, through hd drivers
+    CLK, RST_N, CMP, gate --> d_cosim: rtl/dart_ctrl.sv -> accept, E0 enable, RST hold, CHG
+                                                        +-> CODE[5:0] OVF UNF DONE MISS STOP
 
 ## Ports
 
@@ -33,13 +38,15 @@ A 40 uA sink discharges a 0.75 pF MIM capacitor (RAMP) from the start level VSTA
 | CODE5 to CODE0 | output | fine code, valid while DONE is high |
 | OVF | output | no comparator flip by E56: CODE is 56 |
 | UNF | output | a flip before E8: the reference is missing |
-| DONE | output | idle and ready for a capture |
-| MISS | output | a capture came while busy and was not converted |
+| DONE | output | idle and ready for a capture; falls at a capture edge |
+| MISS | output | the last capture was not converted (it came while busy, or beside another); set or cleared two to three clock cycles after the capture |
 | STOP | output | high from E0 to E1: the timer's first rising edge that sees it high is E1, and CODE belongs to E0 |
 
 ## Conversion
 
-In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge after the capture, so the interval lies between 0.5 and 1.5 periods. At E0 the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. RST_N low puts the switches in their idle state at once, and after its release the logic holds DONE low for 24 cycles while VSTART recovers.
+In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS. RST_N low puts the switches in their idle state at once, and after its release the logic holds DONE low for 24 cycles while VSTART recovers.
+
+The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 5 ps of the falling clock edge at the three corners. A capture within a few picoseconds of a falling edge may be taken at either side of it, and STOP tells the timer which edge was E0.
 
 ## Results
 
