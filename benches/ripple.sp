@@ -11,10 +11,11 @@ Dart-Stretch ripple bench
 .param width={2*period} tstop={366*period}
 
 * Supply ripple
-* 20 MHz square with 1 ns edges, from 9 cycles before the first capture. Its first step is half
-* height, so the filters start at their mean. meas.ripple sets ripple_pp to 50m in one run and to 0
+* 20 MHz square with 1 ns edges, from 9.5 cycles before the first capture. Its first step is half
+* height, so the filters start at their mean. Its edges fall half a period off the clock, so at two
+* of the eight phases an edge falls in the middle of the interval, between the capture and E0. meas.ripple sets ripple_pp to 50m in one run and to 0
 * in the other, which keeps the same sources and breakpoints with the supply held at {vdd}.
-.param ripple_start={(k1-9)*period}
+.param ripple_start={(k1-9.5)*period}
 VSTEP vdd_src vdd_mid pwl(0 0 {ripple_start} 0 {ripple_start+1n} {ripple_pp/2})
 VRIPPLE vdd_mid vdd_dc pulse(0 {-ripple_pp} {ripple_start+25n} 1n 1n 24n 50n)
 VVDD vdd_dc 0 {vdd}

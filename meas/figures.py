@@ -92,20 +92,20 @@ def check_ripple(rippled, quiet, quiet_limit=1e-3, low=45e-3, high=55e-3):
 
 
 def ripple_phases(waves, vdd, conversions, period=RIPPLE_PERIOD):
-    """Phase of each capture in the supply ripple, in eighths of its period after the last falling ripple edge."""
+    """Phase of each capture in the supply ripple after the last falling ripple edge, in eighths of its period."""
     falls = crossings(waves["time"], waves["vdd_src"], vdd, "fall")
     phases = []
     for conversion in conversions:
         before = falls[falls < conversion.capture]
         if not len(before):
             raise MeasureError(f"conversion {conversion.index}: no falling ripple edge before its capture")
-        phases.append(round(8 * ((conversion.capture - before[-1]) % period) / period) % 8)
+        phases.append(8 * ((conversion.capture - before[-1]) % period) / period)
     return phases
 
 
 def check_phases(phases):
-    """Eight conversions must meet each eighth of the ripple period once."""
-    if sorted(phases) != list(range(8)):
+    """Eight conversions must meet each eighth of the ripple period once, on it or up to three quarters of an eighth past it."""
+    if sorted(int(phase + 0.25) % 8 for phase in phases) != list(range(8)):
         raise MeasureError(f"the captures meet the ripple at the eighths {phases}, not at each of the eight once")
 
 

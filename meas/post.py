@@ -45,7 +45,7 @@ def ripple(rippled, quiet, vdd):
     figures.check_phases(phases)
     shifts = figures.ripple_shifts(found["rippled"], found["ripple-free"])
     for one, phase, shift in zip(found["rippled"], phases, shifts):
-        print(f"conversion {one.index}, {phase}/8 of a ripple period after a falling ripple edge: shift {shift * 1e12:+.2f} ps")
+        print(f"conversion {one.index}, {phase:.2f}/8 of a ripple period after a falling ripple edge: shift {shift * 1e12:+.2f} ps")
     return {"shift_ps": abs(figures.worst(shifts)) * 1e12}
 
 

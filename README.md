@@ -79,13 +79,16 @@ The plot (docs/transfer_tt.png, written by meas/transfer.py through `make demo` 
 | command | what it does |
 |---|---|
 | `make demo` | converts seven intervals from 0.5 to 1.5 periods with the whole interpolator at tt, prints interval, code and flags, and writes build/transfer.png |
-| `make check` | the tests: builds the logic from source, runs pytest (measurements and logic), then `signoff run` on every configuration in signoff/, and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR |
+| `make check` | the tests: builds the logic from source, runs pytest (measurements, the netlist's switch drivers, the logic), draws the core (`make layout`), then `signoff run` on every configuration in signoff/, and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR |
+| `make layout` | draws dart_sink, dart_source, dart_reset, dart_cap and dart_latch with Magic from layout/dart_core.tcl into build/layout/ |
+| `make layout-plots` | remakes the pictures of the drawn blocks in docs/layout/ |
+| `make crossings` | runs each block's shortest block bench at the crossing corners and holds it to its limits (outside CI; results in docs/crossings.md) |
 
 `.ci/run` installs what the checks use and runs `make check`.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog (libvvp), the sky130A kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and Icarus Verilog (libvvp), the sky130A kit under PDK_ROOT, Magic (with the kit's device generators) and KLayout for the drawn core, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 While designing, run one bench at one corner with `signoff sim signoff/dart.toml BENCH --corner tt --samples 0`. The block benches in benches/blocks/ run the same way through benches/blocks/blocks.toml.
 
@@ -95,8 +98,10 @@ While designing, run one bench at one corner with `signoff sim signoff/dart.toml
 |---|---|
 | cells/ | one subcircuit a file: dart_sink, dart_source, dart_bias, dart_reset, dart_cap, dart_latch, and the top level dart_top |
 | rtl/ | dart_ctrl.sv, the conversion control |
-| benches/ | the ngspice decks of the sign-off rows, and blocks/ for the block benches |
-| meas/ | the Python measurements behind the benches' figures |
-| tests/ | pytest tests of the measurements and the logic, and the logic's Icarus testbench |
-| signoff/ | dart.limits.toml (the locked limits), dart.toml, pending |
-| doc/, docs/ | design review, review status, design failures |
+| model/ | dart_gate.sv, the gate latch's function for the logic's testbench |
+| layout/ | dart_core.tcl, the Magic script that draws the five core blocks |
+| benches/ | the ngspice decks of the sign-off rows, and blocks/ for the block benches and the crossing runs |
+| meas/ | the Python measurements behind the benches' figures, and the ripple bench's two runs |
+| tests/ | pytest tests of the measurements, the top-level netlist and the logic, the logic's Icarus testbench, and the planted faults (faults/) |
+| signoff/ | dart.limits.toml and dart_core.limits.toml (the locked limits), dart.toml, dart_core.toml, pending |
+| doc/, docs/ | design review, review status, design failures, crossing runs, pictures of the drawn blocks |
