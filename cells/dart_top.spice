@@ -1,13 +1,36 @@
 * Dart-Stretch top level
 .subckt dart_top VDD VSS IREF CLK CAPTURE RST_N CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OVF UNF DONE MISS STOP
 
+* Quiet supply of the interval's edge path
+* The receivers, the gate latch, the logic clock's replica and the sink and reset drivers run from VDDT:
+* VDD through 2 kOhm into 50 pF (100 ns), so a 50 mV step of VDD inside an interval moves VDDT by 2 mV
+* or less before E0. Run from VDD, these cells moved the edges of the interval by about 1 ps/mV at
+* ss_cold, 83 ps of ripple shift for a ripple edge in mid-interval. They draw about 30 uA, mostly at the
+* clock's edges, so VDDT sits about 60 mV under VDD.
+XRVDDT VDD vddt VSS sky130_fd_pr__res_high_po w=0.69 l=4
+XCVDDT1 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT2 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT3 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT4 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT5 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT6 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT7 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT8 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT9 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT10 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT11 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT12 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT13 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT14 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVDDT15 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Input receivers
 * CLK and CAPTURE go through the same cell and load, so the discharge starts and ends with equal delays.
 * A clock buffer keeps its rise and fall delays within 21 ps of each other at ss_cold (buf_2: 62 ps),
 * so a capture 60 ps from a falling clock edge still falls on the right side of it.
-XRCLK CLK VSS VSS VDD VDD clk_rx sky130_fd_sc_hd__clkbuf_2
-XRCAP CAPTURE VSS VSS VDD VDD capture_rx sky130_fd_sc_hd__clkbuf_2
-XRRST RST_N VSS VSS VDD VDD rst_n_rx sky130_fd_sc_hd__clkbuf_2
+XRCLK CLK VSS VSS vddt vddt clk_rx sky130_fd_sc_hd__clkbuf_2
+XRCAP CAPTURE VSS VSS vddt vddt capture_rx sky130_fd_sc_hd__clkbuf_2
+XRRST RST_N VSS VSS vddt vddt rst_n_rx sky130_fd_sc_hd__clkbuf_2
 XRLAT CLK VSS VSS VDD VDD clk_latch sky130_fd_sc_hd__clkbuf_4
 
 * Ramp core
@@ -30,45 +53,45 @@ XSRN outp cmp VSS VSS VDD VDD cmp_b sky130_fd_sc_hd__nand2_1
 * latch halves.
 * Each gate's enable is held from the receiver's rising edge until its fall, so an enable that rises just
 * after a capture edge cannot take that capture late.
-XHCAP accept capture_rx VSS VSS VDD VDD accept_held sky130_fd_sc_hd__dlxtn_1
-XHCLK e0_enable clk_rx VSS VSS VDD VDD e0_enable_held sky130_fd_sc_hd__dlxtn_1
+XHCAP accept capture_rx VSS VSS vddt vddt accept_held sky130_fd_sc_hd__dlxtn_1
+XHCLK e0_enable clk_rx VSS VSS vddt vddt e0_enable_held sky130_fd_sc_hd__dlxtn_1
 * Each receiver's edge passes its gate for a delay buffer's time only (0.5 to 1 ns), so a CAPTURE that
 * is already high when the logic starts to accept is not taken, and a clock edge clears the latch once.
-XCAPD1 capture_rx VSS VSS VDD VDD capture_late sky130_fd_sc_hd__clkdlybuf4s50_1
-XCAPD2 capture_late VSS VSS VDD VDD capture_late_b sky130_fd_sc_hd__clkinv_1
-XCLKD1 clk_rx VSS VSS VDD VDD clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
-XCLKD2 clk_late VSS VSS VDD VDD clk_late_b sky130_fd_sc_hd__clkinv_1
-XGSET capture_rx capture_late_b accept_held VSS VSS VDD VDD set_b sky130_fd_sc_hd__nand3_1
-XGCLR clk_rx clk_late_b e0_enable_held VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nand3_1
-* RST_N clears the latch; its other half has VDD in the same input for equal delays
-XLSET set_b gate_b VDD VSS VSS VDD VDD gate sky130_fd_sc_hd__nand3_2
-XLCLR clear_b gate rst_n_rx VSS VSS VDD VDD gate_b sky130_fd_sc_hd__nand3_2
+XCAPD1 capture_rx VSS VSS vddt vddt capture_late sky130_fd_sc_hd__clkdlybuf4s50_1
+XCAPD2 capture_late VSS VSS vddt vddt capture_late_b sky130_fd_sc_hd__clkinv_1
+XCLKD1 clk_rx VSS VSS vddt vddt clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
+XCLKD2 clk_late VSS VSS vddt vddt clk_late_b sky130_fd_sc_hd__clkinv_1
+XGSET capture_rx capture_late_b accept_held VSS VSS vddt vddt set_b sky130_fd_sc_hd__nand3_1
+XGCLR clk_rx clk_late_b e0_enable_held VSS VSS vddt vddt clear_b sky130_fd_sc_hd__nand3_1
+* RST_N clears the latch; its other half has VDDT in the same input for equal delays
+XLSET set_b gate_b vddt VSS VSS vddt vddt gate sky130_fd_sc_hd__nand3_2
+XLCLR clear_b gate rst_n_rx VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
 
 * Logic clock
 * A replica of the latch's set path, the same two cells with the same loads, so the logic's falling-edge
 * sample of the latch finds a capture that came up to the falling clock edge itself: E0's boundary stays
 * at the falling edge (R15). The clock edges that the logic sees lag the receiver by the same delay.
-XCLKR1 clk_rx VDD VDD VSS VSS VDD VDD clk_replica_b sky130_fd_sc_hd__nand3_1
-XCLKR2 clk_replica_b VDD VDD VSS VSS VDD VDD clk_logic sky130_fd_sc_hd__nand3_2
+XCLKR1 clk_rx vddt vddt VSS VSS vddt vddt clk_replica_b sky130_fd_sc_hd__nand3_1
+XCLKR2 clk_replica_b vddt vddt VSS VSS vddt vddt clk_logic sky130_fd_sc_hd__nand3_2
 * The replica's falling edge passes the rise of the first cell and the fall of the second, the set path
 * the other two: an extra input on the first cell's output evens them out (within 10 ps at ss_cold).
-XCLKL0 clk_replica_b VDD VDD VSS VSS VDD VDD clk_load0 sky130_fd_sc_hd__nand3_1
-XCLKL1 clk_logic VDD VDD VSS VSS VDD VDD clk_load1 sky130_fd_sc_hd__nand3_2
-XCLKL2 clk_logic VSS VSS VDD VDD clk_load2 sky130_fd_sc_hd__clkinv_2
-XCLKL3 clk_logic VSS VSS VSS VDD VDD clk_load3 sky130_fd_sc_hd__nor2_2
-XCLKL4 clk_logic VSS VSS VSS VDD VDD clk_load4 sky130_fd_sc_hd__or2_2
+XCLKL0 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load0 sky130_fd_sc_hd__nand3_1
+XCLKL1 clk_logic vddt vddt VSS VSS vddt vddt clk_load1 sky130_fd_sc_hd__nand3_2
+XCLKL2 clk_logic VSS VSS vddt vddt clk_load2 sky130_fd_sc_hd__clkinv_2
+XCLKL3 clk_logic VSS VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
+XCLKL4 clk_logic VSS VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
 * the capture receiver gets the replica's input load, so both receivers stay equal
-XCAPL capture_rx VDD VDD VSS VSS VDD VDD capture_load sky130_fd_sc_hd__nand3_1
+XCAPL capture_rx vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand3_1
 
 * Switch drivers
 * At each change the latch output that moves first is the one that turns a sink cascode on, so the
 * sink's two cascodes overlap and never leave its drain floating.
-XDDIS gate_b VSS VSS VDD VDD dis_g sky130_fd_sc_hd__clkinv_2
-XDDISB gate VSS VSS VDD VDD dis_b_g sky130_fd_sc_hd__clkinv_2
+XDDIS gate_b VSS VSS vddt vddt dis_g sky130_fd_sc_hd__clkinv_2
+XDDISB gate VSS VSS vddt vddt dis_b_g sky130_fd_sc_hd__clkinv_2
 * The reset switch opens one gate after the latch sets, ahead of the sink's cascodes; the logic's hold
 * keeps it open from the falling edge before E0 to the stopping edge.
-XDRST gate hold VSS VSS VDD VDD rst_g sky130_fd_sc_hd__nor2_2
-XDRSTB gate hold VSS VSS VDD VDD rst_b_g sky130_fd_sc_hd__or2_2
+XDRST gate hold VSS VSS vddt vddt rst_g sky130_fd_sc_hd__nor2_2
+XDRSTB gate hold VSS VSS vddt vddt rst_b_g sky130_fd_sc_hd__or2_2
 * Recharge: the logic's CHG, with its complement from an inverter; the source's 0.4 ns gate filters
 * make the two switches overlap.
 XICHG chg VSS VSS VDD VDD chg_b sky130_fd_sc_hd__inv_1

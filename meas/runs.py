@@ -8,6 +8,8 @@ from pathlib import Path
 
 from meas.waves import MeasureError
 
+# Kit devices come with the header's model files, not with the netlist of cells
+KIT_DEVICE = "sky130_fd_pr__"
 INCLUDE = re.compile(r"""^\s*\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.IGNORECASE)
 COSIM_FILE = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
 
@@ -94,7 +96,7 @@ def write_deck(deck, root, folder, header, netlist, parameters, title):
     have = {words[1].lower() for words in (line.split() for line in Path(netlist).read_text().split("\n"))
             if len(words) > 1 and words[0].lower() == ".subckt"}
     body = without_cells(body, have)
-    if missing := sorted(subcircuits_used(body) - have):
+    if missing := sorted(name for name in subcircuits_used(body) - have if not name.startswith(KIT_DEVICE)):
         raise MeasureError(f"the bench's cell list lacks {', '.join(missing)}, which {deck} instantiates")
 
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']

@@ -347,6 +347,12 @@ def test_deck_takes_a_listed_cell_from_the_netlist(tmp_path):
     assert "X1 a 0 divider" in text
 
 
+def test_deck_calls_kit_devices_from_the_header(tmp_path):
+    deck = small_decks(tmp_path, "X1 a 0 divider\nXR a 0 sky130_fd_pr__res_high_po w=0.69 l=4")
+    path = runs.write_deck(deck, tmp_path, tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", {}, "Run")
+    assert "XR a 0 sky130_fd_pr__res_high_po w=0.69 l=4" in path.read_text()
+
+
 def test_deck_with_a_cell_missing_from_the_netlist_fails(tmp_path):
     deck = small_decks(tmp_path, "X1 a 0 divider\nX2 a 0 absent_cell")
     with pytest.raises(MeasureError, match="lacks absent_cell"):
