@@ -82,11 +82,14 @@ XDCHGB chg_b VSS VSS VDD VDD chg_b_g sky130_fd_sc_hd__buf_2
 * No bridge output drives a switch: the logic's outputs only open the latch's gates, hold the reset
 * switch open and start the recharge. The operating point is taken before the logic's first event, with
 * every logic output low, which is the idle state: latch clear, reset switch closed, sink dumped.
+* The logic also reads the held enable of the set gate, because a capture just after accept rises can
+* set the latch late, when accept_held arrives inside the edge pulse; the logic drops such a capture.
 .model dart_receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model dart_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 .model dart_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dart_ctrl.vvp"] delay=100p
-ARECEIVE [clk_logic capture_rx rst_n_rx cmp gate] [clk_d capture_d rst_n_d cmp_d gate_d] dart_receiver
-ALOGIC [clk_d capture_d rst_n_d cmp_d gate_d]
+ARECEIVE [clk_logic capture_rx rst_n_rx cmp gate accept_held] [clk_d capture_d rst_n_d cmp_d gate_d accept_held_d]
++ dart_receiver
+ALOGIC [clk_d capture_d rst_n_d cmp_d gate_d accept_held_d]
 + [accept_d e0_enable_d hold_d chg_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d]
 + dart_logic
 ADRIVE [accept_d e0_enable_d hold_d chg_d code5_d code4_d code3_d code2_d code1_d code0_d ovf_d unf_d done_d miss_d stop_d]

@@ -1,25 +1,65 @@
 // Dart-Stretch gate latch, behavioural
 `timescale 1ns / 1ps
 
-// The function of the hd-cell gate latch of the top level, with no delay: a capture edge sets it when
-// accept was high just before the edge, a clock edge clears it when e0_enable was high just before the
-// edge, and RST_N low holds it clear. DIS is the latch; RST is on unless the latch or hold is high.
-module dart_gate (
+// The function of the hd-cell gate latch of the top level. The hold latch passes accept while CAPTURE
+// is low and holds it while CAPTURE is high, HOLD_DELAY late at its output accept_held. A capture edge
+// opens the set gate for PULSE, or until CAPTURE falls, and the latch sets at the first moment in that
+// window at which accept_held is high: at the edge itself, or late if accept_held rises inside the
+// window, as the cells do. A clock edge clears it when e0_enable was high just before the edge, and
+// RST_N low holds it clear. DIS is the latch; RST is on unless the latch or hold is high.
+module dart_gate #(
+    parameter realtime HOLD_DELAY = 0.4,   // dlxtn D to Q at ss_cold
+    parameter realtime PULSE = 0.6         // set gate's edge pulse
+) (
     input  logic capture,
     input  logic clk,
     input  logic rst_n,
     input  logic accept,
     input  logic e0_enable,
     input  logic hold,
+    output logic accept_held,
     output logic gate,
     output logic dis,
     output logic rst
 );
 
-  initial gate = 1'b0;
+  logic held;                        // the hold latch's state, before its delay
+  realtime edge_at = -1.0e9;         // the last capture edge
 
-  // Set, clear and reset
-  always @(posedge capture) if (accept === 1'b1 && rst_n === 1'b1) gate <= 1'b1;
+  // Late sets, for the testbench
+  int late_sets = 0;
+  realtime late_set_at = 0.0;
+
+  initial begin
+    held = 1'b0;
+    accept_held = 1'b0;
+    gate = 1'b0;
+  end
+
+  // Hold latch
+  always @(capture, accept) if (capture !== 1'b1) held = accept;
+  always @(held) accept_held <= #(HOLD_DELAY) held;
+
+  // Set gate
+  task automatic try_set();
+    if (capture === 1'b1 && accept_held === 1'b1 && rst_n === 1'b1 && gate !== 1'b1
+        && $realtime < edge_at + PULSE) begin
+      gate <= 1'b1;
+      if ($realtime > edge_at) begin
+        late_sets++;
+        late_set_at = $realtime;
+        $display("dart_gate: %0.3f ns, set %0.3f ns after its capture edge", $realtime, $realtime - edge_at);
+      end
+    end
+  endtask
+
+  always @(posedge capture) begin
+    edge_at = $realtime;
+    try_set();
+  end
+  always @(posedge accept_held) try_set();
+
+  // Clear and reset
   always @(posedge clk) if (e0_enable === 1'b1) gate <= 1'b0;
   always @(rst_n) if (rst_n !== 1'b1) gate <= 1'b0;
 

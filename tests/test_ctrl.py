@@ -9,7 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "build" / "dart_ctrl_tb.vvp"
 LOGIC = ROOT / "build" / "dart_ctrl.vvp"
-CASES = ["edges", "rounding", "overflow", "stuck_high", "miss", "sweep", "burst", "reset"]
+CASES = ["edges", "rounding", "overflow", "stuck_high", "miss", "sweep", "late", "burst", "reset"]
 
 
 def make(*targets):

@@ -9,6 +9,8 @@ module dart_ctrl_tb;
   localparam realtime STEP = 0.001;               // one precision step
   localparam realtime TOLERANCE = 0.0005;
   localparam realtime CAPTURE_WIDTH = 1.0;
+  localparam realtime HOLD_DELAY = 0.4;           // the gate latch's hold latch, D to Q at ss_cold
+  localparam realtime PULSE = 0.6;                // the gate latch's set pulse
   localparam int RESET_CYCLES = 4;
   localparam int RECOVERY_CYCLES = 24;
   localparam int CLASSIFY_EDGES = 3;              // rising edges from a capture to its classification
@@ -29,17 +31,17 @@ module dart_ctrl_tb;
   logic cmp = 1'b0;
   logic accept, e0_enable, hold, chg, ovf, unf, done, miss, stop;
   logic [5:0] code;
-  logic gate, dis, rst;
+  logic accept_held, gate, dis, rst;
 
   dart_ctrl dut (
-      .clk(clk), .capture(capture), .rst_n(rst_n), .cmp(cmp), .gate(gate),
+      .clk(clk), .capture(capture), .rst_n(rst_n), .cmp(cmp), .gate(gate), .accept_held(accept_held),
       .accept(accept), .e0_enable(e0_enable), .hold(hold), .chg(chg),
       .code(code), .ovf(ovf), .unf(unf), .done(done), .miss(miss), .stop(stop)
   );
 
-  dart_gate gate_latch (
+  dart_gate #(.HOLD_DELAY(HOLD_DELAY), .PULSE(PULSE)) gate_latch (
       .capture(capture), .clk(clk), .rst_n(rst_n), .accept(accept), .e0_enable(e0_enable),
-      .hold(hold), .gate(gate), .dis(dis), .rst(rst)
+      .hold(hold), .accept_held(accept_held), .gate(gate), .dis(dis), .rst(rst)
   );
 
   // Clock
@@ -305,6 +307,9 @@ module dart_ctrl_tb;
   realtime extras[8];
   int extra_count = 0;
 
+  // Late sets of the gate latch already accounted for
+  int late_sets_checked = 0;
+
   // Checks of one conversion, from its capture
   // The latch must not take the extra captures. DONE waits for the classification of every capture,
   // so one in the last cycles of a conversion delays it.
@@ -336,6 +341,8 @@ module dart_ctrl_tb;
     wait_done(t_capture + 80 * PERIOD);
 
     // Sequence
+    if (gate_latch.late_sets != late_sets_checked) fail("converted after a late set of the gate latch");
+    late_sets_checked = gate_latch.late_sets;
     expect_int("dis rises", dis_rises, 1);
     expect_int("dis falls", dis_falls, 1);
     expect_time("dis rise", dis_rise_at, t_capture);
@@ -392,6 +399,60 @@ module dart_ctrl_tb;
       if (magnitude(code - exact) > 0.5) fail($sformatf("code %0d for 32 dt/T = %0.4f", code, exact));
     end
     conversions++;
+    clear_log();
+  endtask
+
+  // Checks of a capture that set the gate latch late
+  // E0 clears the latch and drops the capture: RST closes at the falling edge after E0, DONE rises after
+  // the reset cycles, CODE and the flags keep the last conversion's, and MISS is raised.
+  task automatic finish_dropped(input realtime t_capture, input int code_before, input logic ovf_before,
+                                input logic unf_before, input logic miss_before);
+    realtime set_at, e0, done_at;
+    wait_done(t_capture + 80 * PERIOD);
+    set_at = dis_rise_at;
+    e0 = edge_zero(set_at);
+    done_at = e0 + RESET_CYCLES * PERIOD;
+    if (classify_edge(t_capture) > done_at) done_at = classify_edge(t_capture);
+
+    // Late set
+    if (set_at < t_capture - TOLERANCE || set_at > t_capture + PULSE + TOLERANCE)
+      fail($sformatf("gate latch set at %0.3f ns for a capture at %0.3f ns", set_at, t_capture));
+    if (gate_latch.late_sets != late_sets_checked && !near(gate_latch.late_set_at, set_at))
+      fail($sformatf("late set reported at %0.3f ns, dis rose at %0.3f ns", gate_latch.late_set_at, set_at));
+    late_sets_checked = gate_latch.late_sets;
+
+    // Sequence
+    expect_int("dis rises for a dropped capture", dis_rises, 1);
+    expect_int("dis falls for a dropped capture", dis_falls, 1);
+    expect_time("dis fall (E0) for a dropped capture", dis_fall_at, e0);
+    expect_int("rst falls for a dropped capture", rst_falls, 1);
+    expect_int("rst rises for a dropped capture", rst_rises, 1);
+    expect_time("rst fall for a dropped capture", rst_fall_at, set_at);
+    expect_time("rst rise for a dropped capture", rst_rise_at, e0 + HALF);
+    expect_int("stop rises for a dropped capture", stop_rises, 0);
+    expect_int("timer edges seeing stop for a dropped capture", stop_seen, 0);
+    expect_int("chg rises for a dropped capture", chg_rises, 0);
+    expect_int("e0_enable rises for a dropped capture", enable_rises, 1);
+    expect_time("e0_enable rise for a dropped capture", enable_rise_at, e0 - HALF);
+    expect_time("e0_enable fall for a dropped capture", enable_fall_at, e0 + HALF);
+    expect_int("hold rises for a dropped capture", hold_rises, 1);
+    expect_time("hold rise for a dropped capture", hold_rise_at, e0 - HALF);
+    expect_time("hold fall for a dropped capture", hold_fall_at, e0 + HALF);
+    expect_int("done falls for a dropped capture", done_falls, 1);
+    expect_time("done fall for a dropped capture", done_fall_at, t_capture);
+    expect_int("done rises for a dropped capture", done_rises, 1);
+    expect_time("done rise for a dropped capture", done_rise_at, done_at);
+    expect_int("accept rises for a dropped capture", accept_rises, 1);
+    expect_time("accept rise for a dropped capture", accept_rise_at, done_at);
+
+    // Result of the last conversion, and MISS
+    expect_int("code after a dropped capture", code, code_before);
+    expect_bit("ovf after a dropped capture", ovf, ovf_before);
+    expect_bit("unf after a dropped capture", unf, unf_before);
+    expect_misses_from(miss_before);
+    expect_classification(t_capture, 1'b1);
+    check_misses("after a dropped capture");
+    if (unknown_bits() != 0) fail("unknown output after a dropped capture");
     clear_log();
   endtask
 
@@ -456,12 +517,16 @@ module dart_ctrl_tb;
 
   // A capture placed against DONE's rise
   // A fresh conversion first, then a capture at offset from the rising edge that ends its reset cycles,
-  // held high for width. The capture must be converted or flagged, never both and never neither; with
-  // this zero-delay latch one before the edge is flagged and one after it converted.
-  task automatic sweep_point(input realtime offset, input realtime width, output logic converted);
+  // where accept rises, held high for width. The capture must be converted or flagged, never both and
+  // never neither. One before the edge is flagged. One after it but before accept_held has risen is
+  // flagged too, and sets the gate latch late if CAPTURE is still high when accept_held rises inside the
+  // latch's set pulse; E0 then drops it. One after accept_held's rise is converted.
+  task automatic sweep_point(input realtime offset, input realtime width, output logic converted,
+                             output logic dropped);
     realtime t_first, e0_first, stop_first, idle_first, t_capture, classified;
-    int above_first;
-    logic flagged;
+    int above_first, late_sets_before;
+    logic flagged, late;
+    realtime wait_for, window;
 
     // First conversion
     if (done !== 1'b1) fail("not idle before a sweep point");
@@ -486,10 +551,13 @@ module dart_ctrl_tb;
       expect_int("first done rises", done_rises, 1);
       expect_time("first done rise", done_rise_at, idle_first);
     end
+    if (gate_latch.late_sets != late_sets_checked) fail("late set of the gate latch before a sweep point");
+    late_sets_checked = gate_latch.late_sets;
 
     // Capture against DONE's rise
     clear_log();
     t_capture = $realtime;
+    late_sets_before = gate_latch.late_sets;
     capture_width = width;
     capture = 1'b1;
     #(STEP);
@@ -503,18 +571,32 @@ module dart_ctrl_tb;
     #(STEP);
 
     // Outcome
-    converted = (dis_rises != 0);
+    late = (gate_latch.late_sets != late_sets_before);
+    converted = (stop_rises != 0);
+    dropped = (dis_rises != 0 && !converted);
     flagged = (miss === 1'b1);
     if (converted && flagged)
       fail($sformatf("capture %0.3f ns from DONE's rise converted and flagged", offset));
     if (!converted && !flagged)
       fail($sformatf("capture %0.3f ns from DONE's rise neither converted nor flagged", offset));
-    if (offset < -TOLERANCE && converted) fail("capture before DONE's rise converted");
-    if (offset > TOLERANCE && !converted) fail("capture after DONE's rise not converted");
+    if (converted && late) fail($sformatf("capture %0.3f ns from DONE's rise converted after a late set", offset));
+    if (offset < -TOLERANCE && (converted || dropped)) fail("capture before DONE's rise set the gate latch");
+    if (offset > TOLERANCE && offset < HOLD_DELAY - TOLERANCE) begin
+      // Set late if CAPTURE and the set pulse outlast the wait for accept_held; either on a tie
+      wait_for = HOLD_DELAY - offset;
+      window = (width < PULSE) ? width : PULSE;
+      if (converted) fail("capture before accept_held's rise converted");
+      if (!near(wait_for, window) && dropped !== (wait_for < window))
+        fail($sformatf("capture %0.3f ns from DONE's rise %0s the gate latch late", offset,
+                       dropped ? "set" : "did not set"));
+    end
+    if (offset > HOLD_DELAY + TOLERANCE && !converted) fail("capture after accept_held's rise not converted");
 
     if (converted) begin
       extra_count = 0;
       finish_conversion(t_capture, first_edge_above(RAMP, 0, edge_zero(t_capture) - t_capture), 1'b0);
+    end else if (dropped) begin
+      finish_dropped(t_capture, above_first - 1, 1'b0, 1'b0, 1'b0);
     end else begin
       // Flagged: nothing moves but DONE and MISS
       expect_int("dis rises after a missed capture", dis_rises, 0);
@@ -695,7 +777,7 @@ module dart_ctrl_tb;
   // of a conversion holds DONE low until then.
   task automatic case_miss();
     realtime stop_at, done_at, idle_at;
-    logic converted;
+    logic converted, dropped;
     label = "miss";
     // Before E0, during the count, then the next capture clears MISS
     convert(0, 0.5, EDGE, 20, 3.0, edge_zero(0.5) - 0.5 + 10.3 * PERIOD);
@@ -705,12 +787,15 @@ module dart_ctrl_tb;
     stop_at = stop_edge(PERIOD + HALF, 12) - 0.7;
     convert(0, 0.7, EDGE, 12, stop_at + 1.5 * PERIOD, stop_at + 3 * PERIOD + 1.0);
     $display("case miss: in the reset cycles, failures %0d", failures);
-    // One step before DONE rises, then one step after it
+    // One step before DONE rises, then one step after it, and one step after accept_held's rise
+    // The one after DONE's rise sets the gate latch late and is dropped.
     done_at = stop_edge(PERIOD + HALF, 30) - 1.1 + RESET_CYCLES * PERIOD;
     convert(0, 1.1, EDGE, 30, done_at - STEP, NONE);
     convert(0, 2.0, RAMP, 0, NONE, NONE);
+    sweep_point(STEP, CAPTURE_WIDTH, converted, dropped);
+    if (converted || !dropped) fail("capture a step after DONE's rise not dropped");
     convert(0, 1.1, EDGE, 30, NONE, NONE);
-    convert(1, STEP, EDGE, 25, NONE, NONE);
+    convert(1, HOLD_DELAY, EDGE, 25, NONE, NONE);
     $display("case miss: a step either side of DONE's rise, failures %0d", failures);
     // One in the last cycle, then one after the reset cycles while the first awaits its classification
     // DONE is low for both, so neither may be converted.
@@ -737,9 +822,9 @@ module dart_ctrl_tb;
     clear_log();
     $display("case miss: a capture while an earlier one awaits its classification, failures %0d", failures);
     // On the very edge at which DONE rises
-    sweep_point(0.0, CAPTURE_WIDTH, converted);
-    $display("case miss: a capture on the edge that raises DONE was %0s, failures %0d",
-             converted ? "converted" : "flagged", failures);
+    sweep_point(0.0, CAPTURE_WIDTH, converted, dropped);
+    $display("case miss: a capture on the edge that raises DONE was %0s, failures %0d", outcome(converted, dropped),
+             failures);
     convert(0, 3.0, RAMP, 0, NONE, NONE);
     $display("case miss: failures %0d", failures);
   endtask
@@ -774,31 +859,35 @@ module dart_ctrl_tb;
     clear_log();
   endtask
 
+  function automatic string outcome(input logic converted, input logic dropped);
+    outcome = converted ? "converted" : dropped ? "set late, dropped and flagged" : "flagged";
+  endfunction
+
   // CAPTURE swept across DONE's rise
   task automatic case_sweep();
     realtime offset;
     int taken = 0;
     int flagged = 0;
-    logic converted;
+    logic converted, dropped;
     label = "sweep";
     // From 1 ns before to 1 ns after, in 0.05 ns steps
     for (int i = -20; i <= 20; i++) begin
       offset = i * 0.05;
-      sweep_point(offset, 0.1, converted);
+      sweep_point(offset, 0.1, converted, dropped);
       if (converted) taken++;
       else flagged++;
       $display("case sweep: capture %6.3f ns from DONE's rise %0s, failures %0d", offset,
-               converted ? "converted" : "flagged", failures);
+               outcome(converted, dropped), failures);
     end
     $display("case sweep: %0d converted, %0d flagged, failures %0d", taken, flagged, failures);
 
     // Held high across DONE's rise
-    sweep_point(-0.5, 1.0, converted);
+    sweep_point(-0.5, 1.0, converted, dropped);
     $display("case sweep: capture held high across the end of the reset cycles %0s, failures %0d",
-             converted ? "converted" : "flagged", failures);
-    sweep_point(-2.0, 3 * PERIOD, converted);
+             outcome(converted, dropped), failures);
+    sweep_point(-2.0, 3 * PERIOD, converted, dropped);
     $display("case sweep: capture held high across DONE's rise %0s, failures %0d",
-             converted ? "converted" : "flagged", failures);
+             outcome(converted, dropped), failures);
     convert(0, 1.5, RAMP, 0, NONE, NONE);
 
     // Two captures while idle, 0.2 ns and 3 ns apart
@@ -813,6 +902,50 @@ module dart_ctrl_tb;
     convert(0, 2.0, RAMP, 0, NONE, NONE);
     $display("case sweep: two captures 3 ns apart, failures %0d", failures);
     burst(3, 0.5);
+  endtask
+
+  // CAPTURE swept across accept's rise
+  // From before accept rises to after accept_held has risen, in 0.02 ns steps, each capture after a
+  // conversion of its own. With CAPTURE held 1 ns the set pulse bounds the late set, with 0.25 ns CAPTURE
+  // itself. Then a capture just after the DONE that ends a recovery from RST_N.
+  task automatic case_late();
+    realtime widths[2] = '{CAPTURE_WIDTH, 0.25};
+    int taken, dropped_count, flagged;
+    logic converted, dropped;
+    realtime offset, t_capture;
+    label = "late";
+    foreach (widths[w]) begin
+      taken = 0;
+      dropped_count = 0;
+      flagged = 0;
+      for (int i = -10; i <= $rtoi((HOLD_DELAY + 0.2) / 0.02 + 0.5); i++) begin
+        offset = i * 0.02;
+        sweep_point(offset, widths[w], converted, dropped);
+        if (converted) taken++;
+        else if (dropped) dropped_count++;
+        else flagged++;
+        $display("case late: capture %6.3f ns from accept's rise, %0.2f ns wide, %0s, failures %0d", offset,
+                 widths[w], outcome(converted, dropped), failures);
+      end
+      $display("case late: %0.2f ns wide: %0d converted, %0d set late and dropped, %0d flagged, failures %0d",
+               widths[w], taken, dropped_count, flagged, failures);
+      if (dropped_count == 0) fail("no capture set the gate latch late");
+    end
+
+    // After a recovery
+    convert(0, 1.5, RAMP, 0, NONE, NONE);
+    reset_pulse(PERIOD, 0.0);
+    #(0.2 - STEP);
+    t_capture = $realtime;
+    clear_log();
+    capture = 1'b1;
+    #(STEP);
+    expect_bit("dis at a capture before accept_held's rise", dis, 1'b0);
+    finish_dropped(t_capture, 0, 1'b0, 1'b0, 1'b0);
+    $display("case late: a capture 0.2 ns after the DONE that ends a recovery was dropped, failures %0d",
+             failures);
+    convert(0, 1.5, RAMP, 0, NONE, NONE);
+    $display("case late: %0d late sets of the gate latch, failures %0d", gate_latch.late_sets, failures);
   endtask
 
   // Bursts of captures while idle
@@ -916,8 +1049,8 @@ module dart_ctrl_tb;
     if (!$value$plusargs("case=%s", selected)) selected = "all";
     $display("dart_ctrl bench: case %s", selected);
     if (selected != "all" && selected != "edges" && selected != "rounding" && selected != "overflow"
-        && selected != "stuck_high" && selected != "miss" && selected != "sweep" && selected != "burst"
-        && selected != "reset")
+        && selected != "stuck_high" && selected != "miss" && selected != "sweep" && selected != "late"
+        && selected != "burst" && selected != "reset")
       fail($sformatf("no case named %s", selected));
     case_power_up();
     if (selected == "all" || selected == "edges") case_edges();
@@ -926,6 +1059,7 @@ module dart_ctrl_tb;
     if (selected == "all" || selected == "stuck_high") case_stuck_high();
     if (selected == "all" || selected == "miss") case_miss();
     if (selected == "all" || selected == "sweep") case_sweep();
+    if (selected == "all" || selected == "late") case_late();
     if (selected == "all" || selected == "burst") case_burst();
     if (selected == "all" || selected == "reset") case_reset();
     #(10 * PERIOD);

@@ -42,6 +42,8 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 10. **Four capture edges in one clock period read as none.** The capture count is a 2-bit Gray code, so four edges between two rising clock edges leave the count where it was: DONE rises during the conversion that the first edge started, and MISS is not raised (five edges read as one). Fix: the count stops three ahead of the classified ones, so a burst never wraps it; every capture past the first of a burst is a miss anyway (burst case of the testbench).
 11. **The gate latch did not set.** Three minimum inverters made the capture's edge pulse about 60 ps long, shorter than the latch's own loop, so the latch's output rose half way and fell back. Fix: a clock delay buffer sets a pulse of 0.5 to 1 ns, and each gate's enable is held by a latch from the receiver's edge, so an enable that rises after a capture edge cannot take that capture late.
 12. **E0 one period late for a capture 60 ps before a falling edge.** The logic sampled the gate latch at the clock receiver's falling edge, but the latch sets about 0.2 ns (tt) to 0.33 ns (ss_cold) after its capture receiver, so such a capture was seen one falling edge later and converted as 1.5 T + 60 ps (design review finding R15). Fix: the logic's clock passes a replica of the latch's set path (the same two cells with the same loads); the boundary now sits within 5 ps of the falling edge at the three corners.
+13. **A capture just after accept rose started its discharge late.** The hold latch passes accept to the set gate 230 ps (tt) to 400 ps (ss_cold) late, so a capture edge that came after accept's rise but before accept_held's found the gate closed, and the latch set when accept_held arrived inside the edge pulse: the discharge started up to 0.39 ns late and the code read up to 1.65 LSB low at ss_cold, with no flag (design review, captures from about 50 ps before to 110 ps after DONE's rise). Fix: the logic reads accept_held through the receiver bridge and records, at each capture edge that finds the latch clear, whether accept_held was already high; E0 drops a capture that found it low, with no STOP, CODE or flag, the reset cycles and MISS (late case of the testbench, whose gate latch model sets late as the cells do). The interval's path is unchanged.
+14. **The recovery count could split at RST_N's release.** RST_N released every flop directly, so a release near a rising clock edge could leave some bits of the 24-cycle count in reset and let others count (24 becoming 16), and DONE could rise before VSTART had recovered. Fix: RST_N still resets the logic at once, and every switch control follows RST_N directly, but its release reaches the flops through a two-flop synchroniser on the logic's clock; the count starts at 22, so DONE still rises 24 rising edges after the release.
 
 ## Benches
 
