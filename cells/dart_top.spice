@@ -61,9 +61,10 @@ XCAPD1 capture_rx VSS VSS vddt vddt capture_late sky130_fd_sc_hd__clkdlybuf4s50_
 XCAPD2 capture_late VSS VSS vddt vddt capture_late_b sky130_fd_sc_hd__clkinv_1
 XCLKD1 clk_rx VSS VSS vddt vddt clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
 XCLKD2 clk_late VSS VSS vddt vddt clk_late_b sky130_fd_sc_hd__clkinv_1
-XGSET capture_rx capture_late_b accept_held VSS VSS vddt vddt set_b sky130_fd_sc_hd__nand3_1
-XGCLR clk_rx clk_late_b e0_enable_held VSS VSS vddt vddt clear_b sky130_fd_sc_hd__nand3_1
-* RST_N clears the latch; its other half has VDDT in the same input for equal delays
+XGSET capture_rx capture_late_b accept_held rst_n_rx VSS VSS vddt vddt set_b sky130_fd_sc_hd__nand4_1
+XGCLR clk_rx clk_late_b e0_enable_held vddt VSS VSS vddt vddt clear_b sky130_fd_sc_hd__nand4_1
+* RST_N clears the latch and blocks its set gate, so no capture sets it while RST_N is low; the other
+* half and the clear gate have VDDT in the same inputs for equal delays
 XLSET set_b gate_b vddt VSS VSS vddt vddt gate sky130_fd_sc_hd__nand3_2
 XLCLR clear_b gate rst_n_rx VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
 
@@ -71,17 +72,19 @@ XLCLR clear_b gate rst_n_rx VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
 * A replica of the latch's set path, the same two cells with the same loads, so the logic's falling-edge
 * sample of the latch finds a capture that came up to the falling clock edge itself: E0's boundary stays
 * at the falling edge (R15). The clock edges that the logic sees lag the receiver by the same delay.
-XCLKR1 clk_rx vddt vddt VSS VSS vddt vddt clk_replica_b sky130_fd_sc_hd__nand3_1
+XCLKR1 clk_rx vddt vddt vddt VSS VSS vddt vddt clk_replica_b sky130_fd_sc_hd__nand4_1
 XCLKR2 clk_replica_b vddt vddt VSS VSS vddt vddt clk_logic sky130_fd_sc_hd__nand3_2
 * The replica's falling edge passes the rise of the first cell and the fall of the second, the set path
-* the other two: an extra input on the first cell's output evens them out (within 10 ps at ss_cold).
+* the other two: two extra inputs on the first cell's output even them out (within 15 ps at the three
+* corners).
 XCLKL0 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load0 sky130_fd_sc_hd__nand3_1
+XCLKL5 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load5 sky130_fd_sc_hd__nand3_1
 XCLKL1 clk_logic vddt vddt VSS VSS vddt vddt clk_load1 sky130_fd_sc_hd__nand3_2
 XCLKL2 clk_logic VSS VSS vddt vddt clk_load2 sky130_fd_sc_hd__clkinv_2
 XCLKL3 clk_logic VSS VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
 XCLKL4 clk_logic VSS VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
 * the capture receiver gets the replica's input load, so both receivers stay equal
-XCAPL capture_rx vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand3_1
+XCAPL capture_rx vddt vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand4_1
 
 * Switch drivers
 * At each change the latch output that moves first is the one that turns a sink cascode on, so the
