@@ -101,10 +101,70 @@ covers it. Its status today is kept in the review table of the documentation (``
      - RST_N enters a recovery state with RST on and DONE low for 24 cycles after its release.
      - the logic test's reset case; the reset bench converts at the first DONE (reset_recovery row)
 
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit at the typical corner was reviewed by reading its netlists, logic, benches and
+measurement scripts, by plotting RAMP, VSTART and the switch gates of its conversions, and by rerunning its
+ripple deck with the ripple set to zero. Its findings, and the fix made for each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - The two edges that bound the interval passed through the logic's fixed delay and its bridges, and
+       each switch complement came from an inverting bridge, so the supply dependence of the real path and
+       the skew of true against complement were never simulated.
+     - high
+     - A gate latch of kit cells at transistor level, set by the capture receiver and cleared by the clock
+       receiver through gates that the logic opens; every complement from a kit cell.
+     - netlist test; code and ripple rows at every corner
+   * - R13
+     - The ripple figure compared each rippled conversion with the first conversion of the same run; with
+       the ripple set to zero the deck still gave +51 to +26 ps at ss_cold.
+     - high
+     - The ripple bench runs its sequence with and without the ripple and takes the shift conversion by
+       conversion.
+     - ripple rows; measurement test with a history-only input
+   * - R13b
+     - The crossing of a conversion depended on the time since the last one: 51 ps (input-referred) at
+       ss_cold between the first conversion from idle and the fifth after it.
+     - medium
+     - A project row, history, at most 20 ps; the node that carried it (NC, sagged by the cascode gates'
+       charge) was cut off by NCD.
+     - history row at every corner
+   * - R14
+     - Two flops took DONE at the capture edge, and the sample of the armed flop fanned out, so a capture
+       near DONE's rise could be lost with no flag, or converted and flagged.
+     - high
+     - The gate latch alone takes a capture; one falling-edge flop samples it; MISS is a capture that the
+       latch did not take, formed in the clock domain.
+     - logic test's sweep case
+   * - R15
+     - E0's boundary moves by the sampling path's delay against the clock's: a capture at 0.5 T + 60 ps
+       converted as 1.5 T + 60 ps.
+     - medium
+     - The flop samples the gate latch itself, on a clock that passes a replica of the latch's set path;
+       the flow is to report the remaining shift.
+     - code bench's first interval at every corner; the flow (not built)
+   * - R16
+     - The discharge started on the RAMP cascode gate's slow rise, 0.7 ns after the capture receiver, and
+       stopped 0.3 ns after E0: codes 1.1 LSB under round(32 dt/T) at tt.
+     - medium
+     - The sink is steered by its two cascodes' gates, which cross at the same point of their edges at
+       both ends of the interval.
+     - code bench's offset
+
 Changes made during design
 --------------------------
 
-These change the plan. The first four came with the first whole circuit; the rest came with the gate
+These change the plan. The first three came with the first whole circuit; the rest came with the gate
 latch, the corners and the drawn core, and were reviewed as the next section shows. Each is covered by the
 run named.
 
@@ -129,3 +189,57 @@ run named.
   capture that the gate latch did not take (R14; logic test's sweep, miss and burst cases).
 - The reset switch uses low-threshold devices, because VSTART falls to 0.91 V with slow transistors,
   cold, and low-resistance poly, where the standard devices gave 18 kOhm (crossing runs).
+- The receivers, the gate latch, the logic clock's replica and the sink and reset drivers run from VDDT,
+  VDD through 2 kOhm into 50 pF, so a ripple edge inside the interval no longer moves its edges (F2 below;
+  ripple bench).
+- The logic takes the gate latch's held enable (accept_held) as an input and drops a capture that set the
+  latch before that enable had reached it, flagging it as a miss (F1 below; logic test's late case).
+- RST_N's release reaches the logic through a two-flop synchroniser, and RST_N also blocks the gate
+  latch's set gate (F3 below; logic test's reset case).
+
+Review of the changes
+---------------------
+
+The changes above from the gate latch on were reviewed on the circuit, by a reviewer who had no part in
+them and read the specification, the plan and a description of the changes, then ran block and
+whole-circuit simulations of the schematics of its own (captures swept against accept, a supply step
+inside the interval, the sink's steering at thirteen corners, NCD's recovery, the replica against the set
+path at twelve corners). It reported three faults, each with its failing case. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The gate latch's hold of accept (a dlxtn) passes accept 230 ps (tt) to 400 ps (ss_cold) late, so
+       a capture just after accept rose set the latch when the held enable arrived: the discharge started
+       up to 0.39 ns late and the code read up to 1.65 LSB low, with no flag (ss_cold, a capture 49 ps
+       before DONE's rise).
+     - medium
+     - The logic samples the held enable at each capture edge that finds the latch clear and drops a
+       conversion whose capture did not find it high: no code, MISS raised. The interval's path is not
+       lengthened.
+     - logic test's late case (captures swept across accept's rise in 0.02 ns steps, with the hold
+       latch's delay in the gate model)
+   * - F2
+     - The ripple bench's edges all fell on clock edges, so none fell inside the interval. With an edge
+       in mid-interval the shift was 87.5 ps at ss_cold on the schematic (92.9 ps on the extracted core)
+       against 98 ps: the receivers, latch and drivers, run from VDD, moved the interval's edges by about
+       1 ps/mV.
+     - medium
+     - The bench's ripple moves half a period off the clock, so two of its eight phases put an edge in
+       mid-interval; the edge path runs from VDDT (VDD through 2 kOhm into 50 pF).
+     - ripple_shift and ripple_shift_goal rows (10.6 ps at ss_cold on the extracted core)
+   * - F3
+     - RST_N's release was not synchronised, so the 24-cycle recovery count could split at the first
+       edge and DONE rise before VSTART had recovered (found by reading; Icarus cannot show it).
+     - low
+     - A two-flop synchroniser releases the logic's reset; the counted part is 22 cycles, so DONE still
+       comes 24 rising edges after the release.
+     - logic test's reset case; reset bench

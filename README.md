@@ -22,8 +22,8 @@ The two edges that bound the interval never pass through the logic. A gate latch
                                       +-- INP  dart_latch  INN -- VSTART;  CLK, NT
                                                preamplifier + StrongARM -> SR latch -> CMP
     CAPTURE -> hd receiver -+-> gate latch (hd cells): set by CAPTURE when accepted, cleared by E0
-    CLK ----> hd receiver --+      when enabled -> DIS/DISB, RST, through hd drivers
-    CLK, RST_N, CMP, gate --> d_cosim: rtl/dart_ctrl.sv -> accept, E0 enable, RST hold, CHG
+    CLK ----> hd receiver --+      when enabled -> DIS/DISB, RST, through hd drivers (all on VDDT)
+    CLK, RST_N, CMP, gate, held accept --> d_cosim: rtl/dart_ctrl.sv -> accept, E0 enable, RST hold, CHG
                                                         +-> CODE[5:0] OVF UNF DONE MISS STOP
 
 ## Ports
@@ -44,35 +44,39 @@ The two edges that bound the interval never pass through the logic. A gate latch
 
 ## Conversion
 
-In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS. RST_N low puts the switches in their idle state at once, and after its release the logic holds DONE low for 24 cycles while VSTART recovers.
+In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS, and so is one that sets the latch before the latch's held enable has reached it (a capture within a few hundred picoseconds of DONE's rise): the logic drops that conversion at E0, with no STOP and no new code. RST_N low puts the switches in their idle state at once and blocks the latch; its release reaches the logic through a two-flop synchroniser, and the logic holds DONE low for 24 cycles after it while VSTART recovers.
+
+The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
 
 The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 5 ps of the falling clock edge at the three corners. A capture within a few picoseconds of a falling edge may be taken at either side of it, and STOP tells the timer which edge was E0.
 
 ## Results
 
-Each figure is from the whole transistor circuit at each corner of the specification (tt, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C), made by the run named below the table. Rows that are not met, or whose part is not built, are listed in signoff/pending.
+Each figure below comes from the CI run named under the table, at each corner of the specification (tt; ss_cold at 1.62 V and -40 C with high R and C; ff_hot at 1.98 V and 85 C with low R and C). The five drawn blocks (sink, source, reset switch, capacitor, comparator) are simulated from their extracted layouts, capacitance only; dart_bias, the kit's hd cells and the top level's wiring are simulated from their schematics with estimated wire loads, which is why the sign-off command labels the rows "on the schematic". Rows that are not met, or whose part is not built, are listed in signoff/pending.
 
-| row | limit | figure at tt | worst other corner | status |
-|---|---|---|---|---|
-| convert_typical: raw code error, tt | at most 3 LSB | 1.69 LSB | | met |
-| convert: raw code error, every corner | at most 7 LSB | 1.69 LSB | 2.46 LSB (ff_hot) | met |
-| code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.84 LSB (ff_hot) | met on the schematic; the extracted core is not drawn yet |
-| stretch: stretch factor | 30.4 to 33.6 | 31.88 | 31.51 (ff_hot) to 32.13 (ss_cold) | met |
-| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.32 to 32.30 | | met |
-| ripple_shift: worst of eight ripple phases | at most 98 ps | 16.3 ps | 45.7 ps (ss_cold) | met on the schematic; the extracted core is not drawn yet |
-| reset_idle: capture to idle, longest case | at most 64 cycles | 54.2 cycles | 55.2 cycles (ss_cold) | met |
-| supply_current | at most 200 uA | 142.7 uA | | met |
-| reset_recovery (the project's own row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.11 LSB | 0.23 LSB (ss_cold) | met |
-| model_agreement, dnl | 1%, 0.3 LSB | | | the model is not built (pending) |
-| logic_bench, logic_reset | 0 | | | not yet sign-off benches (pending); the Icarus testbench in tests/ passes |
-| flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | the flow script is not built (pending) |
-| ripple_shift_goal (stretch row) | at most 49 ps | 16.3 ps | 45.7 ps (ss_cold) | met on the schematic |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| convert_typical, convert: raw code error | at most 3 LSB (tt), 7 LSB | 0.69 LSB | 0.69 LSB | 0.77 LSB | met |
+| code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.84 LSB | 0.51 LSB | met |
+| stretch: stretch factor | 30.4 to 33.6 | 31.68 | 31.74 | 31.54 | met |
+| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.39 to 32.28 | | | met |
+| ripple_shift: worst of eight ripple phases, against a ripple-free run | at most 98 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
+| ripple_shift_goal (stretch row) | at most 49 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
+| reset_idle: capture to idle, longest case | at most 64 cycles | 56.2 | 55.2 | 56.2 | met |
+| supply_current | at most 200 uA | 178.8 uA | | | met |
+| reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.05 LSB | 0.01 LSB | 0.02 LSB | met |
+| history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 4.6 ps | 6.5 ps | 11.9 ps | met |
+| iref_open_flagged, iref_open_idle (project rows): a conversion with IREF open | flagged, idle within 64 cycles | OVF, 62.75 | OVF, 62.75 | OVF, 62.75 | met |
+| core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.56 | met; DRC clean and LVS matched for all five blocks |
+| model_agreement, dnl | 1%, 0.3 LSB | | | | the model is not built (pending) |
+| logic_bench, logic_reset | 0 | | | | not yet sign-off benches (pending); the Icarus testbench in tests/ passes |
+| flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | | the flow script is not built (pending) |
 
-Run: `bash .ci/run` (which runs `make check`, and so `signoff run signoff/dart.toml`) on a clean clone of commit 22c20ce; it ended SIGNOFF OPEN, with every failing item on the pending list. The figures are from the schematic of every block with estimated wire loads; no block is drawn yet.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit c729a09, 28 minutes on 8 cores. It ended SIGNOFF OPEN for signoff/dart.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/dart_core.toml; both planted faults (the OVF driver copied from the UNF line, and the sink's output drains wired to the diode row in the layout script) were caught. The crossing runs are outside CI; docs/crossings.md gives them.
 
 ![Codes of seven intervals at tt](docs/transfer_tt.png)
 
-The plot (docs/transfer_tt.png, written by meas/transfer.py through `make demo` on commit 22c20ce) shows the codes about 1 LSB under round(32 dt/T): the code's offset is -1.1 LSB at tt, inside the raw-error rows, and a two-point fit removes it.
+The plot (docs/transfer_tt.png, written by meas/transfer.py from the code bench's tt run of that CI run) shows the codes against round(32 dt/T). The codes' offset, the mean of code less 32 dt/T over the seven intervals, is +0.29 LSB at tt (-0.14 at ss_cold, +0.43 at ff_hot); the stretch factor is 1% under 32, and a two-point fit removes both.
 
 ## Commands
 
