@@ -52,7 +52,9 @@ XSRN outp cmp VSS VSS VDD VDD cmp_b sky130_fd_sc_hd__nand2_1
 * capture and DIS off at E0. Both edges pass through equal receivers, holding latches, pulse gates and
 * latch halves.
 * Each gate's enable is held from the receiver's rising edge until its fall, so an enable that rises just
-* after a capture edge cannot take that capture late.
+* after a capture edge cannot take that capture late. The hold passes the enable 0.2 to 0.4 ns late, so
+* one that rose just before the edge can still set the latch late: the logic reads accept_held at the
+* capture edge and drops such a conversion as a miss.
 XHCAP accept capture_rx VSS VSS vddt vddt accept_held sky130_fd_sc_hd__dlxtn_1
 XHCLK e0_enable clk_rx VSS VSS vddt vddt e0_enable_held sky130_fd_sc_hd__dlxtn_1
 * Each receiver's edge passes its gate for a delay buffer's time only (0.5 to 1 ns), so a CAPTURE that
