@@ -72,7 +72,7 @@ Each figure below comes from the CI run named under the table, at each corner of
 | logic_bench, logic_reset | 0 | | | | not yet sign-off benches (pending); the Icarus testbench in tests/ passes |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | | the flow script is not built (pending) |
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit c729a09, 28 minutes on 8 cores. It ended SIGNOFF OPEN for signoff/dart.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/dart_core.toml; both planted faults (the OVF driver copied from the UNF line, and the sink's output drains wired to the diode row in the layout script) were caught. The crossing runs are outside CI; docs/crossings.md gives them.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit c729a09, 28 minutes on 8 cores; rerun on commit d3cb97c, which changes one comment, with the same figures in 25 minutes. It ended SIGNOFF OPEN for signoff/dart.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/dart_core.toml; both planted faults (the OVF driver copied from the UNF line, and the sink's output drains wired to the diode row in the layout script) were caught. The crossing runs are outside CI; docs/crossings.md gives them.
 
 ![Codes of seven intervals at tt](docs/transfer_tt.png)
 
