@@ -3,10 +3,10 @@
 
 * Quiet supply of the interval's edge path
 * The receivers, the gate latch, the logic clock's replica and the sink and reset drivers run from VDDT:
-* VDD through 2 kOhm into 50 pF (100 ns), so a 50 mV step of VDD inside an interval moves VDDT by 2 mV
-* or less before E0. Run from VDD, these cells moved the edges of the interval by about 1 ps/mV at
-* ss_cold, 83 ps of ripple shift for a ripple edge in mid-interval. They draw about 30 uA, mostly at the
-* clock's edges, so VDDT sits about 60 mV under VDD.
+* VDD through 2.4 kOhm (tt) into 50 pF (about 120 ns), so a 50 mV step of VDD inside an interval moves
+* VDDT by under 4 mV before E0. Run from VDD, these cells moved the edges of the interval by about 1 ps/mV
+* at ss_cold, 83 ps of ripple shift for a ripple edge in mid-interval. They draw about 15 uA, mostly at the
+* clock's edges, so VDDT sits about 35 mV under VDD at ss_cold.
 XRVDDT VDD vddt VSS sky130_fd_pr__res_high_po w=0.69 l=4
 XCVDDT1 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCVDDT2 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -181,7 +181,8 @@ run named.
 - The sink is steered by the gates of its two cascodes, which share the output units' drain, instead of
   by switches at that drain: the drain then carries 40 uA at all times, and the discharge starts and stops
   where the two gates cross, on equal edges at both ends of the interval (R16; code bench).
-- The sink's cascode gates are driven from NCD, the unfiltered diode node of NC's generator (10 uA), because
+- The sink's cascode gates are driven from NCD, the unfiltered diode node of NC's generator (10 uA), a new
+  port of dart_bias and dart_sink, because
   their charge sagged the filtered NC and moved a back-to-back conversion by up to 51 ps (history bench).
 - The logic's clock passes a replica of the gate latch's set path, so the falling-edge sample of the latch
   puts E0's boundary at the falling clock edge itself (R15; code bench's first interval).
@@ -190,7 +191,7 @@ run named.
 - The reset switch uses low-threshold devices, because VSTART falls to 0.91 V with slow transistors,
   cold, and low-resistance poly, where the standard devices gave 18 kOhm (crossing runs).
 - The receivers, the gate latch, the logic clock's replica and the sink and reset drivers run from VDDT,
-  VDD through 2 kOhm into 50 pF, so a ripple edge inside the interval no longer moves its edges (F2 below;
+  VDD through 2.4 kOhm into 50 pF, so a ripple edge inside the interval no longer moves its edges (F2 below;
   ripple bench).
 - The logic takes the gate latch's held enable (accept_held) as an input and drops a capture that set the
   latch before that enable had reached it, flagging it as a miss (F1 below; logic test's late case).
@@ -234,7 +235,7 @@ specification was eased.
        1 ps/mV.
      - medium
      - The bench's ripple moves half a period off the clock, so two of its eight phases put an edge in
-       mid-interval; the edge path runs from VDDT (VDD through 2 kOhm into 50 pF).
+       mid-interval; the edge path runs from VDDT (VDD through 2.4 kOhm into 50 pF).
      - ripple_shift and ripple_shift_goal rows (10.6 ps at ss_cold on the extracted core)
    * - F3
      - RST_N's release was not synchronised, so the 24-cycle recovery count could split at the first

@@ -46,7 +46,7 @@ The two edges that bound the interval never pass through the logic. A gate latch
 
 In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS, and so is one that sets the latch before the latch's held enable has reached it (a capture within a few hundred picoseconds of DONE's rise): the logic drops that conversion at E0, with no STOP and no new code. RST_N low puts the switches in their idle state at once and blocks the latch; its release reaches the logic through a two-flop synchroniser, and the logic holds DONE low for 24 cycles after it while VSTART recovers.
 
-The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
+The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2.4 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
 
 The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 5 ps of the falling clock edge at the three corners. A capture within a few picoseconds of a falling edge may be taken at either side of it, and STOP tells the timer which edge was E0.
 

@@ -44,7 +44,7 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 12. **E0 one period late for a capture 60 ps before a falling edge.** The logic sampled the gate latch at the clock receiver's falling edge, but the latch sets about 0.2 ns (tt) to 0.33 ns (ss_cold) after its capture receiver, so such a capture was seen one falling edge later and converted as 1.5 T + 60 ps (design review finding R15). Fix: the logic's clock passes a replica of the latch's set path (the same two cells with the same loads); the boundary now sits within 5 ps of the falling edge at the three corners.
 13. **A capture just after accept rose started its discharge late.** The hold latch passes accept to the set gate 230 ps (tt) to 400 ps (ss_cold) late, so a capture edge that came after accept's rise but before accept_held's found the gate closed, and the latch set when accept_held arrived inside the edge pulse: the discharge started up to 0.39 ns late and the code read up to 1.65 LSB low at ss_cold, with no flag (design review, captures from about 50 ps before to 110 ps after DONE's rise). Fix: the logic reads accept_held through the receiver bridge and records, at each capture edge that finds the latch clear, whether accept_held was already high; E0 drops a capture that found it low, with no STOP, CODE or flag, the reset cycles and MISS (late case of the testbench, whose gate latch model sets late as the cells do). The interval's path is unchanged.
 14. **The recovery count could split at RST_N's release.** RST_N released every flop directly, so a release near a rising clock edge could leave some bits of the 24-cycle count in reset and let others count (24 becoming 16), and DONE could rise before VSTART had recovered. Fix: RST_N still resets the logic at once, and every switch control follows RST_N directly, but its release reaches the flops through a two-flop synchroniser on the logic's clock; the count starts at 22, so DONE still rises 24 rising edges after the release.
-15. **A ripple edge inside the interval moved it by 93 ps at ss_cold.** The receivers, gate latch and drivers that bound the interval ran from VDD and moved their edges by about 1 ps/mV there; the ripple bench's edges had all fallen on clock edges, so it never showed a supply step between the capture and E0 (a design review found it with the ripple half a period later: 87.5 ps on the schematic, 92.9 ps on the extracted core, against 98 ps). Fix: those cells run from VDDT, VDD through 2 kOhm into 50 pF, and the ripple bench's edges fall half a period off the clock, so two of its phases have an edge inside the interval: 10.6 ps at ss_cold on the extracted core.
+15. **A ripple edge inside the interval moved it by 93 ps at ss_cold.** The receivers, gate latch and drivers that bound the interval ran from VDD and moved their edges by about 1 ps/mV there; the ripple bench's edges had all fallen on clock edges, so it never showed a supply step between the capture and E0 (a design review found it with the ripple half a period later: 87.5 ps on the schematic, 92.9 ps on the extracted core, against 98 ps). Fix: those cells run from VDDT, VDD through 2.4 kOhm into 50 pF, and the ripple bench's edges fall half a period off the clock, so two of its phases have an edge inside the interval: 10.6 ps at ss_cold on the extracted core.
 16. **The logic clock's replica ran 55 ps ahead of the set path once the set gate had four inputs.** RST_N now also blocks the latch's set gate (a capture just after RST_N fell could set it for a pulse), which made the set path a nand4; the replica's first cell followed, but its falling edge passes the cell's rise, not its fall. Fix: extra inputs on the replica's first output bring the two within 15 ps at the three corners.
 
 ## Benches
