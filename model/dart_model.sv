@@ -1,0 +1,229 @@
+// Dart-Stretch real-number model
+`timescale 1ns / 1ps
+
+// The ramp of the dual-slope stretcher, the comparator and the gate latch around the control logic
+// itself. Currents, capacitances, start level, comparator and delays come from a parameter file
+// (+model_parameters=FILE, or the PARAMETER_FILE parameter), one "name = value" a line in SI units, which
+// the model bench writes from block simulations at one corner.
+//
+//   discharge   C_d dV/dt = -I_d(V)     I_d(V) = sink_current   + sink_slope   (V - vstart)
+//   recharge    C_c dV/dt = +I_c(V)     I_c(V) = source_current + source_slope (V - vstart)
+//   compare     at each rising CLK edge: high when V - vstart > comparator_offset + noise
+//
+// Both currents scale with IREF / reference_current. The discharge starts discharge_start_delay after the
+// capture edge sets the gate latch and stops discharge_stop_delay after the clock edge that clears it; the
+// recharge starts recharge_start_delay after the logic's CHG edge. The first conversion after power-up,
+// from the settled idle, discharges history_shift longer than one back to back. The noise is the
+// preamplifier's input-referred noise from .noise, an estimate: devices are silent in transient.
+module dart_model #(
+    parameter string PARAMETER_FILE = "",
+    parameter int SEED = 1
+) (
+    input  real        vdd,
+    input  real        iref,
+    input  logic       clk,
+    input  logic       capture,
+    input  logic       rst_n,
+    output logic [5:0] code,
+    output logic       ovf,
+    output logic       unf,
+    output logic       done,
+    output logic       miss,
+    output logic       stop
+);
+
+  // Parameters from the file, SI units
+  real vstart, sink_current, sink_slope, source_current, source_slope;
+  real discharge_capacitance, recharge_capacitance;
+  real comparator_offset, comparator_delay, comparator_noise;
+  real discharge_start_delay, discharge_stop_delay, recharge_start_delay;
+  real history_shift, reference_current;
+
+  // Ramp state
+  // Between switch events RAMP follows C dV/dt = a + b (V - vstart): an exponential towards the level at
+  // which the current vanishes, or a straight line where b is zero.
+  real level;                       // RAMP at the segment's start, V
+  realtime segment_start = 0.0;     // ns
+  real a = 0.0, b = 0.0, capacitance = 1.0;
+  realtime crossing = -1.0;         // last rising crossing of VSTART, ns; -1 before the first
+
+  localparam int COUNT = 15;
+  real values[COUNT];
+  bit found[COUNT];
+
+  // Read the parameter file
+  // Every name must appear once with a number; anything else stops the simulation, so a model never
+  // runs on a half-read file.
+  function automatic string name_of(input int index);
+    case (index)
+      0: name_of = "vstart";
+      1: name_of = "sink_current";
+      2: name_of = "sink_slope";
+      3: name_of = "source_current";
+      4: name_of = "source_slope";
+      5: name_of = "discharge_capacitance";
+      6: name_of = "recharge_capacitance";
+      7: name_of = "comparator_offset";
+      8: name_of = "comparator_delay";
+      9: name_of = "comparator_noise";
+      10: name_of = "discharge_start_delay";
+      11: name_of = "discharge_stop_delay";
+      12: name_of = "recharge_start_delay";
+      13: name_of = "history_shift";
+      14: name_of = "reference_current";
+      default: name_of = "";
+    endcase
+  endfunction
+
+  function automatic int index_of(input string name);
+    index_of = -1;
+    for (int i = 0; i < COUNT; i++) if (name_of(i) == name) index_of = i;
+  endfunction
+
+  task automatic read_parameters();
+    string path, line, name, equals, rest;
+    int file, items, index, number;
+    real value;
+    path = PARAMETER_FILE;
+    void'($value$plusargs("model_parameters=%s", path));
+    if (path == "") $fatal(1, "dart_model: no parameter file (+model_parameters=FILE)");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "dart_model: cannot open parameter file %s", path);
+    number = 0;
+    while ($fgets(line, file) > 0) begin
+      number++;
+      name = "";
+      items = $sscanf(line, "%s", name);
+      if (items <= 0 || name.len() == 0 || name[0] == "#") continue;
+      items = $sscanf(line, "%s %s %g%s", name, equals, value, rest);
+      if (items != 3 || equals != "=")
+        $fatal(1, "dart_model: %s line %0d is not 'name = number': %s", path, number, line);
+      index = index_of(name);
+      if (index < 0) $fatal(1, "dart_model: %s line %0d: unknown parameter %s", path, number, name);
+      if (found[index]) $fatal(1, "dart_model: %s line %0d: %s given twice", path, number, name);
+      values[index] = value;
+      found[index] = 1'b1;
+    end
+    $fclose(file);
+    for (int i = 0; i < COUNT; i++)
+      if (!found[i]) $fatal(1, "dart_model: %s has no %s", path, name_of(i));
+
+    vstart                = values[0];
+    sink_current          = values[1];
+    sink_slope            = values[2];
+    source_current        = values[3];
+    source_slope          = values[4];
+    discharge_capacitance = values[5];
+    recharge_capacitance  = values[6];
+    comparator_offset     = values[7];
+    comparator_delay      = values[8];
+    comparator_noise      = values[9];
+    discharge_start_delay = values[10];
+    discharge_stop_delay  = values[11];
+    recharge_start_delay  = values[12];
+    history_shift         = values[13];
+    reference_current     = values[14];
+    if (sink_current <= 0.0 || source_current <= 0.0 || discharge_capacitance <= 0.0
+        || recharge_capacitance <= 0.0 || reference_current <= 0.0 || comparator_noise < 0.0
+        || discharge_start_delay < 0.0 || discharge_stop_delay < 0.0 || recharge_start_delay < 0.0)
+      $fatal(1, "dart_model: %s: a current, capacitance, delay or noise is out of range", path);
+    level = vstart;
+  endtask
+
+  initial read_parameters();
+
+  // Control logic and gate latch
+  logic cmp = 1'b0;
+  logic gate, accept, accept_held, e0_enable, hold, chg, dis, rst;
+
+  dart_ctrl control (
+      .clk(clk), .capture(capture), .rst_n(rst_n), .cmp(cmp), .gate(gate), .accept_held(accept_held),
+      .accept(accept), .e0_enable(e0_enable), .hold(hold), .chg(chg),
+      .code(code), .ovf(ovf), .unf(unf), .done(done), .miss(miss), .stop(stop)
+  );
+
+  dart_gate gate_latch (
+      .capture(capture), .clk(clk), .rst_n(rst_n), .accept(accept), .e0_enable(e0_enable),
+      .hold(hold), .accept_held(accept_held), .gate(gate), .dis(dis), .rst(rst)
+  );
+
+  // Switch states at the ramp
+  // Transport delays in ns; the reset switch opens with the discharge and closes with the logic.
+  logic discharging = 1'b0, charging = 1'b0, resetting = 1'b1;
+  logic first_conversion = 1'b1;
+
+  always @(dis) begin
+    if (dis === 1'b1) begin
+      discharging <= #((discharge_start_delay + (first_conversion ? history_shift : 0.0)) * 1.0e9) 1'b1;
+      first_conversion <= 1'b0;
+    end else begin
+      discharging <= #(discharge_stop_delay * 1.0e9) 1'b0;
+    end
+  end
+  always @(chg) charging <= #(recharge_start_delay * 1.0e9) (chg === 1'b1);
+  always @(rst) resetting <= #((rst === 1'b1 ? 0.0 : discharge_start_delay) * 1.0e9) (rst === 1'b1);
+
+  // Ramp
+
+  function automatic real scale();
+    scale = (iref > 0.0) ? iref / reference_current : 0.0;
+  endfunction
+
+  function automatic real ramp_at(input realtime when);
+    real seconds, x0;
+    seconds = (when - segment_start) * 1.0e-9;
+    x0 = level - vstart;
+    if (b == 0.0 || (b < 0.0 ? -b : b) * seconds / capacitance < 1.0e-9)
+      ramp_at = level + a * seconds / capacitance;
+    else
+      ramp_at = vstart + ((a + b * x0) * $exp(b * seconds / capacitance) - a) / b;
+  endfunction
+
+  // Time at which RAMP rises through vstart in the current segment, or -1
+  function automatic realtime crossing_after();
+    real x0, ratio;
+    x0 = level - vstart;
+    crossing_after = -1.0;
+    if (x0 >= 0.0 || a <= 0.0) return crossing_after;
+    if (b == 0.0) return segment_start + (-x0 * capacitance / a) * 1.0e9;
+    ratio = a / (a + b * x0);
+    if (ratio > 0.0) crossing_after = segment_start + (capacitance / b) * $ln(ratio) * 1.0e9;
+  endfunction
+
+  always @(discharging, charging, resetting, iref) begin
+    level = resetting ? vstart : ramp_at($realtime);
+    segment_start = $realtime;
+    a = 0.0;
+    b = 0.0;
+    capacitance = recharge_capacitance;
+    if (!resetting && discharging) begin
+      a -= sink_current * scale();
+      b -= sink_slope * scale();
+      capacitance = discharge_capacitance;
+    end
+    if (!resetting && charging) begin
+      a += source_current * scale();
+      b += source_slope * scale();
+    end
+    if (!resetting && charging && !discharging) begin
+      crossing = crossing_after();
+      if (crossing < 0.0) crossing = -1.0;
+    end
+  end
+
+  // Comparator
+  // It decides at each rising edge and holds its answer until the next one.
+  int seed = SEED;
+  real ramp = 0.0;
+  always @(posedge clk) begin
+    real noise;
+    ramp = resetting ? vstart : ramp_at($realtime);
+    noise = comparator_noise * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+    cmp <= #(comparator_delay * 1.0e9) (ramp - vstart > comparator_offset + noise);
+  end
+
+  // Supply range
+  always @(vdd) if (vdd < 1.62 || vdd > 1.98)
+    $warning("dart_model: VDD %0.3f V is outside 1.62 to 1.98 V, where the parameters hold", vdd);
+
+endmodule
