@@ -1,7 +1,6 @@
 """Ripple bench: one sequence with and without the supply ripple"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -16,16 +15,9 @@ DECK = ROOT / "benches" / "ripple.sp"
 RUNS = {"rippled": "50m", "quiet": "0"}
 
 
-def environment(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise MeasureError(f"{name} is not set")
-    return Path(text)
-
-
 def simulate(folder, deck=DECK):
     """Write and run the two decks in subfolders of the run folder."""
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    header, netlist = runs.environment("SIGNOFF_HEADER"), runs.environment("SIGNOFF_NETLIST")
     decks = []
     for name, height in RUNS.items():
         title = f"Dart-Stretch ripple bench, {name} run"

@@ -20,6 +20,14 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
                      r"[Uu]nknown subckt|could not find a valid modelname", re.MULTILINE)
 
 
+def environment(name):
+    """A path that the sign-off command gives a command bench in the environment."""
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    return Path(text)
+
+
 def expand(path, root, folder, top=True):
     """Lines of a deck with the project's includes read in, less its title and .end.
 

@@ -12,15 +12,15 @@ class MeasureError(Exception):
     """A waveform that cannot give the figure asked of it."""
 
 
-def read(path, needed=()):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, needed=(), scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, the scale first."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
     with path.open() as file:
         names = [_plain(word) for word in file.readline().split()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the first line does not name the columns, starting with time")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: the first line does not name the columns, starting with {scale}")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
@@ -32,8 +32,8 @@ def read(path, needed=()):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     columns = dict(zip(names, data.T))
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if np.any(np.diff(columns[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     if missing := [name for name in needed if name not in columns]:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
     return columns

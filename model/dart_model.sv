@@ -6,14 +6,18 @@
 // (+model_parameters=FILE, or the PARAMETER_FILE parameter), one "name = value" a line in SI units, which
 // the model bench writes from block simulations at one corner.
 //
-//   discharge   C_d dV/dt = -I_d(V)     I_d(V) = sink_current   + sink_slope   (V - vstart)
-//   recharge    C_c dV/dt = +I_c(V)     I_c(V) = source_current + source_slope (V - vstart)
+//   discharge   C_d(V) dV/dt = -I_d(V)    I_d(V) = sink_current   + sink_slope   (V - vstart)
+//                                         C_d(V) = discharge_capacitance + discharge_capacitance_slope (V - vstart)
+//   recharge    C_c(V) dV/dt = +I_c(V)    I_c(V) = source_current + source_slope (V - vstart)
+//                                         C_c(V) = recharge_capacitance + recharge_capacitance_slope (V - vstart)
 //   compare     at each rising CLK edge: high when V - vstart > comparator_offset + noise
 //
 // Both currents scale with IREF / reference_current. The discharge starts discharge_start_delay after the
 // capture edge sets the gate latch and stops discharge_stop_delay after the clock edge that clears it; the
-// recharge starts recharge_start_delay after the logic's CHG edge. The first conversion after power-up,
-// from the settled idle, discharges history_shift longer than one back to back. The noise is the
+// recharge starts recharge_start_delay after the logic's CHG edge; a negative delay (the switch's charge
+// injection carries RAMP ahead) is a step of RAMP at the edge, worth that time of recharge. The first
+// conversion after power-up, from the settled idle, discharges history_shift longer than one back to back.
+// The noise is the
 // preamplifier's input-referred noise from .noise, an estimate: devices are silent in transient.
 module dart_model #(
     parameter string PARAMETER_FILE = "",
@@ -34,20 +38,20 @@ module dart_model #(
 
   // Parameters from the file, SI units
   real vstart, sink_current, sink_slope, source_current, source_slope;
-  real discharge_capacitance, recharge_capacitance;
+  real discharge_capacitance, discharge_capacitance_slope, recharge_capacitance, recharge_capacitance_slope;
   real comparator_offset, comparator_delay, comparator_noise;
   real discharge_start_delay, discharge_stop_delay, recharge_start_delay;
   real history_shift, reference_current;
 
   // Ramp state
-  // Between switch events RAMP follows C dV/dt = a + b (V - vstart): an exponential towards the level at
-  // which the current vanishes, or a straight line where b is zero.
+  // Between switch events RAMP follows (charge + charge_slope x) dx/dt = net + net_slope x, x = V - vstart.
   real level;                       // RAMP at the segment's start, V
   realtime segment_start = 0.0;     // ns
-  real a = 0.0, b = 0.0, capacitance = 1.0;
+  real net = 0.0, net_slope = 0.0;  // current into RAMP, A, and its slope, A/V
+  real charge = 1.0, charge_slope = 0.0;   // capacitance, F, and its slope, F/V
   realtime crossing = -1.0;         // last rising crossing of VSTART, ns; -1 before the first
 
-  localparam int COUNT = 15;
+  localparam int COUNT = 17;
   real values[COUNT];
   bit found[COUNT];
 
@@ -71,6 +75,8 @@ module dart_model #(
       12: name_of = "recharge_start_delay";
       13: name_of = "history_shift";
       14: name_of = "reference_current";
+      15: name_of = "discharge_capacitance_slope";
+      16: name_of = "recharge_capacitance_slope";
       default: name_of = "";
     endcase
   endfunction
@@ -123,9 +129,12 @@ module dart_model #(
     recharge_start_delay  = values[12];
     history_shift         = values[13];
     reference_current     = values[14];
+    discharge_capacitance_slope = values[15];
+    recharge_capacitance_slope  = values[16];
     if (sink_current <= 0.0 || source_current <= 0.0 || discharge_capacitance <= 0.0
         || recharge_capacitance <= 0.0 || reference_current <= 0.0 || comparator_noise < 0.0
-        || discharge_start_delay < 0.0 || discharge_stop_delay < 0.0 || recharge_start_delay < 0.0)
+        || discharge_start_delay < 0.0 || discharge_stop_delay < 0.0
+        || discharge_start_delay < history_shift)
       $fatal(1, "dart_model: %s: a current, capacitance, delay or noise is out of range", path);
     level = vstart;
   endtask
@@ -154,13 +163,21 @@ module dart_model #(
 
   always @(dis) begin
     if (dis === 1'b1) begin
-      discharging <= #((discharge_start_delay + (first_conversion ? history_shift : 0.0)) * 1.0e9) 1'b1;
+      discharging <= #((discharge_start_delay - (first_conversion ? history_shift : 0.0)) * 1.0e9) 1'b1;
       first_conversion <= 1'b0;
     end else begin
       discharging <= #(discharge_stop_delay * 1.0e9) 1'b0;
     end
   end
-  always @(chg) charging <= #(recharge_start_delay * 1.0e9) (chg === 1'b1);
+  real advance = 0.0;               // recharge time that a negative delay puts on RAMP at once, s
+  always @(chg) begin
+    if (chg === 1'b1 && recharge_start_delay < 0.0) begin
+      advance = -recharge_start_delay;
+      charging <= 1'b1;
+    end else begin
+      charging <= #((recharge_start_delay > 0.0 ? recharge_start_delay : 0.0) * 1.0e9) (chg === 1'b1);
+    end
+  end
   always @(rst) resetting <= #((rst === 1'b1 ? 0.0 : discharge_start_delay) * 1.0e9) (rst === 1'b1);
 
   // Ramp
@@ -169,46 +186,75 @@ module dart_model #(
     scale = (iref > 0.0) ? iref / reference_current : 0.0;
   endfunction
 
-  function automatic real ramp_at(input realtime when);
-    real seconds, x0;
-    seconds = (when - segment_start) * 1.0e-9;
-    x0 = level - vstart;
-    if (b == 0.0 || (b < 0.0 ? -b : b) * seconds / capacitance < 1.0e-9)
-      ramp_at = level + a * seconds / capacitance;
+  // Time from x0 to x in the current segment, s: the integral of C(u) / I(u) du
+  function automatic real time_to(input real x0, input real x);
+    real step;
+    step = net_slope * (x - x0);
+    if (net_slope == 0.0 || (step < 0.0 ? -step : step) < 1.0e-9 * (net < 0.0 ? -net : net))
+      time_to = (charge * (x - x0) + charge_slope * (x * x - x0 * x0) / 2.0) / net;
     else
-      ramp_at = vstart + ((a + b * x0) * $exp(b * seconds / capacitance) - a) / b;
+      time_to = charge_slope / net_slope * (x - x0)
+                + (charge - charge_slope * net / net_slope) / net_slope
+                  * $ln((net + net_slope * x) / (net + net_slope * x0));
+  endfunction
+
+  // RAMP at a time in the current segment: time_to inverted by bisection, towards the level at which
+  // the current would vanish but never past it
+  function automatic real ramp_at(input realtime when);
+    real x0, near, far, middle, seconds, stall;
+    x0 = level - vstart;
+    seconds = (when - segment_start) * 1.0e-9;
+    if (net == 0.0 || seconds <= 0.0) return level;
+    far = x0 + (net > 0.0 ? 2.0 : -2.0);
+    if (net_slope != 0.0) begin
+      stall = -net / net_slope;
+      if ((stall - x0) * (far - x0) > 0.0 && (stall - x0) / (far - x0) < 1.0) far = stall;
+    end
+    near = x0;
+    for (int i = 0; i < 60; i++) begin
+      middle = (near + far) / 2.0;
+      if (time_to(x0, middle) < seconds) near = middle;
+      else far = middle;
+    end
+    ramp_at = vstart + (near + far) / 2.0;
   endfunction
 
   // Time at which RAMP rises through vstart in the current segment, or -1
   function automatic realtime crossing_after();
-    real x0, ratio;
+    real x0;
     x0 = level - vstart;
     crossing_after = -1.0;
-    if (x0 >= 0.0 || a <= 0.0) return crossing_after;
-    if (b == 0.0) return segment_start + (-x0 * capacitance / a) * 1.0e9;
-    ratio = a / (a + b * x0);
-    if (ratio > 0.0) crossing_after = segment_start + (capacitance / b) * $ln(ratio) * 1.0e9;
+    if (x0 >= 0.0 || net + net_slope * x0 <= 0.0 || net <= 0.0) return crossing_after;
+    crossing_after = segment_start + time_to(x0, 0.0) * 1.0e9;
+  endfunction
+
+  function automatic real source_at(input real x);
+    source_at = (source_current + source_slope * x) * scale();
   endfunction
 
   always @(discharging, charging, resetting, iref) begin
+    real x;
     level = resetting ? vstart : ramp_at($realtime);
     segment_start = $realtime;
-    a = 0.0;
-    b = 0.0;
-    capacitance = recharge_capacitance;
+    x = level - vstart;
+    if (charging && !discharging && !resetting && advance > 0.0)
+      level += advance * source_at(x) / (recharge_capacitance + recharge_capacitance_slope * x);
+    advance = 0.0;
+    net = 0.0;
+    net_slope = 0.0;
+    charge = recharge_capacitance;
+    charge_slope = recharge_capacitance_slope;
     if (!resetting && discharging) begin
-      a -= sink_current * scale();
-      b -= sink_slope * scale();
-      capacitance = discharge_capacitance;
+      net -= sink_current * scale();
+      net_slope -= sink_slope * scale();
+      charge = discharge_capacitance;
+      charge_slope = discharge_capacitance_slope;
     end
     if (!resetting && charging) begin
-      a += source_current * scale();
-      b += source_slope * scale();
+      net += source_current * scale();
+      net_slope += source_slope * scale();
     end
-    if (!resetting && charging && !discharging) begin
-      crossing = crossing_after();
-      if (crossing < 0.0) crossing = -1.0;
-    end
+    if (!resetting && charging && !discharging) crossing = crossing_after();
   end
 
   // Comparator

@@ -53,6 +53,11 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 2. **A second analysis in one ngspice run converts nothing.** An `alter` of the ripple sources followed by a second `tran`, and a `reset` followed by `tran`, both found the logic dead: Icarus printed "This VVP simulation has already run and can not be reused", d_cosim saw no inputs or outputs, and DONE stayed low. Fix: the ripple bench writes its two decks and runs them as two ngspice processes at once (meas/ripple.py).
 3. **The ripple command bench found the bias twice.** Its deck reads the bench fixture, which includes the bias cell's own file, and its check counted the kit devices inside as cells missing from the sign-off netlist. Fix: the command bench takes every cell that the sign-off netlist holds from it and drops the deck's own copy, as the sign-off command does for deck benches.
 
+## Model
+
+1. **Model 1.2 to 1.7% off the transistors with its capacitances taken over one window.** RAMP's capacitance moves with its level, about 930 fF at 0.77 V to 970 fF near VSTART at tt (the comparator's input), and each phase's capacitance had been read over a window of its own: the discharge's near the top of the swing, the recharge's over the whole of it. A first version, whose block ramp had no comparator, agreed to 0.6% at tt only by chance: the comparator adds about 100 fF to RAMP. Fix: the block ramp carries the clocked comparator; the recharge's capacitance is a line in RAMP's level fitted over whole-period windows, where the comparator's kicks at the clock edges cancel, and the discharge's is that line less the difference between the two phases over the levels that the discharge's window swept. The discharge's window ends just before E0: one that started 1.5 ns after the capture took in the reset switch's and cascode gate's kick, which decays there, and read the discharge's capacitance 1% low.
+2. **The comparator's delay read 38 ns at ff_hot.** The design bench of the comparator steps its input by 10 uV and 10 mV on either side of VSTART, which assumed a threshold near zero; the drawn comparator's threshold against a rising ramp is 8.2 mV at tt and 12.5 mV at ff_hot, so its "10 mV" decisions went the wrong way and the delay measured the next toggle. Fix: the model bench measures the delay with its own deck, 50 mV above and below VSTART. The design bench's 10 uV and 10 mV figures are not valid on the drawn comparator.
+
 ## Layout
 
 1. **Port labels lost on device metal.** Magic moves a label whose layer is not painted in the block's own cell to space, so a label on the MIM's top plate, which belongs to the generator's cell, vanished from the GDS. Fix: the label procedure paints a small patch of the label's layer under it.
