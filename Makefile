@@ -1,7 +1,6 @@
 # Dart-Stretch build
 
 IVERILOG ?= iverilog
-VVP ?= vvp
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
@@ -22,14 +21,16 @@ logic: $(BUILD)/dart_ctrl.vvp
 $(BUILD)/dart_ctrl.vvp: rtl/dart_ctrl.sv | $(BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s dart_ctrl -o $@ $<
 
-# Control logic bench
-logic-bench: $(BUILD)/dart_ctrl_tb.vvp
+# Control logic bench around the model
+# Run one case with: vvp -n build/dart_logic_bench.vvp +model_parameters=model/nominal.params +case=NAME
+logic-bench: $(BUILD)/dart_logic_bench.vvp
 
-$(BUILD)/dart_ctrl_tb.vvp: tests/rtl/dart_ctrl_tb.sv rtl/dart_ctrl.sv model/dart_gate.sv | $(BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s dart_ctrl_tb -o $@ $^
+$(BUILD)/dart_logic_bench.vvp: benches/logic/dart_logic_bench.sv rtl/dart_ctrl.sv model/dart_gate.sv model/dart_model.sv | $(BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dart_logic_bench -o $@ $^
 
-logic-test: $(BUILD)/dart_ctrl_tb.vvp
-	$(VVP) -n $<
+# Every case, as the sign-off bench logic runs it
+logic-test: | $(BUILD)
+	$(PYTHON) -m meas.logic --folder $(BUILD)/logic
 
 # Tests of the measurements and the logic
 test: logic

@@ -1,7 +1,7 @@
-// Dart-Stretch conversion control bench
+// Dart-Stretch control logic bench
 `timescale 1ns / 1ps
 
-module dart_ctrl_tb;
+module dart_logic_bench;
 
   // Timing
   localparam realtime PERIOD = 6.25;
@@ -15,34 +15,40 @@ module dart_ctrl_tb;
   localparam int RECOVERY_CYCLES = 24;
   localparam int CLASSIFY_EDGES = 3;              // rising edges from a capture to its classification
   localparam real DONE_LIMIT_CYCLES = 62.5;
+  localparam real IDLE_LIMIT_CYCLES = 64.0;
   localparam real STRETCH = 32.0;
+  localparam real LSB = PERIOD / STRETCH;
+  localparam realtime CROSSING_TOLERANCE = 0.01;
+  localparam realtime WATCHDOG = 10_000_000.0;
 
-  // Comparator models
-  localparam int RAMP = 0;   // ideal dual-slope ramp integrated from DIS and CHG
-  localparam int EDGE = 1;   // flips above at a chosen compare edge
-  localparam int LOW = 2;    // stuck below
-  localparam int HIGH = 3;   // stuck above
+  // Comparator modes
+  localparam int RAMP = 0;   // the model's own comparator on its ramp
+  localparam int EDGE = 1;   // forced: flips above at a chosen compare edge
+  localparam int LOW = 2;    // forced: stuck below
+  localparam int HIGH = 3;   // forced: stuck above
   localparam int NONE = -1;
 
-  // Device under test and the gate latch
+  // Interpolator model
+  real vdd = 1.8;
+  real iref = 10.0e-6;
   logic clk = 1'b0;
   logic capture = 1'b0;
   logic rst_n = 1'b0;
-  logic cmp = 1'b0;
-  logic accept, e0_enable, hold, chg, ovf, unf, done, miss, stop;
+  logic ovf, unf, done, miss, stop;
   logic [5:0] code;
-  logic accept_held, gate, dis, rst;
 
-  dart_ctrl dut (
-      .clk(clk), .capture(capture), .rst_n(rst_n), .cmp(cmp), .gate(gate), .accept_held(accept_held),
-      .accept(accept), .e0_enable(e0_enable), .hold(hold), .chg(chg),
+  dart_model model (
+      .vdd(vdd), .iref(iref), .clk(clk), .capture(capture), .rst_n(rst_n),
       .code(code), .ovf(ovf), .unf(unf), .done(done), .miss(miss), .stop(stop)
   );
 
-  dart_gate #(.HOLD_DELAY(HOLD_DELAY), .PULSE(PULSE)) gate_latch (
-      .capture(capture), .clk(clk), .rst_n(rst_n), .accept(accept), .e0_enable(e0_enable),
-      .hold(hold), .accept_held(accept_held), .gate(gate), .dis(dis), .rst(rst)
-  );
+  // Control logic and gate latch inside the model
+  wire accept = model.accept;
+  wire e0_enable = model.e0_enable;
+  wire hold = model.hold;
+  wire chg = model.chg;
+  wire dis = model.dis;
+  wire rst = model.rst;
 
   // Clock
   // Rising edges at odd multiples of HALF, falling edges at multiples of PERIOD.
@@ -57,6 +63,7 @@ module dart_ctrl_tb;
   int unknown_outputs = 0;
   int conversions = 0;
   int messages = 0;
+  int unknown_messages = 0;
   string label = "";
 
   task automatic fail(input string text);
@@ -104,9 +111,22 @@ module dart_ctrl_tb;
   task automatic count_unknown(input string where);
     int bits;
     bits = unknown_bits();
-    if (bits > 0) $display("UNKNOWN %0.3f ns [%s] %0d output bits x or z %s", $realtime, label, bits, where);
+    if (bits > 0) begin
+      unknown_messages++;
+      if (unknown_messages <= 20)
+        $display("UNKNOWN %0.3f ns [%s] %0d output bits x or z %s", $realtime, label, bits, where);
+      if (unknown_messages == 20) $display("(further unknown output messages suppressed)");
+    end
     unknown_outputs += bits;
   endtask
+
+  // Sample every output after each clock edge from RST_N's first release on
+  logic released_once = 1'b0;
+  always @(posedge rst_n) released_once = 1'b1;
+  always @(clk) if (released_once) begin
+    #(STEP);
+    count_unknown(clk ? "after a rising edge" : "after a falling edge");
+  end
 
   // Edge log
   int dis_rises, dis_falls, chg_rises, chg_falls, rst_rises, rst_falls;
@@ -144,11 +164,23 @@ module dart_ctrl_tb;
   end
 
   // Timer model
-  // A timer flop reads STOP before this edge's updates, as a real flop would.
-  always @(posedge clk) if (stop === 1'b1) begin
-    stop_seen++;
-    stop_seen_at = $realtime;
+  // A timer flop reads STOP before this edge's updates, as a real flop would. Its coarse count
+  // numbers the rising edges from 1, the first at HALF.
+  int coarse = 0;
+  int coarse_at_stop = 0;
+  always @(posedge clk) begin
+    coarse++;
+    if (stop === 1'b1) begin
+      stop_seen++;
+      stop_seen_at = $realtime;
+      coarse_at_stop = coarse;
+    end
   end
+
+  // Capture time rebuilt as the timer does: E0 is the rising edge before the one that saw STOP
+  function automatic realtime rebuilt_capture();
+    rebuilt_capture = HALF + (coarse_at_stop - 2) * PERIOD - code * LSB;
+  endfunction
 
   task automatic clear_log();
     dis_rises = 0; dis_falls = 0; chg_rises = 0; chg_falls = 0; rst_rises = 0; rst_falls = 0;
@@ -184,39 +216,50 @@ module dart_ctrl_tb;
   end
 
   // Comparator
-  int model = LOW;
+  // RAMP leaves the model's comparator on its own ramp; the other modes force its output, 2.8 ns after
+  // each edge, the slowest answer budgeted at ss_cold. In RAMP and EDGE modes the answer is unknown while
+  // the reset switch holds RAMP at VSTART, so that no output may follow it there.
+  int comparator_mode = LOW;
   int flip_edge = 1;
   realtime e0_expected = 0.0;
   realtime compare_delay = 2.8;
-  real charge = 0.0;
-  real rate = 0.0;
-  realtime charge_at = 0.0;
+  logic forced = 1'b0;
 
-  // Ramp, in units of recharge time: DIS takes it down 32 times faster than CHG brings it up
-  always @(dis, chg, rst) begin
-    charge = charge + rate * ($realtime - charge_at);
-    charge_at = $realtime;
-    rate = 0.0;
-    if (dis === 1'b1) rate = rate - STRETCH;
-    if (chg === 1'b1) rate = rate + 1.0;
-    if (rst === 1'b1) charge = 0.0;
-  end
-
-  // Compare on each rising edge; undecided (x) while RAMP is held at VSTART
   always @(posedge clk) begin : compare
-    real level;
     real index;
     logic decision;
-    level = charge + rate * ($realtime - charge_at);
     index = $floor(($realtime - e0_expected) / PERIOD + 0.5);
-    case (model)
-      RAMP:    decision = (rst === 1'b1) ? 1'bx : (level > 0.0);
+    case (comparator_mode)
       EDGE:    decision = (rst === 1'b1) ? 1'bx : (index >= flip_edge);
       HIGH:    decision = 1'b1;
       default: decision = 1'b0;
     endcase
-    cmp <= #(compare_delay) decision;
+    forced <= #(compare_delay) decision;
   end
+
+  // Release hands CMP back to the model, which sets it at its next compare edge.
+  always @(comparator_mode, rst) begin
+    if (comparator_mode != RAMP) force model.cmp = forced;
+    else if (rst === 1'b1) force model.cmp = 1'bx;
+    else release model.cmp;
+  end
+
+  // Nominal parameters
+  // The expected codes and times assume an ideal ramp: a ratio of exactly 32 and no offset, delay,
+  // slope or noise but the comparator's own delay.
+  task automatic check_parameters();
+    real ratio;
+    ratio = (model.sink_current / model.discharge_capacitance)
+            / (model.source_current / model.recharge_capacitance);
+    if (magnitude(ratio - STRETCH) > 1.0e-9 || model.sink_slope != 0.0 || model.source_slope != 0.0
+        || model.comparator_offset != 0.0 || model.comparator_noise != 0.0
+        || model.comparator_delay <= 0.0 || model.comparator_delay * 1.0e9 >= HALF
+        || model.discharge_start_delay != 0.0 || model.discharge_stop_delay != 0.0
+        || model.recharge_start_delay != 0.0 || model.history_shift != 0.0)
+      fail("the model's parameters are not the nominal ones that this bench expects");
+    if (model.gate_latch.HOLD_DELAY != HOLD_DELAY || model.gate_latch.PULSE != PULSE)
+      fail("the model's gate latch is not timed as this bench expects");
+  endtask
 
   // E0 after a capture
   // The first falling edge strictly after the capture, then the next rising edge.
@@ -295,6 +338,8 @@ module dart_ctrl_tb;
 
   // Results
   real worst_rounding = 0.0;
+  realtime worst_rebuild = 0.0;
+  realtime last_rebuild_error = 0.0;
   real longest_done_cycles = 0.0;
 
   task automatic wait_done(input realtime deadline);
@@ -318,6 +363,7 @@ module dart_ctrl_tb;
     int code_wanted;
     logic ovf_wanted, unf_wanted, together;
     real exact, cycles;
+    realtime error;
 
     // Expected sequence
     e0 = edge_zero(t_capture);
@@ -341,8 +387,8 @@ module dart_ctrl_tb;
     wait_done(t_capture + 80 * PERIOD);
 
     // Sequence
-    if (gate_latch.late_sets != late_sets_checked) fail("converted after a late set of the gate latch");
-    late_sets_checked = gate_latch.late_sets;
+    if (model.gate_latch.late_sets != late_sets_checked) fail("converted after a late set of the gate latch");
+    late_sets_checked = model.gate_latch.late_sets;
     expect_int("dis rises", dis_rises, 1);
     expect_int("dis falls", dis_falls, 1);
     expect_time("dis rise", dis_rise_at, t_capture);
@@ -393,10 +439,22 @@ module dart_ctrl_tb;
     cycles = (done_rise_at - t_capture) / PERIOD;
     if (cycles > longest_done_cycles) longest_done_cycles = cycles;
     if (cycles > DONE_LIMIT_CYCLES + 1e-6) fail($sformatf("DONE %0.3f cycles after capture", cycles));
-    if (model == RAMP) begin
+    if (comparator_mode == RAMP) begin
       exact = STRETCH * dt / PERIOD;
       if (magnitude(code - exact) > worst_rounding) worst_rounding = magnitude(code - exact);
       if (magnitude(code - exact) > 0.5) fail($sformatf("code %0d for 32 dt/T = %0.4f", code, exact));
+
+      // Ramp crossing: the discharge lasted exactly from the capture to E0
+      if (magnitude(model.crossing - (e0 + HALF + STRETCH * dt)) > CROSSING_TOLERANCE)
+        fail($sformatf("ramp crossed VSTART at %0.3f ns, expected %0.3f ns", model.crossing,
+                       e0 + HALF + STRETCH * dt));
+
+      // Capture time rebuilt from STOP and CODE
+      error = rebuilt_capture() - t_capture;
+      last_rebuild_error = error;
+      if (magnitude(error) > worst_rebuild) worst_rebuild = magnitude(error);
+      if (magnitude(error) > LSB)
+        fail($sformatf("capture rebuilt from STOP and CODE at %0.3f ns, %0.3f ns off", rebuilt_capture(), error));
     end
     conversions++;
     clear_log();
@@ -417,9 +475,9 @@ module dart_ctrl_tb;
     // Late set
     if (set_at < t_capture - TOLERANCE || set_at > t_capture + PULSE + TOLERANCE)
       fail($sformatf("gate latch set at %0.3f ns for a capture at %0.3f ns", set_at, t_capture));
-    if (gate_latch.late_sets != late_sets_checked && !near(gate_latch.late_set_at, set_at))
-      fail($sformatf("late set reported at %0.3f ns, dis rose at %0.3f ns", gate_latch.late_set_at, set_at));
-    late_sets_checked = gate_latch.late_sets;
+    if (model.gate_latch.late_sets != late_sets_checked && !near(model.gate_latch.late_set_at, set_at))
+      fail($sformatf("late set reported at %0.3f ns, dis rose at %0.3f ns", model.gate_latch.late_set_at, set_at));
+    late_sets_checked = model.gate_latch.late_sets;
 
     // Sequence
     expect_int("dis rises for a dropped capture", dis_rises, 1);
@@ -475,7 +533,7 @@ module dart_ctrl_tb;
     if (anchor == 0) @(negedge clk);
     if (phase > 0.0) #(phase);
     t_capture = $realtime;
-    model = comparator;
+    comparator_mode = comparator;
     flip_edge = flip;
     e0_expected = edge_zero(t_capture);
     miss_before = miss;
@@ -509,7 +567,7 @@ module dart_ctrl_tb;
     wait (done === 1'b1);
     @(negedge clk);
     #(phase);
-    model = comparator;
+    comparator_mode = comparator;
     flip_edge = flip;
     e0_expected = edge_zero($realtime);
     capture = 1'b1;
@@ -533,7 +591,7 @@ module dart_ctrl_tb;
     @(negedge clk);
     #(2.0);
     t_first = $realtime;
-    model = RAMP;
+    comparator_mode = RAMP;
     e0_first = edge_zero(t_first);
     above_first = first_edge_above(RAMP, 0, e0_first - t_first);
     stop_first = stop_edge(e0_first, above_first);
@@ -551,13 +609,13 @@ module dart_ctrl_tb;
       expect_int("first done rises", done_rises, 1);
       expect_time("first done rise", done_rise_at, idle_first);
     end
-    if (gate_latch.late_sets != late_sets_checked) fail("late set of the gate latch before a sweep point");
-    late_sets_checked = gate_latch.late_sets;
+    if (model.gate_latch.late_sets != late_sets_checked) fail("late set of the gate latch before a sweep point");
+    late_sets_checked = model.gate_latch.late_sets;
 
     // Capture against DONE's rise
     clear_log();
     t_capture = $realtime;
-    late_sets_before = gate_latch.late_sets;
+    late_sets_before = model.gate_latch.late_sets;
     capture_width = width;
     capture = 1'b1;
     #(STEP);
@@ -571,7 +629,7 @@ module dart_ctrl_tb;
     #(STEP);
 
     // Outcome
-    late = (gate_latch.late_sets != late_sets_before);
+    late = (model.gate_latch.late_sets != late_sets_before);
     converted = (stop_rises != 0);
     dropped = (dis_rises != 0 && !converted);
     flagged = (miss === 1'b1);
@@ -692,6 +750,7 @@ module dart_ctrl_tb;
     label = "power_up";
     rst_n = 1'b0;
     #(STEP);
+    check_parameters();
     // Switch and gate controls follow RST_N alone
     expect_bit("dis at power-up", dis, 1'b0);
     expect_bit("chg at power-up", chg, 1'b0);
@@ -701,7 +760,7 @@ module dart_ctrl_tb;
     expect_bit("e0_enable at power-up", e0_enable, 1'b0);
     expect_bit("hold at power-up", hold, 1'b0);
     #(2 * PERIOD + 1.0);
-    count_unknown("two cycles into power-up");
+    if (unknown_bits() != 0) fail("outputs unknown two cycles into power-up with RST_N low");
     clear_log();
     #(7.3);
     reset_pulse(STEP, 0.0);
@@ -723,9 +782,12 @@ module dart_ctrl_tb;
   endtask
 
   // Half-LSB offset: code = round(32 dt / T)
+  // The model's comparator delay runs at its nominal value, then at 2.8 ns (the ss_cold budget), 0.2 ns
+  // and 3.0 ns, just under the half period after which the falling edge samples it, and is set back.
   task automatic case_rounding();
-    realtime delays[3] = '{2.8, 0.2, 3.0};
-    realtime steps[3] = '{0.007, 0.031, 0.031};
+    real nominal_delay = model.comparator_delay;
+    realtime delays[4] = '{nominal_delay * 1.0e9, 2.8, 0.2, 3.0};
+    realtime steps[4] = '{0.007, 0.013, 0.031, 0.031};
     int codes_seen[64];
     int start = conversions;
     int missing = 0;
@@ -734,7 +796,7 @@ module dart_ctrl_tb;
     label = "rounding";
     foreach (codes_seen[c]) codes_seen[c] = 0;
     foreach (delays[d]) begin
-      compare_delay = delays[d];
+      model.comparator_delay = delays[d] * 1.0e-9;
       last_code = -1;
       for (realtime phase = 0.0; phase < PERIOD - STEP / 2; phase += steps[d]) begin
         convert(0, phase, RAMP, 0, NONE, NONE);
@@ -744,7 +806,7 @@ module dart_ctrl_tb;
       end
       $display("case rounding: comparator delay %0.1f ns swept, failures %0d", delays[d], failures);
     end
-    compare_delay = 2.8;
+    model.comparator_delay = nominal_delay;
     for (int c = 16; c <= 48; c++) if (codes_seen[c] == 0) missing++;
     if (missing > 0) fail($sformatf("%0d codes of 16 to 48 never produced", missing));
     if (monotonic_breaks > 0) fail($sformatf("code rose %0d times as the interval shrank", monotonic_breaks));
@@ -772,6 +834,75 @@ module dart_ctrl_tb;
     $display("case stuck_high: failures %0d", failures);
   endtask
 
+  // Captures on both sides of a falling edge
+  // One just before a falling edge ends its interval at the next rising edge (code near 16), one just
+  // after it a period later (near 48). The timer rebuilds each from the edge at which it saw STOP and
+  // CODE, and every conversion in RAMP mode holds that to one LSB of the true capture time.
+  task automatic case_falling();
+    realtime offsets[13] = '{-0.050, -0.020, -0.010, -0.005, -0.002, -0.001, 0.0, 0.001, 0.002, 0.005,
+                             0.010, 0.020, 0.050};
+    realtime worst = 0.0;
+    label = "falling";
+    foreach (offsets[i]) begin
+      convert(0, PERIOD + offsets[i], RAMP, 0, NONE, NONE);
+      if (magnitude(last_rebuild_error) > worst) worst = magnitude(last_rebuild_error);
+      $display("case falling: capture %6.3f ns from a falling edge, code %0d, rebuilt %7.4f ns off, failures %0d",
+               offsets[i], code, last_rebuild_error, failures);
+    end
+    $display("case falling: largest error of the rebuilt capture time %0.4f ns (limit %0.4f), failures %0d",
+             worst, LSB, failures);
+  endtask
+
+  // Reference open
+  // With IREF at zero the ramp stays where it is. The conversion must end flagged (UNF or OVF), never
+  // with a plain code, and DONE must be high again within 64 cycles of CAPTURE; with the reference back
+  // the next conversion must be right.
+  task automatic open_conversion(input realtime phase, input realtime open_after);
+    realtime t_capture;
+    real cycles;
+    if (done !== 1'b1) fail("not idle before a capture with the reference open");
+    comparator_mode = RAMP;
+    if (open_after <= 0.0) iref = 0.0;
+    @(negedge clk);
+    #(phase);
+    t_capture = $realtime;
+    clear_log();
+    capture = 1'b1;
+    #(STEP);
+    expect_bit("dis at a capture with the reference open", dis, 1'b1);
+    expect_bit("done at a capture with the reference open", done, 1'b0);
+    if (open_after > 0.0) begin
+      #(t_capture + open_after - $realtime);
+      iref = 0.0;
+    end
+    wait_done(t_capture + 80 * PERIOD);
+    cycles = (done_rise_at - t_capture) / PERIOD;
+    if (ovf !== 1'b1 && unf !== 1'b1) fail($sformatf("reference open: plain code %0d, no flag", code));
+    if (cycles > IDLE_LIMIT_CYCLES) fail($sformatf("reference open: DONE %0.3f cycles after CAPTURE", cycles));
+    expect_int("stop rises with the reference open", stop_rises, 1);
+    expect_int("dis rises with the reference open", dis_rises, 1);
+    expect_bit("miss with the reference open", miss, 1'b0);
+    if (unknown_bits() != 0) fail("unknown output with the reference open");
+    $display("case iref_open: capture %0.3f ns after a falling edge, opened %0.3f ns after it: code %0d, ovf %b, unf %b, DONE %0.3f cycles after CAPTURE, failures %0d",
+             phase, open_after, code, ovf, unf, cycles, failures);
+    iref = 10.0e-6;
+    clear_log();
+  endtask
+
+  task automatic case_iref_open();
+    realtime phases[4] = '{0.001, 0.2, 3.125, 6.2};
+    label = "iref_open";
+    foreach (phases[p]) begin
+      open_conversion(phases[p], 0.0);
+      convert(0, 2.0, RAMP, 0, NONE, NONE);
+    end
+    open_conversion(1.0, 2.0);                // during the discharge
+    convert(0, 2.0, RAMP, 0, NONE, NONE);
+    open_conversion(1.0, 12 * PERIOD);        // during the recharge
+    convert(0, 2.0, RAMP, 0, NONE, NONE);
+    $display("case iref_open: failures %0d", failures);
+  endtask
+
   // Captures while busy
   // Each is flagged by its classification, three rising edges after it, and one in the last cycles
   // of a conversion holds DONE low until then.
@@ -780,10 +911,14 @@ module dart_ctrl_tb;
     logic converted, dropped;
     label = "miss";
     // Before E0, during the count, then the next capture clears MISS
+    convert(0, 0.5, RAMP, 0, 3.0, edge_zero(0.5) - 0.5 + 10.3 * PERIOD);
+    convert(0, 2.0, RAMP, 0, NONE, NONE);
     convert(0, 0.5, EDGE, 20, 3.0, edge_zero(0.5) - 0.5 + 10.3 * PERIOD);
     convert(0, 2.0, RAMP, 0, NONE, NONE);
-    $display("case miss: before E0 and while counting, failures %0d", failures);
+    $display("case miss: during the discharge and the recharge, failures %0d", failures);
     // In the reset cycles, and a cycle before DONE
+    stop_at = stop_edge(PERIOD + HALF, first_edge_above(RAMP, 0, PERIOD + HALF - 0.7)) - 0.7;
+    convert(0, 0.7, RAMP, 0, stop_at + 1.5 * PERIOD, stop_at + 3 * PERIOD + 1.0);
     stop_at = stop_edge(PERIOD + HALF, 12) - 0.7;
     convert(0, 0.7, EDGE, 12, stop_at + 1.5 * PERIOD, stop_at + 3 * PERIOD + 1.0);
     $display("case miss: in the reset cycles, failures %0d", failures);
@@ -839,7 +974,7 @@ module dart_ctrl_tb;
     @(negedge clk);
     #(0.2);
     t_capture = $realtime;
-    model = RAMP;
+    comparator_mode = RAMP;
     miss_before = miss;
     clear_log();
     capture_width = spacing / 2;
@@ -945,7 +1080,7 @@ module dart_ctrl_tb;
     $display("case late: a capture 0.2 ns after the DONE that ends a recovery was dropped, failures %0d",
              failures);
     convert(0, 1.5, RAMP, 0, NONE, NONE);
-    $display("case late: %0d late sets of the gate latch, failures %0d", gate_latch.late_sets, failures);
+    $display("case late: %0d late sets of the gate latch, failures %0d", model.gate_latch.late_sets, failures);
   endtask
 
   // Bursts of captures while idle
@@ -1044,38 +1179,47 @@ module dart_ctrl_tb;
   endtask
 
   // Run
-  initial begin
-    string selected;
-    if (!$value$plusargs("case=%s", selected)) selected = "all";
-    $display("dart_ctrl bench: case %s", selected);
-    if (selected != "all" && selected != "edges" && selected != "rounding" && selected != "overflow"
-        && selected != "stuck_high" && selected != "miss" && selected != "sweep" && selected != "late"
-        && selected != "burst" && selected != "reset")
-      fail($sformatf("no case named %s", selected));
+  // +case=NAME runs one case after the power-up; all by default.
+  string selected = "all";
+
+  function automatic logic chosen(input string name);
+    chosen = (selected == "all" || selected == name);
+  endfunction
+
+  initial begin : run
+    string names[13];
+    logic known;
+    names = '{"all", "edges", "rounding", "falling", "overflow", "stuck_high", "iref_open", "miss", "sweep",
+              "late", "burst", "reset", "power_up"};
+    known = 1'b0;
+    void'($value$plusargs("case=%s", selected));
+    $display("dart_logic_bench: case %s", selected);
+    foreach (names[i]) if (names[i] == selected) known = 1'b1;
+    if (!known) fail($sformatf("no case named %s", selected));
     case_power_up();
-    if (selected == "all" || selected == "edges") case_edges();
-    if (selected == "all" || selected == "rounding") case_rounding();
-    if (selected == "all" || selected == "overflow") case_overflow();
-    if (selected == "all" || selected == "stuck_high") case_stuck_high();
-    if (selected == "all" || selected == "miss") case_miss();
-    if (selected == "all" || selected == "sweep") case_sweep();
-    if (selected == "all" || selected == "late") case_late();
-    if (selected == "all" || selected == "burst") case_burst();
-    if (selected == "all" || selected == "reset") case_reset();
+    if (chosen("edges")) case_edges();
+    if (chosen("rounding")) case_rounding();
+    if (chosen("falling")) case_falling();
+    if (chosen("overflow")) case_overflow();
+    if (chosen("stuck_high")) case_stuck_high();
+    if (chosen("iref_open")) case_iref_open();
+    if (chosen("miss")) case_miss();
+    if (chosen("sweep")) case_sweep();
+    if (chosen("late")) case_late();
+    if (chosen("burst")) case_burst();
+    if (chosen("reset")) case_reset();
     #(10 * PERIOD);
-    $display("dart_ctrl bench: %0d conversions checked", conversions);
+    $display("dart_logic_bench: %0d conversions checked", conversions);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish_and_return((failures != 0 || unknown_outputs != 0) ? 1 : 0);
   end
 
   // Watchdog
+  // A bench that hangs prints no counts, so its run fails rather than reading as clean.
   initial begin
-    #(5_000_000.0);
-    fail("watchdog");
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish_and_return(1);
+    #(WATCHDOG);
+    $fatal(1, "dart_logic_bench: still running at %0.0f ns, %0d failures so far", $realtime, failures);
   end
 
 endmodule

@@ -69,7 +69,7 @@ Each figure below comes from the CI run named under the table, at each corner of
 | iref_open_flagged, iref_open_idle (project rows): a conversion with IREF open | flagged, idle within 64 cycles | OVF, 62.75 | OVF, 62.75 | OVF, 62.75 | met |
 | core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.56 | met; DRC clean and LVS matched for all five blocks |
 | model_agreement, dnl | 1%, 0.3 LSB | | | | the model is not built (pending) |
-| logic_bench, logic_reset | 0 | | | | not yet sign-off benches (pending); the Icarus testbench in tests/ passes |
+| logic_bench, logic_reset: failures and unknown outputs of the logic bench around the model | 0 | 0, 0 | | | the command bench logic came after that CI run; these counts are from `signoff sim signoff/dart.toml logic --corner tt` (Icarus, which no corner changes) |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | | the flow script is not built (pending) |
 
 Run: `bash .ci/run` with an empty HOME on a clean clone of commit c729a09, 28 minutes on 8 cores; rerun on commit d3cb97c, which changes one comment, with the same figures in 25 minutes. It ended SIGNOFF OPEN for signoff/dart.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/dart_core.toml; both planted faults (the OVF driver copied from the UNF line, and the sink's output drains wired to the diode row in the layout script) were caught. The crossing runs are outside CI; docs/crossings.md gives them.
@@ -84,6 +84,7 @@ The plot (docs/transfer_tt.png, written by meas/transfer.py from the code bench'
 |---|---|
 | `make demo` | converts seven intervals from 0.5 to 1.5 periods with the whole interpolator at tt, prints interval, code and flags, and writes build/transfer.png |
 | `make check` | the tests: builds the logic from source, runs pytest (measurements, the netlist's switch drivers, the logic), draws the core (`make layout`), then `signoff run` on every configuration in signoff/, and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR |
+| `make logic-test` | runs the control logic's self-checking bench around the model in Icarus, as the sign-off bench logic does, and prints its failures and unknown outputs (a few seconds) |
 | `make layout` | draws dart_sink, dart_source, dart_reset, dart_cap and dart_latch with Magic from layout/dart_core.tcl into build/layout/ |
 | `make layout-plots` | remakes the pictures of the drawn blocks in docs/layout/ |
 | `make crossings` | runs each block's shortest block bench at the crossing corners and holds it to its limits (outside CI; results in docs/crossings.md) |
@@ -102,10 +103,10 @@ While designing, run one bench at one corner with `signoff sim signoff/dart.toml
 |---|---|
 | cells/ | one subcircuit a file: dart_sink, dart_source, dart_bias, dart_reset, dart_cap, dart_latch, and the top level dart_top |
 | rtl/ | dart_ctrl.sv, the conversion control |
-| model/ | dart_gate.sv, the gate latch's function for the logic's testbench |
+| model/ | dart_model.sv, the real-number model of the interpolator around the control logic; dart_gate.sv, the gate latch's function inside it; nominal.params, the plan's nominal parameters |
 | layout/ | dart_core.tcl, the Magic script that draws the five core blocks |
-| benches/ | the ngspice decks of the sign-off rows, and blocks/ for the block benches and the crossing runs |
+| benches/ | the ngspice decks of the sign-off rows, blocks/ for the block benches and the crossing runs, model/ for the model's conversion bench, and logic/ for the control logic's self-checking bench around the model |
 | meas/ | the Python measurements behind the benches' figures, and the ripple bench's two runs |
-| tests/ | pytest tests of the measurements, the top-level netlist and the logic, the logic's Icarus testbench, and the planted faults (faults/) |
+| tests/ | pytest tests of the measurements, the top-level netlist and the logic bench, and the planted faults (faults/) |
 | signoff/ | dart.limits.toml and dart_core.limits.toml (the locked limits), dart.toml, dart_core.toml, pending |
 | doc/, docs/ | design review, review status, design failures, crossing runs, pictures of the drawn blocks |
