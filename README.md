@@ -48,7 +48,7 @@ In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gat
 
 The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2.4 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
 
-The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 5 ps of the falling clock edge at the three corners. A capture within a few picoseconds of a falling edge may be taken at either side of it, and STOP tells the timer which edge was E0.
+The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 15 ps of the falling clock edge at the three corners. A capture within a few picoseconds of a falling edge may be taken at either side of it, and STOP tells the timer which edge was E0.
 
 ## Results
 
@@ -78,11 +78,22 @@ Run: `bash .ci/run` with an empty HOME on a clean clone of commit c729a09, 28 mi
 
 The plot (docs/transfer_tt.png, written by meas/transfer.py from the code bench's tt run of that CI run) shows the codes against round(32 dt/T). The codes' offset, the mean of code less 32 dt/T over the seven intervals, is +0.29 LSB at tt (-0.14 at ss_cold, +0.43 at ff_hot); the stretch factor is 1% under 32, and a two-point fit removes both.
 
+## Documents
+
+| document | contents |
+|---|---|
+| [docs/datasheet.md](docs/datasheet.md) | the datasheet: pins, operating conditions, conversion timing, figures at every corner, plots |
+| [docs/design_review.rst](docs/design_review.rst) | the design reviews: each failing case, its severity, its fix and the run that covers it |
+| [docs/review.md](docs/review.md) | the review table: the status of each finding and the run that shows it |
+| [docs/failures.md](docs/failures.md) | the design failures, each with its cause and fix |
+| [docs/crossings.md](docs/crossings.md) | the block benches at the crossing corners |
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make demo` | converts seven intervals from 0.5 to 1.5 periods with the whole interpolator at tt, prints interval, code and flags, and writes build/transfer.png |
+| `make demo` | converts seven intervals from 0.5 to 1.5 periods with the whole interpolator at tt (about 6 minutes on one core, with the simulated time printed every 20 s), prints interval, code and flags, and writes build/transfer.png |
+| `make datasheet` | remakes the datasheet's plots in docs/plots/ from the last `signoff run signoff/dart.toml` (build/signoff/dart/); it fails if any input is missing |
 | `make check` | the tests: builds the logic from source, runs pytest (measurements, the netlist's switch drivers, the logic), draws the core (`make layout`), then `signoff run` on every configuration in signoff/, and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws dart_sink, dart_source, dart_reset, dart_cap and dart_latch with Magic from layout/dart_core.tcl into build/layout/ |
 | `make layout-plots` | remakes the pictures of the drawn blocks in docs/layout/ |
@@ -105,7 +116,7 @@ While designing, run one bench at one corner with `signoff sim signoff/dart.toml
 | model/ | dart_gate.sv, the gate latch's function for the logic's testbench |
 | layout/ | dart_core.tcl, the Magic script that draws the five core blocks |
 | benches/ | the ngspice decks of the sign-off rows, and blocks/ for the block benches and the crossing runs |
-| meas/ | the Python measurements behind the benches' figures, and the ripple bench's two runs |
-| tests/ | pytest tests of the measurements, the top-level netlist and the logic, the logic's Icarus testbench, and the planted faults (faults/) |
+| meas/ | the Python measurements behind the benches' figures, the ripple bench's two runs, the datasheet's plots and the demo's progress lines |
+| tests/ | pytest tests of the measurements, the top-level netlist and the logic, the logic's Icarus testbench, the planted faults (faults/), and test inputs that tests/synthetic.py writes (cases/) |
 | signoff/ | dart.limits.toml and dart_core.limits.toml (the locked limits), dart.toml, dart_core.toml, pending |
-| doc/, docs/ | design review, review status, design failures, crossing runs, pictures of the drawn blocks |
+| docs/ | datasheet and its plots, design review, review status, design failures, crossing runs, pictures of the drawn blocks |

@@ -1,6 +1,6 @@
 # Review status
 
-The status of each finding of the design reviews (see the design review document: sections "Design review", "Review of the first whole circuit" and "Review of the changes"), with the bench, test or run that shows it mended. "CI run" below is `bash .ci/run` on a clean clone of commit c729a09, whose figures the README gives; it simulates the five drawn blocks from their extracted layouts. A finding whose evidence waits for a part not yet built says so; that part is on the pending list (signoff/pending).
+The status of each finding of the design reviews (see the design review, docs/design_review.rst: sections "Design review", "Review of the first whole circuit" and "Review of the changes"), with the bench, test or run that shows it mended. "CI run" below is `bash .ci/run` on a clean clone of commit c729a09, whose figures the README gives; it simulates the five drawn blocks from their extracted layouts. A finding whose evidence waits for a part not yet built says so; that part is on the pending list (signoff/pending).
 
 | id | finding | shown by | status |
 |---|---|---|---|
