@@ -11,7 +11,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := dart_cap dart_reset dart_latch dart_sink dart_source
 
-.PHONY: all logic logic-bench logic-test test demo crossings layout layout-plots check signoff clean
+.PHONY: all logic logic-bench logic-test test demo datasheet crossings layout layout-plots check signoff clean
 
 all: logic
 
@@ -36,9 +36,25 @@ test: logic
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 # Seven conversions of the whole interpolator at the typical corner
-demo: logic
-	$(SIGNOFF) sim signoff/dart.toml code --corner tt --samples 0 > $(BUILD)/demo.log 2>&1 || { cat $(BUILD)/demo.log; exit 1; }
-	$(PYTHON) -m meas.transfer $(BUILD)/signoff/dart.sim.code/spec/code/tt $(BUILD)/transfer.png
+# DEMO_NS is the code bench's stop time, 350 clock periods. The watcher prints the simulated time
+# from the run's raw file; the simulation's own exit status decides the target.
+DEMO_RUN := $(BUILD)/signoff/dart.sim.code/spec/code/tt
+DEMO_NS := 2187.5
+
+demo: logic layout
+	@echo "demo: seven conversions of the whole interpolator at tt (1.8 V, 27 C), intervals from 0.5 to 1.5 clock periods"
+	@echo "demo: every analog block at transistor level (the five drawn blocks extracted from their layouts), the control logic in Icarus through d_cosim"
+	@echo "demo: ngspice simulates $(DEMO_NS) ns, which takes about 6 minutes on one core; the sign-off command's log is $(BUILD)/demo.log"
+	@$(PYTHON) -m meas.progress $(DEMO_RUN) --end-ns $(DEMO_NS) & watcher=$$!; \
+	$(SIGNOFF) sim signoff/dart.toml code --corner tt --samples 0 > $(BUILD)/demo.log 2>&1; status=$$?; \
+	kill $$watcher 2>/dev/null; wait $$watcher 2>/dev/null; \
+	cat $(BUILD)/demo.log; \
+	test $$status -eq 0 || { echo "demo: the simulation failed (exit status $$status)"; exit 1; }
+	$(PYTHON) -m meas.transfer $(DEMO_RUN) $(BUILD)/transfer.png
+
+# Datasheet plots from the last whole run of signoff run signoff/dart.toml (build/signoff/dart)
+datasheet:
+	$(PYTHON) -m meas.datasheet --run $(BUILD)/signoff/dart --limits signoff/dart.limits.toml --out docs/plots
 
 # Each block's shortest bench at the crossing corners, two at a time
 crossings: | $(BUILD)

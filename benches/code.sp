@@ -28,11 +28,16 @@ VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
 .tran 50p {tstop} 0 50p
+
+* Run into waves.raw and load it back
+* ngspice writes a raw file point by point while it runs, so meas.progress can show the simulated time
+* (make demo); loaded back, the waveforms are the same numbers as those kept in memory.
 .control
 set wr_singlescale
 set wr_vecnames
 save cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart)
-run
+run waves.raw
+load waves.raw
 let ramp = v(xdut.ramp)
 let vstart = v(xdut.vstart)
 wrdata waves.txt cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 ramp vstart
