@@ -7,6 +7,8 @@ from meas import conversion, figures
 from meas.waves import PERIOD, MeasureError, read, run_folder, supply_volts
 
 RIPPLE_PHASES = 8
+RIPPLE_TABLE = "shifts.csv"
+RIPPLE_TABLE_HEADER = "conversion,phase_eighths,shift_ps"
 
 
 def timed(waves, vdd):
@@ -29,8 +31,10 @@ def stretch(waves, vdd):
     return {"factor": figures.stretch_factor(found)}
 
 
-def ripple(rippled, quiet, vdd):
-    """Shift of the rippled run's crossings against the ripple-free run's, from each run's waves."""
+def ripple(rippled, quiet, vdd, table=None):
+    """Shift of the rippled run's crossings against the ripple-free run's, from each run's waves.
+
+    With a table path, each conversion's ripple phase and shift also go there as CSV."""
     found = {}
     for name, waves in (("rippled", rippled), ("ripple-free", quiet)):
         print(f"{name} run:")
@@ -46,7 +50,17 @@ def ripple(rippled, quiet, vdd):
     shifts = figures.ripple_shifts(found["rippled"], found["ripple-free"])
     for one, phase, shift in zip(found["rippled"], phases, shifts):
         print(f"conversion {one.index}, {phase:.2f}/8 of a ripple period after a falling ripple edge: shift {shift * 1e12:+.2f} ps")
+    if table is not None:
+        write_ripple_table(table, found["rippled"], phases, shifts)
     return {"shift_ps": abs(figures.worst(shifts)) * 1e12}
+
+
+def write_ripple_table(path, conversions, phases, shifts):
+    """One line a conversion: its number, its ripple phase in eighths of a period and its shift in ps."""
+    lines = [RIPPLE_TABLE_HEADER] + [f"{one.index},{phase:.4f},{shift * 1e12:.4f}"
+                                     for one, phase, shift in zip(conversions, phases, shifts)]
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
 
 
 def history(waves, vdd):

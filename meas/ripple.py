@@ -34,13 +34,13 @@ def simulate(folder, deck=DECK):
 
 
 def measure(folder, vdd):
-    """The ripple shift from the two runs' waveforms."""
+    """The ripple shift from the two runs' waveforms; each conversion's phase and shift go to shifts.csv in the folder."""
     loaded = []
     for name in RUNS:
         path = folder / name / "waves.txt"
         print(f"reading {path}")
         loaded.append(read(path, post.RIPPLE_NEEDED))
-    return post.ripple(*loaded, vdd)
+    return post.ripple(*loaded, vdd, table=folder / post.RIPPLE_TABLE)
 
 
 def main(argv=None):

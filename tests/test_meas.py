@@ -118,6 +118,26 @@ def test_ripple_shift_known_answer_in_either_order(tmp_path):
         assert ripple_shift(rippled, ripple_run(HISTORY, False), tmp_path) == pytest.approx(80, abs=0.2)
 
 
+def test_ripple_table_gives_each_phase_and_shift(tmp_path):
+    # Captures every 41 cycles meet the ripple (falling edges at 31.25 ns + k 50 ns) at eighths 4, 5, 6, 7, 0, 1, 2, 3
+    ripple_only = [0, 1.28e-9, 0, 0, 0, -2.56e-9, 0, 0]
+    rippled = ripple_run([drift + extra for drift, extra in zip(HISTORY, ripple_only)], True)
+    assert ripple_shift(rippled, ripple_run(HISTORY, False), tmp_path) == pytest.approx(80, abs=0.2)
+    lines = (tmp_path / "shifts.csv").read_text().strip().split("\n")
+    assert lines[0] == "conversion,phase_eighths,shift_ps"
+    rows = [[float(field) for field in line.split(",")] for line in lines[1:]]
+    assert [row[0] for row in rows] == list(range(1, 9))
+    for row, eighth in zip(rows, [4, 5, 6, 7, 0, 1, 2, 3]):
+        assert min(abs(row[1] - eighth), abs(row[1] - eighth - 8)) < 0.01
+    assert [row[2] for row in rows] == pytest.approx([0, 40, 0, 0, 0, -80, 0, 0], abs=0.2)
+
+
+def test_ripple_failure_writes_no_table(tmp_path):
+    with pytest.raises(MeasureError):
+        ripple_shift(ripple_run(HISTORY, True), ripple_run(HISTORY, True), tmp_path)
+    assert not (tmp_path / "shifts.csv").exists()
+
+
 def test_ripple_compares_conversion_by_conversion(tmp_path):
     # A ripple-free run that drifts the other way: each shift is the difference at the same conversion
     rippled = ripple_run([0, 0, 0, 0.64e-9, 0, 0, 0, 0], True)
