@@ -106,3 +106,38 @@ def write(columns, path):
     header = " ".join(f"{name if name in ('time', 'i_vdd') else f'v({name})':<16}" for name in names)
     np.savetxt(path, data, fmt="%.8e", header=header, comments=" ")
     return path
+
+
+# Code histogram of the model bench (codes.csv)
+CODES_HEADER = "interval_ns,code,ovf,unf"
+CODES_CASE = "cases/codes.csv"
+CASE_MOVED = {30: -0.25}
+
+
+def codes_rows(count=2000, moved=None):
+    """Intervals in ns and codes of an ideal quantizer over 0.5 to 1.5 periods, evenly spaced.
+
+    Code k starts at k - 0.5 LSB, moved by moved[k] LSB."""
+    moved = moved or {}
+    transitions = np.array([code - 0.5 + moved.get(code, 0.0) for code in range(65)])
+    intervals = np.linspace(PERIOD / 2, 1.5 * PERIOD, count)
+    codes = np.searchsorted(transitions, 32 * intervals / PERIOD, side="right") - 1
+    return intervals * 1e9, codes
+
+
+def codes_text(intervals_ns, codes):
+    lines = [CODES_HEADER] + [f"{interval:.6f},{code},0,0" for interval, code in zip(intervals_ns, codes)]
+    return "\n".join(lines) + "\n"
+
+
+def case_text():
+    """tests/cases/codes.csv: 2000 conversions whose code 30 starts 0.25 LSB early (DNL -0.25 at 29, +0.25 at 30)."""
+    return codes_text(*codes_rows(moved=CASE_MOVED))
+
+
+if __name__ == "__main__":
+    from pathlib import Path
+
+    target = Path(__file__).parent / CODES_CASE
+    target.write_text(case_text())
+    print(f"wrote {target}")

@@ -1,0 +1,164 @@
+# Dart-Stretch datasheet
+
+Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130 microcontroller. It measures the interval between an asynchronous capture edge and the clock edge E0 that ends it, 0.5 to 1.5 periods of a 160 MHz clock, and returns it as a 6-bit code in steps of 1/32 of the period (T/32 = 195.3 ps). You append the code to the timer's coarse count to get the capture time to 1/32 of a clock period.
+
+A 40 uA sink discharges a 0.75 pF MIM capacitor from the start level VSTART for the interval, and a 1.25 uA source from the same 10 uA reference recharges it, 32 times more slowly. The logic counts the clock edges until a comparator finds the capacitor back at VSTART. The code therefore rests on the ratio of two mirrors and on one comparator threshold, and the capacitor, the sink and VSTART are referred to VSS, so the ramp does not follow the bounce of VDD. The circuit is on sky130A with 1.8 V devices, and its control logic is synthesisable SystemVerilog (rtl/dart_ctrl.sv).
+
+## Pins
+
+The pins are those of the top level, cells/dart_top.spice. Every digital pin swings between VSS and VDD. The sign-off benches load each output with one sky130_fd_sc_hd inv_1 input and drive CLK and CAPTURE through 50 ohm with 100 ps edges.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | supply of the analog blocks, the drivers and the logic |
+| VSS | supply | 0 V | ground, and the reference of the ramp and of VSTART |
+| IREF | input | 10 uA into the pin | reference current, from a current source on VDD |
+| CLK | input | CMOS, 160 MHz | the timer's clock, whose rising edges compare and count and whose falling edges set E0 and the start of the recharge |
+| CAPTURE | input | CMOS, rising edge | the edge to be timed, taken only while DONE is high |
+| RST_N | input | CMOS, active low | asynchronous reset |
+| CODE5 to CODE0 | output | CMOS | fine code, CODE5 the most significant bit |
+| OVF | output | CMOS, high active | overflow, no comparator flip by E56 (CODE is 56) |
+| UNF | output | CMOS, high active | underflow, a comparator flip before E8 (the reference is missing) |
+| DONE | output | CMOS, high active | idle, ready for a capture, and CODE valid |
+| MISS | output | CMOS, high active | the last capture was not converted |
+| STOP | output | CMOS, high active | high from E0 to E1, so the timer knows which edge was E0 |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| reference current into IREF | 10 uA |
+| clock | 160 MHz (T = 6.25 ns), 50% duty cycle |
+| interval from CAPTURE to E0 | 0.5 T to 1.5 T, set by the circuit itself |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow transistors with high resistance and capacitance) and ff_hot (1.98 V, 85 C, fast transistors with low resistance and capacitance). The benches feed VDD through 1 ohm and IREF from a source with 10 MOhm and 0.2 pF beside it on VDD.
+
+The falling clock edge sets both the boundary between one E0 and the next and the start of the recharge, so a duty cycle other than 50% moves the code range and its offset.
+
+## Conversion
+
+In idle the reset switch holds the ramp at VSTART and DONE is high. The edges below are rising clock edges unless the text says otherwise, and E1, E2 and so on follow E0 one period apart.
+
+| step | when | what happens |
+|---|---|---|
+| capture | CAPTURE rises while DONE is high | the discharge starts and DONE falls |
+| E0 | the first rising edge after the first falling edge that finds the capture taken | the discharge stops and STOP rises |
+| recharge | the falling edge after E0 | the recharge starts |
+| E1 | E0 + T | STOP falls and the comparator makes its first decision |
+| E1 to E56 | every rising edge | the comparator decides, and the logic counts the edges that find the ramp below VSTART |
+| stopping edge | the edge after the first one that finds the ramp above VSTART, or E57 | CODE, OVF and UNF are updated and held, and the reset switch closes |
+| DONE | 4 rising edges after the stopping edge | DONE rises and a new capture can be taken |
+
+The interval dt lies between 0.5 T and 1.5 T, and the code is round(32 dt / T) before calibration, 16 at 0.5 T and 48 at 1.5 T. DONE rises at the edge E(CODE + 6), plus the output's delay (about 0.65 ns in the code bench's run at tt on commit 2b2d4b0), so it comes dt + (CODE + 6) T after the capture. With OVF the conversion stops at E57 with CODE 56, and DONE comes dt + 61 T after the capture, at most 62.5 periods. UNF is raised when the comparator flips at E7 or earlier (CODE 6 or less). No interval in the range gives such a code, because the convert row keeps every code within 7 LSB of 16 to 48, so UNF means that the reference is missing or the comparator is stuck.
+
+### Timing that you must meet
+
+- **CAPTURE** is taken only while DONE is high. A capture while DONE is low is not converted and raises MISS, and the conversion in progress goes on. A capture within a few hundred picoseconds of DONE's rise is either converted or dropped with MISS raised, never converted wrongly (the logic's testbench sweeps such captures, no transistor run does). The benches hold CAPTURE high for two clock periods.
+- **STOP** is registered at E0 and falls at E1. Sample it on the rising clock edge: the first edge that sees it high is E1, and the conversion belongs to the edge before it. A capture within a few picoseconds of a falling clock edge may be taken on either side of that edge, and STOP tells you which edge was E0.
+- **CODE, OVF and UNF** are held from the stopping edge, and valid while DONE is high. They change at the stopping edge of the next conversion, so read them when DONE rises.
+- **MISS** is set or cleared two to three clock periods after each capture. Discard the time of a capture that raised MISS, because it has no code of its own.
+- **RST_N** low puts the switches in their idle state at once and blocks new captures. Its release is synchronised to CLK by two flops, and DONE stays low for 24 rising clock edges after it while VSTART recovers. The reset bench pulses RST_N low for one clock period.
+
+## Rebuilding the capture time
+
+Let the timer count rising clock edges and take its count N at the first edge that sees STOP high, which is E1. E0 is then edge N - 1, and the capture came dt = CODE T / 32 before it, so the capture time in units of T/32 is
+
+    t_capture = 32 (N - 1) - CODE
+
+Before calibration the code carries the stretch factor's error and a fixed offset. To remove them, convert two known intervals near the ends of the range (the code bench uses 0.5 T + 60 ps and 1.5 T - 60 ps), fit the gain g and intercept b of the codes against 32 dt / T, and use (CODE - b) / g in place of CODE. The IP has no calibration of its own. Discard a conversion that raised OVF, UNF or MISS.
+
+## Figures
+
+The figures below are the sign-off rows of signoff/dart.limits.toml (the specification's limits, locked) and signoff/dart.toml (the project's own rows), as the sign-off command prints them in build/signoff/dart/spec/values.csv. The source tells you what was simulated. Extracted layout means the five drawn blocks (sink, source, reset switch, capacitor, comparator) from their extracted layouts, capacitance only, with the bias, the kit's sky130_fd_sc_hd cells and the top level's wiring from their schematics with estimated wire loads. A stretch row is printed and gates nothing.
+
+**This table is filled from the final CI run. Every cell marked (from the final CI run) is still to be filled.**
+
+| row | figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| convert_typical | code.raw_error_lsb | at most 3 LSB, tt only | (from the final CI run) | (tt only) | (tt only) | extracted layout |
+| convert | code.raw_error_lsb | at most 7 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| code_error | code.error_lsb | at most 1.5 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| stretch | stretch.factor | 30.4 to 33.6 | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| stretch_mismatch | stretch.factor, 30 samples | 30.4 to 33.6, tt only | (from the final CI run) | (tt only) | (tt only) | extracted layout |
+| ripple_shift | ripple.shift_ps | at most 98 ps | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| ripple_shift_goal (stretch row) | ripple.shift_ps | at most 49 ps | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| reset_idle | reset.idle_cycles | at most 64 cycles | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| supply_current | supply.idd_ua | at most 200 uA, tt only | (from the final CI run) | (tt only) | (tt only) | extracted layout |
+| model_agreement | model.stretch_error_pct | at most 1% | (from the final CI run) | (from the final CI run) | (from the final CI run) | model against extracted layout |
+| dnl (stretch row) | model.dnl_lsb | at most 0.3 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | model |
+| reset_recovery | reset.recovery_error_lsb | at most 0.5 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| history | history.shift_ps | at most 20 ps | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| iref_open_flagged | iref_open.flagged | at least 1 | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| iref_open_idle | iref_open.idle_cycles | at most 64 cycles | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
+| logic_bench | logic.failures | 0, tt only | (from the final CI run) | (tt only) | (tt only) | logic in Icarus, around the model |
+| logic_reset | logic.unknown_outputs | 0, tt only | (from the final CI run) | (tt only) | (tt only) | logic in Icarus |
+| flow_routed | flow.route_violations | 0, tt only | (from the final CI run) | (tt only) | (tt only) | routed logic |
+| flow_setup | flow.setup_slack_ns | at least 0 ns, tt only | (from the final CI run) | (tt only) | (tt only) | routed logic, slow and fast corners |
+| flow_hold | flow.hold_slack_ns | at least 0 ns, tt only | (from the final CI run) | (tt only) | (tt only) | routed logic, slow and fast corners |
+
+Run: (from the final CI run: the commit, the command and its verdict).
+
+The raw code error is the largest |CODE - 32 dt / T| over the code bench's seven intervals from 0.5 T + 60 ps to 1.5 T - 60 ps. The error after the fit is taken after the two-point gain and offset fit through the first and last of them. The stretch factor is the change of the ramp's crossing time after E0 over the change of the interval, from conversions at 0.6 T and 1.4 T. The ripple shift is the largest change, over eight ripple phases, of the crossing of a 1.0 T conversion under a 50 mV peak-to-peak 20 MHz square ripple on VDD, against the same conversion of a ripple-free run, divided by 32. The supply current is the mean current of VDD over back-to-back conversions, the reference included.
+
+## Plots
+
+`make datasheet` writes these plots into docs/plots/ with meas/datasheet.py, from the files that the last `signoff run signoff/dart.toml` left in build/signoff/dart/. It stops with an error if any of them is missing. The plots here come from the run named under the figures.
+
+![Codes against the interval at the three corners](plots/transfer.png)
+
+The transfer curve shows the codes of the code bench's seven intervals at each corner over round(32 dt / T), from spec/code/CORNER/waves.txt of the run (extracted layout).
+
+![DNL and INL against code](plots/linearity.png)
+
+DNL and INL from the model's 2000 evenly spaced intervals from 0.5 T to 1.5 T at each corner, from spec/model/CORNER/codes.csv of the run (model). Only the codes whose bins lie wholly inside the range are counted, so the lowest and highest codes seen are left out. A code's DNL is its count over the mean count of those codes, less 1, and a code never seen has a DNL of -1. The INL at each code's upper transition is the cumulative sum of DNL, which is zero at both ends of the codes counted, so it is the end-point fit of the transitions (meas/linearity.py).
+
+![Ripple shift against the ripple phase](plots/ripple.png)
+
+The ripple shift of each of the ripple bench's eight conversions against its phase in the 50 ns ripple period, measured from the last falling ripple edge before the capture, at each corner, from spec/ripple/CORNER/shifts.csv of the run (extracted layout). The dashed lines are the limit and the dotted lines the goal.
+
+![Stretch factor over corners and mismatch](plots/stretch.png)
+
+The stretch factor at the three corners, and over the 30 fixed-seed mismatch samples at tt, from spec/values.csv of the run (extracted layout).
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above contains noise. The comparator's noise is an estimate from .noise in benches/blocks/latch_noise.sp, which takes the input-referred noise of the preamplifier from 1 kHz to 10 GHz with the StrongARM held in reset. The StrongARM's own sampled noise is not in it.
+
+| corner | at the comparator's input | referred to the interval |
+|---|---|---|
+| tt | 0.27 mV rms | 0.026 LSB rms (5.0 ps) |
+| ss_cold | 0.20 mV rms | 0.019 LSB rms (3.7 ps) |
+| ff_hot | 0.34 mV rms | 0.033 LSB rms (6.4 ps) |
+
+Run: `signoff sim benches/blocks/blocks.toml latch_noise --corner CORNER --samples 0` on commit 2b2d4b0, with the comparator from its schematic (noise_rms_mv 0.26564, 0.19503 and 0.34345). The last column refers the noise to the interval through the nominal discharge slope, 40 uA on 0.75 pF, which puts 10.4 mV on the ramp for each LSB of 195.3 ps.
+
+## Layout
+
+The five drawn blocks, from layout/dart_core.tcl (`make layout`, pictures by `make layout-plots`):
+
+| block | picture |
+|---|---|
+| dart_sink, the 40 uA sink and its steering cascodes | [layout/dart_sink.png](layout/dart_sink.png) |
+| dart_source, the 1.25 uA source | [layout/dart_source.png](layout/dart_source.png) |
+| dart_reset, the reset switch | [layout/dart_reset.png](layout/dart_reset.png) |
+| dart_cap, the 0.75 pF MIM capacitor | [layout/dart_cap.png](layout/dart_cap.png) |
+| dart_latch, the comparator | [layout/dart_latch.png](layout/dart_latch.png) |
+
+## Not run
+
+These parts and cases were not simulated, or not in the form that the figures above need. The ones that wait for a part are listed in signoff/pending.
+
+- The real-number model and its bench, so model_agreement and dnl have no figure and the linearity plot no input until it is built.
+- The logic's self-checking bench around the model and its reset test as sign-off benches (logic_bench, logic_reset). The logic's own Icarus testbench (tests/rtl/dart_ctrl_tb.sv) passes under pytest.
+- The kit's OpenROAD flow on the logic (flow_routed, flow_setup, flow_hold), so neither the logic's slack at the slow and fast corners nor the shift of E0's boundary in the routed logic is reported.
+- A transistor run with captures swept across DONE's rise. Only the logic's testbench sweeps them.
+- Power-up. Every bench starts from the operating point, so the settling of the bias filters after the supply and the reference come up is not simulated.
+- Noise in transient, and the StrongARM's sampled noise (see Noise).
+- Resistance of the drawn blocks' wiring. Their extraction is capacitance only, and the bias, the kit's cells and the top level's wiring are simulated from their schematics with estimated wire loads.
+- Supply current at ss_cold and ff_hot, and mismatch of any figure but the stretch factor.
+- Clock jitter, clock duty cycles other than 50%, and CAPTURE pulses shorter than two clock periods.
+- The extracted layouts at the crossings of the operating ranges (slow and fast transistors at the other temperature and supply, passives against transistors). Only each block's shortest bench ran there, on its schematic and outside CI (docs/crossings.md).
+
+Two known limitations are recorded in docs/failures.md and docs/review.md. The comparator decides wrongly at the first edge after a 0.5 V step in 100 ps, which only the reset switch can cause, at a time when the logic ignores the comparator. The sink's steering puts about 7 fF more on the ramp while discharging than while recharging, against a budget of 2.5 fF. The block bench of the sink and source gives a slope ratio of 31.65 against a current ratio of 31.96 at tt (docs/review.md, R2), and calibration removes this 1% of gain.

@@ -1,0 +1,5 @@
+# Test cases
+
+| file | contents |
+|---|---|
+| codes.csv | 2000 conversions over 0.5 to 1.5 periods in the model bench's format, from an ideal quantizer whose code 30 starts 0.25 LSB early. Written by `python3 tests/synthetic.py`; tests/test_linearity.py checks that it is still the generator's output. |
