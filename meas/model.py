@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import conversion, figures, runs
+from meas import conversion, figures, linearity, runs
 from meas.waves import PERIOD, MeasureError, crossings, first_after, read, run_folder, supply_volts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -340,25 +340,6 @@ def even_intervals(count=HISTOGRAM_INTERVALS):
     return [PERIOD * (0.5 + (index + 0.5) / count) for index in range(count)]
 
 
-def linearity(codes):
-    """DNL and INL of each code fully inside the histogram, in LSB, and the codes they belong to.
-
-    The lowest and highest code found are only partly covered by the intervals, so they are left out;
-    a code in between that never appears has a DNL of -1. The INL is the running sum of the DNL at each
-    code's upper transition, with the mean count as the LSB (an end-point fit)."""
-    codes = np.asarray(codes, dtype=int)
-    if len(codes) < 100:
-        raise MeasureError(f"a histogram of {len(codes)} conversions gives no DNL")
-    low, high = codes.min() + 1, codes.max() - 1
-    if high - low < 8:
-        raise MeasureError(f"the codes span only {codes.min()} to {codes.max()}")
-    inner = np.arange(low, high + 1)
-    counts = np.array([(codes == code).sum() for code in inner], dtype=float)
-    dnl = counts / counts.mean() - 1
-    inl = np.cumsum(dnl)
-    return inner, dnl, inl
-
-
 def write_codes(path, records):
     lines = ["interval_ns,code,ovf,unf"]
     lines += [f"{r['interval'] * 1e9:.6f},{r['code']},{int(r['ovf'])},{int(r['unf'])}" for r in records]
@@ -404,7 +385,8 @@ def measure(folder, vdd):
     if flagged:
         raise MeasureError(f"{len(flagged)} of the model's conversions from 0.5 to 1.5 periods were flagged, the first "
                            f"at {flagged[0]['interval'] * 1e12:.1f} ps")
-    codes, dnl, inl = linearity([r["code"] for r in records])
+    found = linearity.linearity([r["code"] for r in records])
+    codes, dnl, inl = found.codes, found.dnl, found.inl
     worst = int(np.argmax(np.abs(dnl)))
     print(f"codes {codes[0] - 1} to {codes[-1] + 1}; worst DNL {dnl[worst]:+.3f} LSB at code {codes[worst]}, "
           f"worst INL {inl[np.argmax(np.abs(inl))]:+.3f} LSB")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from meas import model
+from meas import linearity, model
 from meas.conversion import Conversion
 from meas.waves import PERIOD, MeasureError
 
@@ -159,31 +159,10 @@ def test_model_without_a_parameter_file_fails(program, tmp_path):
 
 def test_even_histogram_has_no_dnl(program, tmp_path):
     records = model.convert(program, NOMINAL, model.even_intervals(), tmp_path, "histogram", 1.8)
-    codes, dnl, inl = model.linearity([record["code"] for record in records])
-    assert (codes[0], codes[-1]) == (17, 47)
-    assert np.max(np.abs(dnl)) < 0.02
-    assert np.max(np.abs(inl)) < 0.02
-
-
-def test_linearity_of_a_known_histogram():
-    counts = {16: 5, 17: 10, 18: 15, 19: 5, 20: 10, 21: 10, 22: 10, 23: 10, 24: 10, 25: 10, 26: 10, 27: 3}
-    codes = [code for code, count in counts.items() for _ in range(count)]
-    inner, dnl, inl = model.linearity(codes)
-    assert list(inner) == list(range(17, 27))
-    assert dnl[inner.tolist().index(18)] == pytest.approx(0.5)
-    assert dnl[inner.tolist().index(19)] == pytest.approx(-0.5)
-    assert inl[-1] == pytest.approx(0, abs=1e-12)
-
-
-def test_linearity_of_a_missing_code():
-    codes = [code for code in range(10, 40) if code != 25 for _ in range(20)]
-    inner, dnl, _ = model.linearity(codes)
-    assert dnl[inner.tolist().index(25)] == pytest.approx(-1)
-
-
-def test_linearity_of_too_few_conversions_fails():
-    with pytest.raises(MeasureError):
-        model.linearity([20, 21, 22])
+    found = linearity.linearity([record["code"] for record in records])
+    assert (found.codes[0], found.codes[-1]) == (17, 47)
+    assert np.max(np.abs(found.dnl)) < 0.02
+    assert np.max(np.abs(found.inl)) < 0.02
 
 
 @pytest.mark.parametrize("order", [1, -1])
