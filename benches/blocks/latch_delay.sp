@@ -101,6 +101,7 @@ let t_fall_10m = -1e-9
 let t_fall_far = -1e-9
 let t_rise_step = -1e-9
 let t_fall_10m_after = -1e-9
+let t_clock_buffer = -1e-9
 meas tran t_rise_10u trig v(ck) val=$&half td=15n rise=1 targ v(cmp) val=$&half td=15n rise=1
 meas tran t_fall_10u trig v(ck) val=$&half td=21n rise=1 targ v(cmp) val=$&half td=21n fall=1
 meas tran t_rise_10m trig v(ck) val=$&half td=27n rise=1 targ v(cmp) val=$&half td=27n rise=1
@@ -108,6 +109,9 @@ meas tran t_fall_10m trig v(ck) val=$&half td=34n rise=1 targ v(cmp) val=$&half 
 meas tran t_fall_far trig v(ck) val=$&half td=46n rise=1 targ v(cmp) val=$&half td=46n fall=1
 meas tran t_rise_step trig v(ck) val=$&half td=59n rise=1 targ v(cmp) val=$&half td=59n rise=1
 meas tran t_fall_10m_after trig v(ck) val=$&half td=71n rise=1 targ v(cmp) val=$&half td=71n fall=1
+
+* clock buffer: CLK pin to the comparator's clock, rising, for the logic's constraints
+meas tran t_clock_buffer trig v(cka) val=$&half td=15n rise=1 targ v(ck) val=$&half td=15n rise=1
 
 * decisions: CMP sampled at each falling edge against the expected pattern, edge 8 apart
 let ok = 0
@@ -179,6 +183,7 @@ let delay_fall_10m_ns = t_fall_10m*1e9
 let delay_fall_far_ns = t_fall_far*1e9
 let delay_rise_step_ns = t_rise_step*1e9
 let delay_fall_10m_after_ns = t_fall_10m_after*1e9
+let clock_buffer_delay_ns = t_clock_buffer*1e9
 let decisions_right = ok
 let preamp_static_ua = abs(i_static)*1e6
 let supply_160mhz_ua = abs(i_clocked)*1e6
@@ -192,7 +197,7 @@ let kick_far_edge_mv = e2*1e3
 let kick_inn_peak_mv = (n1_max - n1_min)*1e3
 let kick_inn_edge_mv = e3*1e3
 print delay_rise_10u_ns delay_fall_10u_ns delay_rise_10m_ns delay_fall_10m_ns
-print delay_fall_far_ns delay_rise_step_ns delay_fall_10m_after_ns
+print delay_fall_far_ns delay_rise_step_ns delay_fall_10m_after_ns clock_buffer_delay_ns
 print decisions_right step_next_edge_right clk_input_cap_ff
 print preamp_static_ua supply_160mhz_ua strongarm_160mhz_ua supply_160mhz_near_ua supply_160mhz_far_ua
 print kick_near_peak_mv kick_near_edge_mv kick_far_peak_mv kick_far_edge_mv
