@@ -11,7 +11,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := dart_cap dart_reset dart_latch dart_sink dart_source
 
-.PHONY: all logic logic-bench logic-test test demo crossings layout layout-plots check signoff clean
+.PHONY: all logic logic-bench logic-test test demo crossings layout layout-plots flow check signoff clean
 
 all: logic
 
@@ -56,6 +56,11 @@ layout:
 # Pictures of the drawn blocks
 layout-plots: layout
 	$(KLAYOUT) -zz -r docs/layout/plot_layout.py -rd source=$(BUILD)/layout -rd target=docs/layout -rd cells="$(DRAWN)"
+
+# Control logic through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+	$(PYTHON) -m meas.flow --measure --work $(BUILD)/flow
 
 # Sign-off of every configuration, then the list of what is still open
 signoff: logic layout

@@ -70,7 +70,7 @@ Each figure below comes from the CI run named under the table, at each corner of
 | core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.56 | met; DRC clean and LVS matched for all five blocks |
 | model_agreement, dnl | 1%, 0.3 LSB | | | | the model is not built (pending) |
 | logic_bench, logic_reset | 0 | | | | not yet sign-off benches (pending); the Icarus testbench in tests/ passes |
-| flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | | the flow script is not built (pending) |
+| flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | | not in that CI run; the flow bench (flow/) now routes with no violation and meets hold, and misses setup at its slow corner (pending) |
 
 Run: `bash .ci/run` with an empty HOME on a clean clone of commit c729a09, 28 minutes on 8 cores; rerun on commit d3cb97c, which changes one comment, with the same figures in 25 minutes. It ended SIGNOFF OPEN for signoff/dart.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/dart_core.toml; both planted faults (the OVF driver copied from the UNF line, and the sink's output drains wired to the diode row in the layout script) were caught. The crossing runs are outside CI; docs/crossings.md gives them.
 
@@ -86,6 +86,7 @@ The plot (docs/transfer_tt.png, written by meas/transfer.py from the code bench'
 | `make check` | the tests: builds the logic from source, runs pytest (measurements, the netlist's switch drivers, the logic), draws the core (`make layout`), then `signoff run` on every configuration in signoff/, and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws dart_sink, dart_source, dart_reset, dart_cap and dart_latch with Magic from layout/dart_core.tcl into build/layout/ |
 | `make layout-plots` | remakes the pictures of the drawn blocks in docs/layout/ |
+| `make flow` | runs the control logic through the kit's stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners, about 2 minutes on 2 threads) into build/flow/, and prints the flow bench's figures: route violations, worst setup and hold slack, and the shift of E0's boundary at each corner |
 | `make crossings` | runs each block's shortest block bench at the crossing corners and holds it to its limits (outside CI; results in docs/crossings.md) |
 
 `.ci/run` installs what the checks use and runs `make check`.
@@ -107,5 +108,6 @@ While designing, run one bench at one corner with `signoff sim signoff/dart.toml
 | benches/ | the ngspice decks of the sign-off rows, and blocks/ for the block benches and the crossing runs |
 | meas/ | the Python measurements behind the benches' figures, and the ripple bench's two runs |
 | tests/ | pytest tests of the measurements, the top-level netlist and the logic, the logic's Icarus testbench, and the planted faults (faults/) |
+| flow/ | run.sh, config.mk (the stock flow's settings), constraint.sdc and timing.tcl (the routed logic timed one corner at a time) |
 | signoff/ | dart.limits.toml and dart_core.limits.toml (the locked limits), dart.toml, dart_core.toml, pending |
 | doc/, docs/ | design review, review status, design failures, crossing runs, pictures of the drawn blocks |

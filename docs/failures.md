@@ -71,3 +71,10 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 14. **Middle of a tall PMOS unit too far from a tap.** The source's units are 30 um tall, so their middle lies more than 15 um from tap strips above and below the row (LU.3, 26 errors). Fix: an n-well tap column between every two units and beside the diode leg's switch, so each unit sees the same taps.
 15. **The 0.35 um high-po snake is not the 0.69 um one.** Its end contacts lie inside the outer bars, so Magic extracts six bars of 17.25 um as 99.99 um (n bars less 4.16 um plus 0.13 um a bend), not as bars plus a bend allowance; a straight bar extracts at its drawn length. Fix: the resistor procedure keeps the pitch, end and ring offsets of each width, measured on the generator's output, and refuses a width it has none for.
 16. **Labels on a via.** A port label placed on a via's centre moved to the via layer ("Moving label ... to via1"). Fix: every label sits on plain metal, on a short stub where needed.
+
+## Logic flow
+
+1. **Delay cells on every port.** Left to itself, the flow's buffer_ports put a clkdlybuf4s15_1 on each input and output, 0.43 ns at the slow corner, which also lay between the gate input and the flop seen. Fix: the flow is given buf_2 for its port buffers (flow/config.mk).
+2. **Synthesis without a clock period.** The flow reads ABC's period from the SDC's first `-period` with a pattern, and found a Tcl variable there, so ABC mapped with no delay target. Fix: the SDC gives the period as a number, and the flow passes ABC 2.5 ns, since it maps against the typical Liberty.
+3. **Setup missed at the slow corner (open).** With the ss_n40C_1v60 Liberty and the 5% derate, the routed logic misses setup by 0.17 ns (0.05 ns without the derate). The worst paths start at the falling-edge flops: seen to e0_enable and accept, which must reach the gate latch's hold latches before the clock receiver's rising edge, and sample to the counter and code registers, which have half a period. The clock tree adds 0.79 ns before seen at that corner. Not fixed: it needs a shorter path from seen to the enables or the stopping condition registered away from sample.
+4. **E0's boundary moved by the logic's clock tree (open).** The replica of the gate latch's set path puts the boundary at the falling edge for a logic whose flops sit at its clock port. In the routed logic seen's clock pin comes 0.79 ns (slow) and 0.28 ns (fast) after that port, against 0.22 and 0.08 ns from the gate input to its D pin, so the boundary moves by -0.67 ns and -0.21 ns (flow bench, setup check with the derates): intervals run from 0.5 T + d to 1.5 T + d, codes about 3.4 LSB lower at the slow corner. Not fixed: the replica must also cover the tree, or d must be budgeted.
