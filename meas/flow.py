@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meas.waves import MeasureError
+from meas.waves import MeasureError, report
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
@@ -99,16 +99,13 @@ def main(argv=None):
         work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
     else:
         work = ROOT / "build" / "flow"
-    try:
+
+    def compute():
         if not arguments.measure:
             run(work)
-        values = figures(work)
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(work)
+
+    return report(compute)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from meas.waves import MeasureError, run_folder
+from meas.waves import MeasureError, report, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "dart_logic_bench"
@@ -76,18 +76,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Self-checking bench of the Dart-Stretch control logic")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
-    try:
+
+    def compute():
         folder = Path(arguments.folder) if arguments.folder else run_folder()
         folder.mkdir(parents=True, exist_ok=True)
         folder = folder.resolve()
         program = compile_bench(folder)
-        values = counts(*run_bench(program, folder))
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value}")
-    return 0
+        return counts(*run_bench(program, folder))
+
+    return report(compute, form="d")
 
 
 if __name__ == "__main__":

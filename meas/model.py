@@ -1,6 +1,5 @@
 """Model bench: block simulations, the model's parameters, and the model against the transistors"""
 
-import argparse
 import re
 import subprocess
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import conversion, figures, linearity, runs
-from meas.waves import PERIOD, MeasureError, crossings, first_after, read, run_folder, supply_volts
+from meas.waves import PERIOD, MeasureError, crossings, first_after, read
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -395,23 +394,7 @@ def measure(folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Dart-Stretch model, fitted from block simulations, against the transistors")
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--measure", action="store_true", help="measure the runs already in the folder")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = Path(arguments.folder) if arguments.folder else run_folder()
-        vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
-        if not arguments.measure:
-            simulate(folder)
-        values = measure(folder, vdd)
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runs.command_main("Dart-Stretch model, fitted from block simulations, against the transistors", simulate, measure, argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from meas import conversion, figures
-from meas.waves import PERIOD, MeasureError, read, run_folder, supply_volts
+from meas.waves import PERIOD, MeasureError, read, report, run_folder, supply_volts
 
 RIPPLE_PHASES = 8
 RIPPLE_TABLE = "shifts.csv"
@@ -139,18 +139,14 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
     function, needed = BENCHES[arguments.bench]
-    try:
+
+    def compute():
         path = arguments.waves or run_folder() / "waves.txt"
         vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
         print(f"reading {path}")
-        waves = read(path, needed)
-        values = function(waves, vdd)
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return function(read(path, needed), vdd)
+
+    return report(compute)
 
 
 if __name__ == "__main__":

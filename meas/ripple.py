@@ -1,11 +1,10 @@
 """Ripple bench: one sequence with and without the supply ripple"""
 
-import argparse
 import sys
 from pathlib import Path
 
 from meas import post, runs
-from meas.waves import MeasureError, read, run_folder, supply_volts
+from meas.waves import read
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ripple.sp"
@@ -36,23 +35,7 @@ def measure(folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Ripple shift of Dart-Stretch against a ripple-free run")
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--measure", action="store_true", help="measure the runs already in the folder")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = Path(arguments.folder) if arguments.folder else run_folder()
-        vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
-        if not arguments.measure:
-            simulate(folder)
-        values = measure(folder, vdd)
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runs.command_main("Ripple shift of Dart-Stretch against a ripple-free run", simulate, measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
 """ngspice runs of a command bench"""
 
+import argparse
 import os
 import re
 import subprocess
 import time
 from pathlib import Path
 
-from meas.waves import MeasureError
+from meas.waves import MeasureError, report, run_folder, supply_volts
 
 # Kit devices come with the header's model files, not with the netlist of cells
 KIT_DEVICE = "sky130_fd_pr__"
@@ -139,3 +140,21 @@ def run_together(decks):
             failures.append(f"{deck.parent.name}: {reason}")
     if failures:
         raise MeasureError("a simulation failed: " + "; ".join(failures))
+
+
+def command_main(description, simulate, measure, argv=None):
+    """A command bench that simulates in its run folder and measures there, at the corner's supply."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--measure", action="store_true", help="measure the runs already in the folder")
+    arguments = parser.parse_args(argv)
+
+    def compute():
+        folder = Path(arguments.folder) if arguments.folder else run_folder()
+        vdd = arguments.vdd if arguments.vdd is not None else supply_volts()
+        if not arguments.measure:
+            simulate(folder)
+        return measure(folder, vdd)
+
+    return report(compute)

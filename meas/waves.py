@@ -78,3 +78,15 @@ def run_folder():
     if text is None:
         raise MeasureError("SIGNOFF_DIR is not set")
     return Path(text)
+
+
+def report(compute, form=".6g"):
+    """Print the figures that compute returns as 'name = number', or the reason it failed; the exit code."""
+    try:
+        values = compute()
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:{form}}")
+    return 0

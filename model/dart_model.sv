@@ -161,14 +161,16 @@ module dart_model #(
   logic discharging = 1'b0, charging = 1'b0, resetting = 1'b1;
   logic first_conversion = 1'b1;
 
+  // The first conversion's history shift moves the reset switch's release with the discharge's start
+  function automatic real start_delay();
+    start_delay = discharge_start_delay - (first_conversion ? history_shift : 0.0);
+  endfunction
+
   always @(dis) begin
-    if (dis === 1'b1) begin
-      discharging <= #((discharge_start_delay - (first_conversion ? history_shift : 0.0)) * 1.0e9) 1'b1;
-      first_conversion <= 1'b0;
-    end else begin
-      discharging <= #(discharge_stop_delay * 1.0e9) 1'b0;
-    end
+    if (dis === 1'b1) discharging <= #(start_delay() * 1.0e9) 1'b1;
+    else discharging <= #(discharge_stop_delay * 1.0e9) 1'b0;
   end
+  always @(posedge discharging) first_conversion = 1'b0;
   real advance = 0.0;               // recharge time that a negative delay puts on RAMP at once, s
   always @(chg) begin
     if (chg === 1'b1 && recharge_start_delay < 0.0) begin
@@ -178,7 +180,7 @@ module dart_model #(
       charging <= #((recharge_start_delay > 0.0 ? recharge_start_delay : 0.0) * 1.0e9) (chg === 1'b1);
     end
   end
-  always @(rst) resetting <= #((rst === 1'b1 ? 0.0 : discharge_start_delay) * 1.0e9) (rst === 1'b1);
+  always @(rst) resetting <= #((rst === 1'b1 ? 0.0 : start_delay()) * 1.0e9) (rst === 1'b1);
 
   // Ramp
 

@@ -23,6 +23,8 @@ RCK ckin cka 50
 XCKBUF cka 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
 * Input: below, above, below, above, below at edges 0 to 4
+* An ideal step source: the figure is the decision's delay at 50 mV, which RAMP's own source impedance
+* does not change; the kickback is the comparator bench's.
 VIN inp inn pwl(0 -50m 19.55n -50m 19.65n 50m 25.8n 50m 25.9n -50m 32.05n -50m 32.15n 50m 38.3n 50m 38.4n -50m)
 
 * Device and its SR latch: CMP high means INP was above INN
