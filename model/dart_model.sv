@@ -17,8 +17,8 @@
 // recharge starts recharge_start_delay after the logic's CHG edge; a negative delay (the switch's charge
 // injection carries RAMP ahead) is a step of RAMP at the edge, worth that time of recharge. The first
 // conversion after power-up, from the settled idle, discharges history_shift longer than one back to back.
-// The noise is the
-// preamplifier's input-referred noise from .noise, an estimate: devices are silent in transient.
+// The noise is the preamplifier's input-referred noise from .noise, an estimate: devices are silent in
+// transient.
 module dart_model #(
     parameter string PARAMETER_FILE = "",
     parameter int SEED = 1

@@ -150,9 +150,7 @@ The five drawn blocks, from layout/dart_core.tcl (`make layout`, pictures by `ma
 
 These parts and cases were not simulated, or not in the form that the figures above need. The ones that wait for a part are listed in signoff/pending.
 
-- The real-number model and its bench, so model_agreement and dnl have no figure and the linearity plot no input until it is built.
-- The logic's self-checking bench around the model and its reset test as sign-off benches (logic_bench, logic_reset). The logic's own Icarus testbench (tests/rtl/dart_ctrl_tb.sv) passes under pytest.
-- The kit's OpenROAD flow on the logic (flow_routed, flow_setup, flow_hold), so neither the logic's slack at the slow and fast corners nor the shift of E0's boundary in the routed logic is reported.
+- A conversion at the shortest interval that the routed logic allows, 0.5 T less the shift of E0's boundary (0.67 ns at the flow's slow corner). The flow bench reports the shift; no bench converts that interval yet.
 - A transistor run with captures swept across DONE's rise. Only the logic's testbench sweeps them.
 - Power-up. Every bench starts from the operating point, so the settling of the bias filters after the supply and the reference come up is not simulated.
 - Noise in transient, and the StrongARM's sampled noise (see Noise).
