@@ -32,9 +32,11 @@ $(BUILD)/dart_logic_bench.vvp: benches/logic/dart_logic_bench.sv rtl/dart_ctrl.s
 logic-test: | $(BUILD)
 	$(PYTHON) -m meas.logic --folder $(BUILD)/logic
 
-# Tests of the measurements and the logic
+# Tests of the measurements and the logic, spread over the cores (pytest-xdist)
+PYTEST_WORKERS ?= auto
+
 test: logic
-	$(PYTHON) -m pytest -v -p no:cacheprovider tests
+	$(PYTHON) -m pytest -v -p no:cacheprovider -n $(PYTEST_WORKERS) tests
 
 # Seven conversions of the whole interpolator at the typical corner
 # DEMO_NS is the code bench's stop time, 350 clock periods. The watcher prints the simulated time
@@ -80,10 +82,23 @@ flow:
 	$(PYTHON) -m meas.flow --measure --work $(BUILD)/flow
 
 # Sign-off of every configuration, then the list of what is still open
-signoff: logic layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=$$?; \
+# The first configuration prints as it runs. The others run beside it, to fill the cores that its last
+# benches leave idle, and their logs follow it.
+signoff: logic layout | $(BUILD)
+	@status=0; first=$(firstword $(CONFIGS)); others="$(wordlist 2,$(words $(CONFIGS)),$(CONFIGS))"; \
+	for config in $$others; do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config, beside $$first, into $(BUILD)/signoff-$$name.log"; \
+	  ( $(SIGNOFF) run $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.status ) & \
+	done; \
+	echo "== signoff run $$first"; \
+	$(SIGNOFF) run $$first || status=$$?; \
+	wait; \
+	for config in $$others; do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; \
+	  code=$$(cat $(BUILD)/signoff-$$name.status 2>/dev/null || echo 1); \
+	  test "$$code" -eq 0 || status=$$code; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

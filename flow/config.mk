@@ -24,14 +24,21 @@ export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 # Floorplan
-# About 150 cells: a small, loosely filled core keeps the run to a few minutes.
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.45
+# About 150 cells. A core half filled keeps the wires and the clock tree short: at 25% the clock reached
+# seen 0.79 ns after its port at the slow corner, against 0.70 ns here.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
 
 # Port buffers
 # Left to itself, buffer_ports picks clkdlybuf4s15_1, a delay cell: 0.43 ns more at the slow corner on
-# every port, and on the gate input it moves E0's boundary.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# every port, and on the gate input it moves E0's boundary. Inputs get buf_2. Outputs get none, because
+# e0_enable, accept and hold have half a period from the falling edge, and a buffer behind their last
+# gate cost 0.25 ns of it.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
+
+# Clock tree
+# clkbuf_16, the flow's choice, is slower than clkbuf_8 at the tree's few loads.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_8
 
 # Timing repair
 export SETUP_SLACK_MARGIN = 0.1

@@ -39,12 +39,14 @@ module dart_ctrl (
   logic sample;             // the only flop that takes CMP
   // Rising clock domain
   logic idle;               // ready for a capture
+  logic ready;              // idle with every capture classified
   logic converting;         // E0 to the stopping edge
   logic start;              // E0 of a capture taken in time
   logic taken;              // a conversion started, its capture not yet classified
   logic [1:0] arrivals_1, arrivals_2;
   logic [1:0] classified;   // captures classified, in Gray code
   logic [5:0] count;        // compare edges that found RAMP below
+  logic last;               // count has reached LAST_BELOW
   logic [4:0] hold_count;   // cycles left with RST on
 
   // Reset synchroniser
@@ -68,7 +70,10 @@ module dart_ctrl (
   // accept also stays low while a counted capture waits for its classification, because a capture
   // taken then would get the earlier one's classification. It uses the sampled count, so it never
   // moves at a capture edge, where the latch's enable must hold.
-  assign accept    = rst_n & idle & ~seen & (arrivals_1 == classified);
+  // Both must reach the latch within half a period of the falling edge, so seen drives them through
+  // one gate each.
+  assign ready     = rst_n & idle & (arrivals_1 == classified);
+  assign accept    = ready & ~seen;
   assign e0_enable = rst_n & seen;
   assign done      = accept & (arrivals == classified);
 
@@ -147,6 +152,10 @@ module dart_ctrl (
   // E0 is the first rising edge with seen high; at E1 (stop high) no sample is ready yet. A capture that
   // set the latch late is dropped at E0: the latch clears as usual, no STOP, CODE or flag changes, and the
   // reset cycles follow at once.
+  // sample has half a period to reach these flops, so it drives only the stop itself: converting, code
+  // and the flags. The count runs on through the stopping edge and the reset cycles are loaded at E0.
+  assign last = count == LAST_BELOW;
+
   always_ff @(posedge clk or negedge released) begin
     if (!released) begin
       idle       <= 1'b0;
@@ -165,6 +174,7 @@ module dart_ctrl (
           converting <= 1'b1;
           stop       <= 1'b1;
           count      <= 6'd0;
+          hold_count <= RESET_CYCLES;
         end else if (seen) begin
           idle       <= 1'b0;
           hold_count <= RESET_CYCLES;
@@ -173,14 +183,12 @@ module dart_ctrl (
         // Count or stop
         stop <= 1'b0;
         if (!stop) begin
-          if (sample || count == LAST_BELOW) begin
+          count <= count + 6'd1;
+          if (sample || last) begin
             converting <= 1'b0;
-            hold_count <= RESET_CYCLES;
             code       <= sample ? count : FULL_SCALE;
             ovf        <= !sample;
             unf        <= sample && count <= UNDER_LIMIT;
-          end else begin
-            count <= count + 6'd1;
           end
         end
       end else begin
