@@ -100,7 +100,7 @@ signoff: logic layout | $(BUILD)
 	  code=$$(cat $(BUILD)/signoff-$$name.status 2>/dev/null || echo 1); \
 	  test "$$code" -eq 0 || status=$$code; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(nothing is pending)"; fi; \
 	exit $$status
 
 check: test signoff

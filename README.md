@@ -1,6 +1,6 @@
 # Dart-Stretch
 
-Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130 microcontroller. It measures the interval between an asynchronous capture edge and the clock edge E0 that ends it, 0.5 to 1.5 periods of a 160 MHz clock, and returns it as a 6-bit code in steps of 1/32 of a period (195 ps). The timer appends the code to its coarse count. The design is at transistor level on sky130A, with its control logic in SystemVerilog run inside ngspice through d_cosim. The sink, source, reset switch, capacitor and comparator are drawn in Magic from the kit's device generators, and the sign-off runs simulate their extracted layouts.
+Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130 microcontroller. It measures the interval between an asynchronous capture edge and the clock edge E0 that ends it, 0.5 to 1.5 periods of a 160 MHz clock, and returns it as a 6-bit code in steps of 1/32 of a period (195 ps). The timer appends the code to its coarse count. The design is at transistor level on sky130A, with its control logic in SystemVerilog run inside ngspice through d_cosim. The sink, source, reset switch, capacitor and comparator are drawn in Magic from the kit's device generators, and the sign-off runs simulate their extracted layouts. The [datasheet](docs/datasheet.md) gives the pins, the conversion and its timing, and the figures at every corner.
 
 A 40 uA sink discharges a 0.75 pF MIM capacitor (RAMP) from the start level VSTART for the interval, and a 1.25 uA source recharges it. The recharge takes 32 times as long as the discharge, and the logic counts the clock edges until a comparator finds RAMP back above VSTART. The code rests on the ratio of two mirrors fed from one reference and on one comparator threshold. The capacitor, the sink, its filtered gates and VSTART are all referred to VSS, and the source's gates are filtered to VDD, so the ramp does not follow the supply bounce of the CPU core beside it.
 
@@ -26,6 +26,35 @@ The two edges that bound the interval never pass through the logic. A gate latch
     CLK, RST_N, CMP, gate, held accept --> d_cosim: rtl/dart_ctrl.sv -> accept, E0 enable, RST hold, CHG
                                                         +-> CODE[5:0] OVF UNF DONE MISS STOP
 
+## Results
+
+Each figure below comes from the CI run named under the table, at each corner of the specification (tt; ss_cold at 1.62 V and -40 C with high R and C; ff_hot at 1.98 V and 85 C with low R and C). The five drawn blocks (sink, source, reset switch, capacitor, comparator) are simulated from their extracted layouts, capacitance only. dart_bias, the kit's hd cells and the top level's wiring are simulated from their schematics with estimated wire loads, which is why the sign-off command labels the rows "on the schematic". The [datasheet](docs/datasheet.md) gives the same figures with their sources, and its plots.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| convert_typical, convert: raw code error | at most 3 LSB (tt), 7 LSB | 0.69 LSB | 0.69 LSB | 0.77 LSB | met |
+| code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.84 LSB | 0.51 LSB | met |
+| stretch: stretch factor | 30.4 to 33.6 | 31.68 | 31.74 | 31.54 | met |
+| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.39 to 32.28 | | | met |
+| ripple_shift: worst of eight ripple phases, against a ripple-free run | at most 98 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
+| ripple_shift_goal (stretch row) | at most 49 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
+| reset_idle: capture to idle, longest case | at most 64 cycles | 56.2 | 55.2 | 56.2 | met |
+| supply_current | at most 200 uA | 178.8 uA | | | met |
+| model_agreement: the model's stretch factor against the transistors' | at most 1% | 0.47% | 0.26% | 0.59% | met |
+| dnl (stretch row): 2000 intervals on the model | at most 0.3 LSB | 0.046 LSB | 0.045 LSB | 0.016 LSB | met |
+| reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.05 LSB | 0.01 LSB | 0.02 LSB | met |
+| history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 4.6 ps | 6.5 ps | 11.9 ps | met |
+| iref_open_flagged, iref_open_idle (project rows): a conversion with IREF open | flagged, idle within 64 cycles | OVF, 62.75 | OVF, 62.75 | OVF, 62.75 | met |
+| logic_bench, logic_reset: failures and unknown outputs of the logic bench around the model (Icarus) | 0 | 0, 0 | | | met |
+| flow_routed, flow_setup, flow_hold: the logic through the stock OpenROAD flow | 0 violations, slack of at least 0 | 0, +0.12 ns, +0.15 ns | | | met, worst of the flow's slow and fast corners with a 5% derate |
+| core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.56 | met; DRC clean and LVS matched for all five blocks |
+
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit 5c72da0, 25 minutes on 8 cores. It ended SIGNOFF PASS for signoff/dart.toml and for signoff/dart_core.toml, and the four planted faults were caught: the OVF driver copied from the UNF line, a sink unit left as a dummy in the layout script, the sink's output drains wired to the diode row (LVS), and the overflow stopping one edge late in the logic. The crossing runs are outside CI, and [the crossing report](docs/crossings.md) gives them.
+
+![Codes of seven intervals at the three corners](docs/plots/transfer.png)
+
+The plot (docs/plots/transfer.png, written by `make datasheet` from that run) shows the codes against round(32 dt/T). The codes' offset, the mean of code less 32 dt/T over the seven intervals, is +0.29 LSB at tt (-0.14 at ss_cold, +0.43 at ff_hot), and the stretch factor is 1% under 32. A two-point fit removes both.
+
 ## Ports
 
 | port | direction | function |
@@ -44,39 +73,11 @@ The two edges that bound the interval never pass through the logic. A gate latch
 
 ## Conversion
 
-In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS, and so is one that sets the latch before the latch's held enable has reached it (a capture within a few hundred picoseconds of DONE's rise): the logic drops that conversion at E0, with no STOP and no new code. RST_N low puts the switches in their idle state at once and blocks the latch; its release reaches the logic through a two-flop synchroniser, and the logic holds DONE low for 24 cycles after it while VSTART recovers.
+In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods, moved by the boundary's shift d described below. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS, and so is one that sets the latch before the latch's held enable has reached it (a capture within a few hundred picoseconds of DONE's rise): the logic drops that conversion at E0, with no STOP and no new code. RST_N low puts the switches in their idle state at once and blocks the latch; its release reaches the logic through a two-flop synchroniser, and the logic holds DONE low for 24 cycles after it while VSTART recovers.
 
 The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2.4 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
 
-The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 15 ps of the falling clock edge at the three corners. A capture within a few picoseconds of a falling edge may be taken at either side of it, and STOP tells the timer which edge was E0.
-
-## Results
-
-Each figure below comes from the CI run named under the table, at each corner of the specification (tt; ss_cold at 1.62 V and -40 C with high R and C; ff_hot at 1.98 V and 85 C with low R and C). The five drawn blocks (sink, source, reset switch, capacitor, comparator) are simulated from their extracted layouts, capacitance only; dart_bias, the kit's hd cells and the top level's wiring are simulated from their schematics with estimated wire loads, which is why the sign-off command labels the rows "on the schematic". Rows that are not met, or whose part is not built, are listed in signoff/pending.
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| convert_typical, convert: raw code error | at most 3 LSB (tt), 7 LSB | 0.69 LSB | 0.69 LSB | 0.77 LSB | met |
-| code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.84 LSB | 0.51 LSB | met |
-| stretch: stretch factor | 30.4 to 33.6 | 31.68 | 31.74 | 31.54 | met |
-| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.39 to 32.28 | | | met |
-| ripple_shift: worst of eight ripple phases, against a ripple-free run | at most 98 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
-| ripple_shift_goal (stretch row) | at most 49 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
-| reset_idle: capture to idle, longest case | at most 64 cycles | 56.2 | 55.2 | 56.2 | met |
-| supply_current | at most 200 uA | 178.8 uA | | | met |
-| reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.05 LSB | 0.01 LSB | 0.02 LSB | met |
-| history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 4.6 ps | 6.5 ps | 11.9 ps | met |
-| iref_open_flagged, iref_open_idle (project rows): a conversion with IREF open | flagged, idle within 64 cycles | OVF, 62.75 | OVF, 62.75 | OVF, 62.75 | met |
-| core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.56 | met; DRC clean and LVS matched for all five blocks |
-| model_agreement, dnl | 1%, 0.3 LSB | | | | the model is not built (pending) |
-| logic_bench, logic_reset: failures and unknown outputs of the logic bench around the model | 0 | 0, 0 | | | the command bench logic came after that CI run; these counts are from `signoff sim signoff/dart.toml logic --corner tt` (Icarus, which no corner changes) |
-| flow_routed, flow_setup, flow_hold | 0 violations, slack of at least 0 | | | | not in that CI run; the flow bench (flow/) routes with no violation and meets hold, and misses setup at its slow corner (pending) |
-
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit c729a09, 28 minutes on 8 cores; rerun on commit d3cb97c, which changes one comment, with the same figures in 25 minutes. It ended SIGNOFF OPEN for signoff/dart.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/dart_core.toml; both planted faults (the OVF driver copied from the UNF line, and the sink's output drains wired to the diode row in the layout script) were caught. The crossing runs are outside CI; docs/crossings.md gives them.
-
-![Codes of seven intervals at tt](docs/transfer_tt.png)
-
-The plot (docs/transfer_tt.png, written by meas/transfer.py from the code bench's tt run of that CI run) shows the codes against round(32 dt/T). The codes' offset, the mean of code less 32 dt/T over the seven intervals, is +0.29 LSB at tt (-0.14 at ss_cold, +0.43 at ff_hot); the stretch factor is 1% under 32, and a two-point fit removes both.
+The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 15 ps of the falling clock edge at the logic's clock pin at the three corners. In the routed logic the clock tree delays the flop that samples the latch, which moves the boundary by d = -0.58 ns at the flow's slow corner and -0.18 ns at its fast one: the interval runs from 0.5 T + d to 1.5 T + d. A capture near the boundary may be taken at either side of it, and STOP tells the timer which edge was E0.
 
 ## Documents
 
@@ -94,7 +95,7 @@ The plot (docs/transfer_tt.png, written by meas/transfer.py from the code bench'
 |---|---|
 | `make demo` | converts seven intervals from 0.5 to 1.5 periods with the whole interpolator at tt (about 6 minutes on one core, with the simulated time printed every 20 s), prints interval, code and flags, and writes build/transfer.png |
 | `make datasheet` | remakes the datasheet's plots in docs/plots/ from the last `signoff run signoff/dart.toml` (build/signoff/dart/); it fails if any input is missing |
-| `make check` | the tests: builds the logic from source, runs pytest (measurements, the netlist's switch drivers, the logic), draws the core (`make layout`), then `signoff run` on every configuration in signoff/, and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR |
+| `make check` | the tests: builds the logic from source, runs pytest (measurements, the netlist's switch drivers, the logic), draws the core (`make layout`), then `signoff run` on every configuration in signoff/ (the core's beside the whole circuit's, its log printed after), and prints signoff/pending; it fails on SIGNOFF FAIL or ERROR. pytest runs on every core (`PYTEST_WORKERS=1` for one) |
 | `make logic-test` | runs the control logic's self-checking bench around the model in Icarus, as the sign-off bench logic does, and prints its failures and unknown outputs (a few seconds) |
 | `make layout` | draws dart_sink, dart_source, dart_reset, dart_cap and dart_latch with Magic from layout/dart_core.tcl into build/layout/ |
 | `make layout-plots` | remakes the pictures of the drawn blocks in docs/layout/ |
@@ -105,7 +106,7 @@ The plot (docs/transfer_tt.png, written by meas/transfer.py from the code bench'
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog (libvvp), the sky130A kit under PDK_ROOT, Magic (with the kit's device generators) and KLayout for the drawn core, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and Icarus Verilog (libvvp), the sky130A kit under PDK_ROOT, Magic (with the kit's device generators) and KLayout for the drawn core, OpenROAD and Yosys for the logic's flow (the stock OpenROAD-flow-scripts under FLOW_HOME), Python 3 with numpy, scipy, matplotlib, pytest and pytest-xdist, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 While designing, run one bench at one corner with `signoff sim signoff/dart.toml BENCH --corner tt --samples 0`. The block benches in benches/blocks/ run the same way through benches/blocks/blocks.toml.
 

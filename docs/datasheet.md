@@ -31,11 +31,13 @@ The pins are those of the top level, cells/dart_top.spice. Every digital pin swi
 | temperature | -40 to 85 C |
 | reference current into IREF | 10 uA |
 | clock | 160 MHz (T = 6.25 ns), 50% duty cycle |
-| interval from CAPTURE to E0 | 0.5 T to 1.5 T, set by the circuit itself |
+| interval from CAPTURE to E0 | 0.5 T + d to 1.5 T + d, set by the circuit itself (d is given below) |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow transistors with high resistance and capacitance) and ff_hot (1.98 V, 85 C, fast transistors with low resistance and capacitance). The benches feed VDD through 1 ohm and IREF from a source with 10 MOhm and 0.2 pF beside it on VDD.
 
 The falling clock edge sets both the boundary between one E0 and the next and the start of the recharge, so a duty cycle other than 50% moves the code range and its offset.
+
+The boundary does not lie exactly at the falling edge at the pins. The logic's clock passes a copy of the gate latch's set path, which puts the boundary within 15 ps of the falling edge at the logic's clock pin in the transistor runs. Inside the routed logic, the clock tree delays the clock of the flop that samples the gate latch, so a capture that comes up to |d| after a falling edge is still taken at it. The flow bench gives d = -0.58 ns at the slow corner (ss, 1.60 V, -40 C) and -0.18 ns at the fast one (ff, 1.95 V, 100 C), which puts the codes between about 13 and 45 at the slow corner and between 15 and 47 at the fast one. The time that you rebuild from STOP and CODE does not depend on d.
 
 ## Conversion
 
@@ -51,7 +53,7 @@ In idle the reset switch holds the ramp at VSTART and DONE is high. The edges be
 | stopping edge | the edge after the first one that finds the ramp above VSTART, or E57 | CODE, OVF and UNF are updated and held, and the reset switch closes |
 | DONE | 4 rising edges after the stopping edge | DONE rises and a new capture can be taken |
 
-The interval dt lies between 0.5 T and 1.5 T, and the code is round(32 dt / T) before calibration, 16 at 0.5 T and 48 at 1.5 T. DONE rises at the edge E(CODE + 6), plus the output's delay (about 0.65 ns in the code bench's run at tt on commit 2b2d4b0), so it comes dt + (CODE + 6) T after the capture. With OVF the conversion stops at E57 with CODE 56, and DONE comes dt + 61 T after the capture, at most 62.5 periods. UNF is raised when the comparator flips at E7 or earlier (CODE 6 or less). No interval in the range gives such a code, because the convert row keeps every code within 7 LSB of 16 to 48, so UNF means that the reference is missing or the comparator is stuck.
+The interval dt lies between 0.5 T + d and 1.5 T + d, and the code is round(32 dt / T) before calibration, 16 at 0.5 T and 48 at 1.5 T. DONE rises at the edge E(CODE + 6), plus the output's delay (about 0.65 ns in the code bench's run at tt on commit 2b2d4b0), so it comes dt + (CODE + 6) T after the capture. With OVF the conversion stops at E57 with CODE 56, and DONE comes dt + 61 T after the capture, at most 62.5 periods. UNF is raised when the comparator flips at E7 or earlier (CODE 6 or less). No interval in the range gives such a code, because the convert row keeps every code within 7 LSB of 16 to 48, so UNF means that the reference is missing or the comparator is stuck.
 
 ### Timing that you must meet
 
@@ -73,32 +75,44 @@ Before calibration the code carries the stretch factor's error and a fixed offse
 
 The figures below are the sign-off rows of signoff/dart.limits.toml (the specification's limits, locked) and signoff/dart.toml (the project's own rows), as the sign-off command prints them in build/signoff/dart/spec/values.csv. The source tells you what was simulated. Extracted layout means the five drawn blocks (sink, source, reset switch, capacitor, comparator) from their extracted layouts, capacitance only, with the bias, the kit's sky130_fd_sc_hd cells and the top level's wiring from their schematics with estimated wire loads. A stretch row is printed and gates nothing.
 
-**This table is filled from the final CI run. Every cell marked (from the final CI run) is still to be filled.**
-
 | row | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| convert_typical | code.raw_error_lsb | at most 3 LSB, tt only | (from the final CI run) | (tt only) | (tt only) | extracted layout |
-| convert | code.raw_error_lsb | at most 7 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| code_error | code.error_lsb | at most 1.5 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| stretch | stretch.factor | 30.4 to 33.6 | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| stretch_mismatch | stretch.factor, 30 samples | 30.4 to 33.6, tt only | (from the final CI run) | (tt only) | (tt only) | extracted layout |
-| ripple_shift | ripple.shift_ps | at most 98 ps | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| ripple_shift_goal (stretch row) | ripple.shift_ps | at most 49 ps | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| reset_idle | reset.idle_cycles | at most 64 cycles | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| supply_current | supply.idd_ua | at most 200 uA, tt only | (from the final CI run) | (tt only) | (tt only) | extracted layout |
-| model_agreement | model.stretch_error_pct | at most 1% | (from the final CI run) | (from the final CI run) | (from the final CI run) | model against extracted layout |
-| dnl (stretch row) | model.dnl_lsb | at most 0.3 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | model |
-| reset_recovery | reset.recovery_error_lsb | at most 0.5 LSB | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| history | history.shift_ps | at most 20 ps | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| iref_open_flagged | iref_open.flagged | at least 1 | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| iref_open_idle | iref_open.idle_cycles | at most 64 cycles | (from the final CI run) | (from the final CI run) | (from the final CI run) | extracted layout |
-| logic_bench | logic.failures | 0, tt only | (from the final CI run) | (tt only) | (tt only) | logic in Icarus, around the model |
-| logic_reset | logic.unknown_outputs | 0, tt only | (from the final CI run) | (tt only) | (tt only) | logic in Icarus |
-| flow_routed | flow.route_violations | 0, tt only | (from the final CI run) | (tt only) | (tt only) | routed logic |
-| flow_setup | flow.setup_slack_ns | at least 0 ns, tt only | (from the final CI run) | (tt only) | (tt only) | routed logic, slow and fast corners |
-| flow_hold | flow.hold_slack_ns | at least 0 ns, tt only | (from the final CI run) | (tt only) | (tt only) | routed logic, slow and fast corners |
+| convert_typical | code.raw_error_lsb | at most 3 LSB, tt only | 0.69 LSB | (tt only) | (tt only) | extracted layout |
+| convert | code.raw_error_lsb | at most 7 LSB | 0.69 LSB | 0.69 LSB | 0.77 LSB | extracted layout |
+| code_error | code.error_lsb | at most 1.5 LSB | 0.67 LSB | 0.84 LSB | 0.51 LSB | extracted layout |
+| stretch | stretch.factor | 30.4 to 33.6 | 31.68 | 31.74 | 31.54 | extracted layout |
+| stretch_mismatch | stretch.factor, 30 samples | 30.4 to 33.6, tt only | 31.39 to 32.28 | (tt only) | (tt only) | extracted layout |
+| ripple_shift | ripple.shift_ps | at most 98 ps | 5.3 ps | 12.3 ps | 7.0 ps | extracted layout |
+| ripple_shift_goal (stretch row) | ripple.shift_ps | at most 49 ps | 5.3 ps | 12.3 ps | 7.0 ps | extracted layout |
+| reset_idle | reset.idle_cycles | at most 64 cycles | 56.2 | 55.2 | 56.2 | extracted layout |
+| supply_current | supply.idd_ua | at most 200 uA, tt only | 178.8 uA | (tt only) | (tt only) | extracted layout |
+| model_agreement | model.stretch_error_pct | at most 1% | 0.47% | 0.26% | 0.59% | model against extracted layout |
+| dnl (stretch row) | model.dnl_lsb | at most 0.3 LSB | 0.046 LSB | 0.045 LSB | 0.016 LSB | model |
+| reset_recovery | reset.recovery_error_lsb | at most 0.5 LSB | 0.05 LSB | 0.01 LSB | 0.02 LSB | extracted layout |
+| history | history.shift_ps | at most 20 ps | 4.6 ps | 6.5 ps | 11.9 ps | extracted layout |
+| iref_open_flagged | iref_open.flagged | at least 1 | 1 (OVF) | 1 (OVF) | 1 (OVF) | extracted layout |
+| iref_open_idle | iref_open.idle_cycles | at most 64 cycles | 62.75 | 62.75 | 62.75 | extracted layout |
+| logic_bench | logic.failures | 0, tt only | 0 | (tt only) | (tt only) | logic in Icarus, around the model |
+| logic_reset | logic.unknown_outputs | 0, tt only | 0 | (tt only) | (tt only) | logic in Icarus |
+| flow_routed | flow.route_violations | 0, tt only | 0 | (tt only) | (tt only) | routed logic |
+| flow_setup | flow.setup_slack_ns | at least 0 ns, tt only | +0.12 ns | (tt only) | (tt only) | routed logic, worst of the slow and fast corners |
+| flow_hold | flow.hold_slack_ns | at least 0 ns, tt only | +0.15 ns | (tt only) | (tt only) | routed logic, worst of the slow and fast corners |
 
-Run: (from the final CI run: the commit, the command and its verdict).
+The core's own configuration (signoff/dart_core.toml) holds each of the five drawn blocks to DRC and LVS and simulates the stretch bench with that block alone extracted: 31.70 at tt, 31.74 at ss_cold and 31.56 at ff_hot for each of them (core_stretch rows, same limit as stretch).
+
+Further figures of the same run, which no row holds:
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| stretch factor of the model | 31.83 | 31.82 | 31.72 | model |
+| largest INL of the model's 2000 intervals | 0.030 LSB | 0.037 LSB | 0.028 LSB | model |
+| setup slack of the routed logic at the flow's slow / fast corner | | +0.12 ns (slow) | +0.22 ns (fast) | routed logic |
+| hold slack at the flow's slow / fast corner | | +0.31 ns (slow) | +0.15 ns (fast) | routed logic |
+| shift d of E0's boundary at the flow's slow / fast corner | | -0.58 ns (slow) | -0.18 ns (fast) | routed logic |
+
+The flow's corners are its own Liberty corners, ss at 1.60 V and -40 C and ff at 1.95 V and 100 C, with a 5% derate. They are placed in the ss_cold and ff_hot columns only as the nearest simulation corners.
+
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit 5c72da0, 25 minutes on 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught.
 
 The raw code error is the largest |CODE - 32 dt / T| over the code bench's seven intervals from 0.5 T + 60 ps to 1.5 T - 60 ps. The error after the fit is taken after the two-point gain and offset fit through the first and last of them. The stretch factor is the change of the ramp's crossing time after E0 over the change of the interval, from conversions at 0.6 T and 1.4 T. The ripple shift is the largest change, over eight ripple phases, of the crossing of a 1.0 T conversion under a 50 mV peak-to-peak 20 MHz square ripple on VDD, against the same conversion of a ripple-free run, divided by 32. The supply current is the mean current of VDD over back-to-back conversions, the reference included.
 
@@ -148,15 +162,16 @@ The five drawn blocks, from layout/dart_core.tcl (`make layout`, pictures by `ma
 
 ## Not run
 
-These parts and cases were not simulated, or not in the form that the figures above need. The ones that wait for a part are listed in signoff/pending.
+These parts and cases were not simulated, or not in the form that the figures above need. Every part of the design is built, so signoff/pending lists none of them.
 
-- A conversion at the shortest interval that the routed logic allows, 0.5 T less the shift of E0's boundary (0.67 ns at the flow's slow corner). The flow bench reports the shift; no bench converts that interval yet.
+- A conversion at the shortest interval that the routed logic allows, 0.5 T + d (d = -0.58 ns at the flow's slow corner, code about 13). The logic runs with no delay in ngspice, so no transistor run takes a capture after a falling edge at that edge. The longest interval, 1.5 T + d, is shorter than the code bench's 1.5 T - 60 ps.
 - A transistor run with captures swept across DONE's rise. Only the logic's testbench sweeps them.
 - Power-up. Every bench starts from the operating point, so the settling of the bias filters after the supply and the reference come up is not simulated.
 - Noise in transient, and the StrongARM's sampled noise (see Noise).
 - Resistance of the drawn blocks' wiring. Their extraction is capacitance only, and the bias, the kit's cells and the top level's wiring are simulated from their schematics with estimated wire loads.
+- The routed logic's netlist with its delays. Every transistor run takes the logic from its RTL through d_cosim with no delay, and the flow bench times the routed logic at the flow's own Liberty corners only.
 - Supply current at ss_cold and ff_hot, and mismatch of any figure but the stretch factor.
 - Clock jitter, clock duty cycles other than 50%, and CAPTURE pulses shorter than two clock periods.
 - The extracted layouts at the crossings of the operating ranges (slow and fast transistors at the other temperature and supply, passives against transistors). Only each block's shortest bench ran there, on its schematic and outside CI (docs/crossings.md).
 
-Two known limitations are recorded in docs/failures.md and docs/review.md. The comparator decides wrongly at the first edge after a 0.5 V step in 100 ps, which only the reset switch can cause, at a time when the logic ignores the comparator. The sink's steering puts about 7 fF more on the ramp while discharging than while recharging, against a budget of 2.5 fF. The block bench of the sink and source gives a slope ratio of 31.65 against a current ratio of 31.96 at tt (docs/review.md, R2), and calibration removes this 1% of gain.
+Two known limitations are recorded in the [design failure notes](failures.md) and the [review status](review.md). The comparator decides wrongly at the first edge after a 0.5 V step in 100 ps, which only the reset switch can cause, at a time when the logic ignores the comparator. The sink's steering puts about 7 fF more on the ramp while discharging than while recharging, against a budget of 2.5 fF. The block bench of the sink and source gives a slope ratio of 31.65 against a current ratio of 31.96 at tt (review status, R2), and calibration removes this 1% of gain.

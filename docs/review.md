@@ -1,11 +1,11 @@
 # Review status
 
-The status of each finding of the design reviews (see the design review document: sections "Design review", "Review of the first whole circuit" and "Review of the changes"), with the bench, test or run that shows it mended. "CI run" below is `bash .ci/run` on a clean clone of commit c729a09, whose figures the README gives; it simulates the five drawn blocks from their extracted layouts. "Logic bench" is the sign-off bench logic (benches/logic/dart_logic_bench.sv through meas/logic.py): the control logic and the gate latch's function inside the real-number model, at the plan's nominal parameters, in Icarus. A finding whose evidence waits for a part not yet built says so; that part is on the pending list (signoff/pending).
+The status of each finding of the design reviews (see the design review document: sections "Design review", "Review of the first whole circuit" and "Review of the changes"), with the bench, test or run that shows it mended. "CI run" below is `bash .ci/run` on a clean clone of commit 5c72da0, whose figures the README and the datasheet give; it simulates the five drawn blocks from their extracted layouts. "Logic bench" is the sign-off bench logic (benches/logic/dart_logic_bench.sv through meas/logic.py): the control logic and the gate latch's function inside the real-number model, at the plan's nominal parameters, in Icarus.
 
 | id | finding | shown by | status |
 |---|---|---|---|
 | R1 | bridge thresholds and delays | code bench: codes within 0.77 LSB of 32 dt/T at every corner, one count per clock (CI run); logic bench, edges and rounding cases | mended |
-| R2 | one-phase capacitance on RAMP | stretch bench: 31.54 to 31.74 over the corners, 31.39 to 32.28 over 30 mismatch samples (CI run); the block stretch bench's mid-phase slope ratio, 31.65 against a current ratio of 31.96 at tt, puts about 7 fF more on RAMP while discharging, over the 2.5 fF budget | mended in structure, budget exceeded; the model's two capacitances wait for the model |
+| R2 | one-phase capacitance on RAMP | stretch bench: 31.54 to 31.74 over the corners, 31.39 to 32.28 over 30 mismatch samples (CI run); the block stretch bench's mid-phase slope ratio, 31.65 against a current ratio of 31.96 at tt, puts about 7 fF more on RAMP while discharging, over the 2.5 fF budget; the model fits the discharge's and the recharge's capacitance apart, as lines in RAMP's level, and its stretch factor agrees with the transistors' within 0.26 to 0.59% over the corners (model_agreement, CI run) | mended in structure, budget exceeded |
 | R3 | VSTART generator and headroom | block benches: VSTART 0.99 to 1.18 V over the three corners and 0.91 to 1.29 V over the crossing runs, with every block's limits met there (docs/crossings.md) | mended |
 | R4 | comparator timing and overflow | logic bench, overflow case: DONE at most 62.5 cycles after CAPTURE with the comparator stuck low; with IREF open the transistor circuit overflows and is idle 62.75 cycles after the capture at every corner (iref_open rows, CI run) | mended |
 | R5 | reset counted from CAPTURE | reset bench, both cases counted from CAPTURE: idle 55.2 to 56.2 cycles over the three corners (CI run) | mended |
@@ -19,10 +19,10 @@ The status of each finding of the design reviews (see the design review document
 | R13 | ripple measured against the run's first conversion | ripple bench runs its sequence twice, with and without the ripple, and takes the shift conversion by conversion; its edges fall half a period off the clock, so two phases have an edge inside the interval; tests/test_meas.py, a history-only input gives no shift | mended |
 | R13b | history | history row: 4.6 ps at tt, 6.5 ps at ss_cold, 11.9 ps at ff_hot against 20 ps (CI run); the cascode gates' charge now comes from NCD, not the filtered NC | mended |
 | R14 | captures across DONE's rise | the gate latch alone takes a capture, one falling-edge flop samples it, MISS is formed in the clock domain; logic bench, sweep (0.05 ns steps), late and burst cases (each capture converted or flagged, never both, never neither) | mended in the logic |
-| R15 | E0's boundary shifted by the sampling path | the logic's clock passes a replica of the gate latch's set path: the boundary lies within 15 ps of the falling edge at the three corners (stretch runs at tt, ss_cold and ff_hot with the latch and clock nodes saved); the code bench's capture 60 ps before a falling edge converts at the expected E0 at every corner (CI run) | mended in the circuit; the flow's report of d waits for the flow |
+| R15 | E0's boundary shifted by the sampling path | the logic's clock passes a replica of the gate latch's set path: the boundary lies within 15 ps of the falling edge at the three corners (stretch runs at tt, ss_cold and ff_hot with the latch and clock nodes saved); the code bench's capture 60 ps before a falling edge converts at the expected E0 at every corner (CI run); in the routed logic the clock tree moves the boundary by d = -0.58 ns at the flow's slow corner and -0.18 ns at its fast one (flow bench, CI run), so intervals run from 0.5 T + d to 1.5 T + d, the longest inside the code bench's range | mended in the circuit, d budgeted; the shortest interval, 0.5 T + d, is converted by no transistor run |
 | R16 | discharge started on the cascode gate's slow rise | the sink is steered by its two cascodes' gates, which cross at the same point of the edges at both ends of the interval; code bench: offset +0.29 LSB at tt (CI run), from -1.1 LSB | mended |
 | C1 | which edge was E0 | STOP output; logic bench, falling case: captures from 50 ps before to 50 ps after a falling edge, each capture time rebuilt from the edge at which the timer saw STOP and from CODE, within 0.05 ns of the true time (limit one LSB) | mended in the logic |
-| C2 | one flop takes CMP | rtl/dart_ctrl.sv; logic bench, rounding case with the comparator's delay at 0.2 to 3.0 ns | mended in the logic; the flow's arrival constraint waits for the flow |
+| C2 | one flop takes CMP | rtl/dart_ctrl.sv; logic bench, rounding case with the comparator's delay at 0.2 to 3.0 ns; the flow's constraints time CMP's arrival, the comparator's clock and decision included, against the falling edge that samples it, and the routed logic meets them (flow_setup +0.12 ns, CI run) | mended |
 | C3 | recovery after RST_N | 24-cycle recovery after a synchronised release; reset bench converts at the first DONE: its crossing moves 0.01 to 0.05 LSB over the three corners (reset_recovery row, CI run) | mended |
 | F1 | capture set the latch late near DONE's rise | the logic drops a capture that found the held enable low; logic bench, late case | mended in the logic; no transistor run sweeps a capture across accept's rise yet |
 | F2 | no ripple edge inside the interval | ripple bench with edges half a period off the clock; edge path on VDDT: 12.3 ps at ss_cold (CI run), from 92.9 ps | mended |
