@@ -15,8 +15,10 @@ RREF vdd iref 10Meg
 CREF vdd iref 0.2p
 
 * Clock through 50 ohm
-* 100 ps edges, rising through vdd/2 at every multiple of the period
-VCLK clk_src 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
+* 100 ps edges, rising through vdd/2 at every multiple of the period, high for clock_high between the
+* midpoints of its edges
+.param clock_high={period/2}
+VCLK clk_src 0 pulse(0 {vdd} {period-50p} 100p 100p {clock_high-100p} {period})
 RCLK clk_src clk 50
 
 * Device under test

@@ -63,6 +63,18 @@ def write_ripple_table(path, conversions, phases, shifts):
     print(f"wrote {path}")
 
 
+def short(waves, vdd):
+    """The one conversion of the shortest interval, which must convert with no flag."""
+    found = timed(waves, vdd)
+    if len(found) != 1:
+        raise MeasureError(f"the shortest interval bench needs one conversion, and found {len(found)}")
+    one = found[0]
+    if one.flags():
+        raise MeasureError(f"the shortest interval raised {' and '.join(one.flags())}, so its code is no measurement")
+    print(f"interval {one.interval / PERIOD:.4f} periods, code {one.code} against 32 dt/T = {one.ideal:.2f}")
+    return {"raw_error_lsb": abs(one.code - one.ideal), "code": one.code, "interval_lsb": one.ideal}
+
+
 def history(waves, vdd):
     found = timed(waves, vdd)
     first = found[0]
@@ -125,6 +137,7 @@ RIPPLE_NEEDED = conversion.NEEDED + TIMED + ["vdd_src"]
 BENCHES = {
     "code": (code, conversion.NEEDED + TIMED),
     "stretch": (stretch, conversion.NEEDED + TIMED),
+    "short": (short, conversion.NEEDED + TIMED),
     "history": (history, conversion.NEEDED + TIMED),
     "iref_open": (iref_open, conversion.NEEDED + ["ramp", "vstart"]),
     "reset": (reset, conversion.NEEDED + ["ramp", "vstart", "rst", "rstn_src"]),

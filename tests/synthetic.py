@@ -21,9 +21,9 @@ def pulse_points(rises, falls, high=VDD, edge=EDGE):
     return points
 
 
-def clock_points(end):
+def clock_points(end, high=PERIOD / 2):
     rises = np.arange(PERIOD, end, PERIOD)
-    return pulse_points(rises, rises + PERIOD / 2)
+    return pulse_points(rises, rises + high)
 
 
 def sample(points, time):
@@ -34,8 +34,9 @@ def sample(points, time):
 class Bench:
     """Conversions of an ideal interpolator: capture at K*T - interval, E0 at K*T, recharge from E0 + T/2."""
 
-    def __init__(self, stretch=32.0, end=None, stop_shift=0.0, ripple_start=None):
+    def __init__(self, stretch=32.0, end=None, stop_shift=0.0, ripple_start=None, clock_high=PERIOD / 2):
         self.stretch = stretch
+        self.clock_high = clock_high
         self.ripple_start = ripple_start
         self.stop_shift = stop_shift
         self.conversions = []
@@ -52,7 +53,7 @@ class Bench:
         time = np.arange(0, end, STEP)
         captures = [item["cycle"] * PERIOD - item["interval"] for item in self.conversions]
         columns = {"time": time,
-                   "clk_src": sample(clock_points(end), time),
+                   "clk_src": sample(clock_points(end, self.clock_high), time),
                    "cap_src": sample(pulse_points(captures, [t + 2 * PERIOD for t in captures]), time)}
 
         ramp = [(0.0, VSTART)]

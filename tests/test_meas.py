@@ -72,6 +72,45 @@ def test_stretch_known_answer(tmp_path):
         assert figures_of(bench, "stretch", tmp_path)["factor"] == pytest.approx(stretch, rel=1e-3)
 
 
+SHORT_HIGH = PERIOD / 2 + 0.64e-9
+SHORT = PERIOD / 2 - 0.58e-9  # 13.03 LSB
+
+
+def test_short_interval_known_answer(tmp_path):
+    values = figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 13), "short", tmp_path)
+    assert values["interval_lsb"] == pytest.approx(13.03, abs=0.01)
+    assert values["code"] == 13
+    assert values["raw_error_lsb"] == pytest.approx(0.03, abs=0.01)
+
+
+def test_short_interval_error_either_side(tmp_path):
+    low = figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 11), "short", tmp_path)
+    high = figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 15), "short", tmp_path)
+    assert low["raw_error_lsb"] == pytest.approx(2.03, abs=0.01)
+    assert high["raw_error_lsb"] == pytest.approx(1.97, abs=0.01)
+
+
+def test_short_interval_needs_the_falling_edge_moved(tmp_path):
+    # With a square clock the capture lies after the falling edge, so E0 is a period later than STOP says
+    with pytest.raises(MeasureError, match="another clock edge"):
+        figures_of(Bench().add(10, SHORT, 13), "short", tmp_path)
+
+
+def test_short_interval_with_a_flag_or_two_conversions_fails(tmp_path):
+    with pytest.raises(MeasureError, match="UNF"):
+        figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 5, unf=1), "short", tmp_path)
+    with pytest.raises(MeasureError, match="one conversion"):
+        figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 13).add(80, SHORT, 13), "short", tmp_path)
+
+
+def test_short_interval_without_the_ramp_fails(tmp_path):
+    columns = Bench(clock_high=SHORT_HIGH).add(10, SHORT, 13).waves()
+    del columns["ramp"]
+    path = write(columns, tmp_path / "waves.txt")
+    with pytest.raises(MeasureError):
+        post.short(read(path, post.BENCHES["short"][1]), VDD)
+
+
 def test_missing_crossing_fails(tmp_path):
     bench = Bench().add(10, 0.6 * PERIOD, 19).add(80, 1.4 * PERIOD, 45, crosses=False)
     with pytest.raises(MeasureError, match="never rose"):
