@@ -44,12 +44,13 @@ Each figure below comes from the CI run named under the table, at each corner of
 | dnl (stretch row): 2000 intervals on the model | at most 0.3 LSB | 0.046 LSB | 0.045 LSB | 0.016 LSB | met |
 | reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.05 LSB | 0.01 LSB | 0.02 LSB | met |
 | history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 4.6 ps | 6.5 ps | 11.9 ps | met |
+| shortest_interval (project row): one conversion at 0.5 T + d, d = -0.58 ns | at most 7 LSB, no flag | 0.97 LSB | 0.03 LSB | 0.97 LSB | met |
 | iref_open_flagged, iref_open_idle (project rows): a conversion with IREF open | flagged, idle within 64 cycles | OVF, 62.75 | OVF, 62.75 | OVF, 62.75 | met |
 | logic_bench, logic_reset: failures and unknown outputs of the logic bench around the model (Icarus) | 0 | 0, 0 | | | met |
 | flow_routed, flow_setup, flow_hold: the logic through the stock OpenROAD flow | 0 violations, slack of at least 0 | 0, +0.12 ns, +0.15 ns | | | met, worst of the flow's slow and fast corners with a 5% derate |
 | core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.56 | met; DRC clean and LVS matched for all five blocks |
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit 5c72da0, 25 minutes on 8 cores. It ended SIGNOFF PASS for signoff/dart.toml and for signoff/dart_core.toml, and the four planted faults were caught: the OVF driver copied from the UNF line, a sink unit left as a dummy in the layout script, the sink's output drains wired to the diode row (LVS), and the overflow stopping one edge late in the logic. The crossing runs are outside CI, and [the crossing report](docs/crossings.md) gives them.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit dce17a1, 27 minutes on 8 cores. It ended SIGNOFF PASS for signoff/dart.toml and for signoff/dart_core.toml, and the four planted faults were caught: the OVF driver copied from the UNF line, a sink unit left as a dummy in the layout script, the sink's output drains wired to the diode row (LVS), and the overflow stopping one edge late in the logic. The crossing runs are outside CI, and [the crossing report](docs/crossings.md) gives them.
 
 ![Codes of seven intervals at the three corners](docs/plots/transfer.png)
 

@@ -37,7 +37,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow transist
 
 The falling clock edge sets both the boundary between one E0 and the next and the start of the recharge, so a duty cycle other than 50% moves the code range and its offset.
 
-The boundary does not lie exactly at the falling edge at the pins. The logic's clock passes a copy of the gate latch's set path, which puts the boundary within 15 ps of the falling edge at the logic's clock pin in the transistor runs. Inside the routed logic, the clock tree delays the clock of the flop that samples the gate latch, so a capture that comes up to |d| after a falling edge is still taken at it. The flow bench gives d = -0.58 ns at the slow corner (ss, 1.60 V, -40 C) and -0.18 ns at the fast one (ff, 1.95 V, 100 C), which puts the codes between about 13 and 45 at the slow corner and between 15 and 47 at the fast one. The time that you rebuild from STOP and CODE does not depend on d.
+The boundary does not lie exactly at the falling edge at the pins. The logic's clock passes a copy of the gate latch's set path, which puts the boundary within 15 ps of the falling edge at the logic's clock pin in the transistor runs. Inside the routed logic, the clock tree delays the clock of the flop that samples the gate latch, so a capture that comes up to |d| after a falling edge is still taken at it. The flow bench gives d = -0.58 ns at the slow corner (ss, 1.60 V, -40 C) and -0.18 ns at the fast one (ff, 1.95 V, 100 C), which puts the codes between about 13 and 45 at the slow corner and between 15 and 47 at the fast one. The time that you rebuild from STOP and CODE does not depend on d. The longest interval, 1.5 T + d, is shorter than the code bench's longest, and the shortest, 0.5 T + d at the slow corner, converts with no flag at every corner (shortest_interval row below). Its bench keeps the clock high 0.64 ns longer, because the logic runs with no delay in the transistor runs and takes a capture at a falling edge only if it came before that edge.
 
 ## Conversion
 
@@ -90,6 +90,7 @@ The figures below are the sign-off rows of signoff/dart.limits.toml (the specifi
 | dnl (stretch row) | model.dnl_lsb | at most 0.3 LSB | 0.046 LSB | 0.045 LSB | 0.016 LSB | model |
 | reset_recovery | reset.recovery_error_lsb | at most 0.5 LSB | 0.05 LSB | 0.01 LSB | 0.02 LSB | extracted layout |
 | history | history.shift_ps | at most 20 ps | 4.6 ps | 6.5 ps | 11.9 ps | extracted layout |
+| shortest_interval | short.raw_error_lsb, one conversion at 0.5 T - 0.58 ns (13.03 LSB) | at most 7 LSB, no flag | 0.97 LSB (code 14) | 0.03 LSB (code 13) | 0.97 LSB (code 14) | extracted layout |
 | iref_open_flagged | iref_open.flagged | at least 1 | 1 (OVF) | 1 (OVF) | 1 (OVF) | extracted layout |
 | iref_open_idle | iref_open.idle_cycles | at most 64 cycles | 62.75 | 62.75 | 62.75 | extracted layout |
 | logic_bench | logic.failures | 0, tt only | 0 | (tt only) | (tt only) | logic in Icarus, around the model |
@@ -112,7 +113,7 @@ Further figures of the same run, which no row holds:
 
 The flow's corners are its own Liberty corners, ss at 1.60 V and -40 C and ff at 1.95 V and 100 C, with a 5% derate. They are placed in the ss_cold and ff_hot columns only as the nearest simulation corners.
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit 5c72da0, 25 minutes on 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit dce17a1, 27 minutes on 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught.
 
 The raw code error is the largest |CODE - 32 dt / T| over the code bench's seven intervals from 0.5 T + 60 ps to 1.5 T - 60 ps. The error after the fit is taken after the two-point gain and offset fit through the first and last of them. The stretch factor is the change of the ramp's crossing time after E0 over the change of the interval, from conversions at 0.6 T and 1.4 T. The ripple shift is the largest change, over eight ripple phases, of the crossing of a 1.0 T conversion under a 50 mV peak-to-peak 20 MHz square ripple on VDD, against the same conversion of a ripple-free run, divided by 32. The supply current is the mean current of VDD over back-to-back conversions, the reference included.
 
@@ -164,7 +165,6 @@ The five drawn blocks, from layout/dart_core.tcl (`make layout`, pictures by `ma
 
 These parts and cases were not simulated, or not in the form that the figures above need. Every part of the design is built, so signoff/pending lists none of them.
 
-- A conversion at the shortest interval that the routed logic allows, 0.5 T + d (d = -0.58 ns at the flow's slow corner, code about 13). The logic runs with no delay in ngspice, so no transistor run takes a capture after a falling edge at that edge. The longest interval, 1.5 T + d, is shorter than the code bench's 1.5 T - 60 ps.
 - A transistor run with captures swept across DONE's rise. Only the logic's testbench sweeps them.
 - Power-up. Every bench starts from the operating point, so the settling of the bias filters after the supply and the reference come up is not simulated.
 - Noise in transient, and the StrongARM's sampled noise (see Noise).

@@ -84,7 +84,7 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 3. **Setup missed at the slow corner.** With the ss_n40C_1v60 Liberty and the 5% derate, the routed logic missed setup by 0.17 ns (0.05 ns without the derate). The worst paths started at the falling-edge flops: seen to e0_enable and accept, which must reach the gate latch's hold latches before the clock receiver's rising edge, and sample to the counter and code registers, which have half a period. The clock tree added 0.79 ns before seen at that corner. Three attempts, each a whole run of the flow bench:
    1. In the logic, sample now drives only the stop itself (converting, CODE and the flags), the count runs on through the stopping edge, the reset cycles are loaded at E0, and seen reaches accept and e0_enable through one gate each. The sample paths then met with 0.34 ns to spare, but in that run's placement seen to e0_enable missed by 0.32 ns: the flop's clock-to-Q (1.0 ns), a buffer the resizer put on seen, the AND with RST_N and the output port's buffer.
    2. No port buffers on the outputs, and a clock tree of clkbuf_8 in place of clkbuf_16: -0.007 ns, still on e0_enable. A tighter period for ABC changed nothing, a larger repair margin (0.2 and 0.3 ns) gave -0.06 ns, and the clock tree synthesiser's clustering settings left the tree at two levels.
-   3. The core filled to 40% (placement density 0.6) in place of 25% (0.45): the clock reaches seen 0.70 ns after its port, and setup is met with +0.12 ns at the slow corner and +0.22 ns at the fast one (flow bench in the CI run on commit 5c72da0).
+   3. The core filled to 40% (placement density 0.6) in place of 25% (0.45): the clock reaches seen 0.70 ns after its port, and setup is met with +0.12 ns at the slow corner and +0.22 ns at the fast one (flow bench in the CI run on commit dce17a1).
 
    Fix: the three changes together (rtl/dart_ctrl.sv, flow/config.mk). The margin at the slow corner is small and rests on the placement, so every change to the logic must be followed by the flow bench.
-4. **E0's boundary moved by the logic's clock tree.** The replica of the gate latch's set path puts the boundary at the falling edge for a logic whose flops sit at its clock port. In the routed logic seen's clock pin comes 0.70 ns (slow) and 0.25 ns (fast) after that port, against 0.23 and 0.09 ns from the gate input to its D pin, so the boundary moves by d = -0.58 ns and -0.18 ns (flow bench in the CI run on commit 5c72da0, setup check with the derates). A capture up to 0.58 ns after a falling edge is still taken at it, so intervals run from 0.5 T + d to 1.5 T + d, and the codes from about 13 to 45 at the slow corner. Fix: the shift is budgeted, not removed. The time rebuilt from STOP and CODE does not depend on where the boundary lies. The longest interval, 1.5 T + d, is shorter than the code bench's longest, 1.5 T - 60 ps, so the swing and overflow budgets hold. The shortest, 0.5 T + d, is converted by no transistor bench, because the logic runs with no delay in ngspice and never takes a capture after a falling edge at that edge. Its code, about 13 at the slow corner, lies 7 codes above UNF's limit, and its swing is smaller than at 0.5 T.
+4. **E0's boundary moved by the logic's clock tree.** The replica of the gate latch's set path puts the boundary at the falling edge for a logic whose flops sit at its clock port. In the routed logic seen's clock pin comes 0.70 ns (slow) and 0.25 ns (fast) after that port, against 0.23 and 0.09 ns from the gate input to its D pin, so the boundary moves by d = -0.58 ns and -0.18 ns (flow bench in the CI run on commit dce17a1, setup check with the derates). A capture up to 0.58 ns after a falling edge is still taken at it, so intervals run from 0.5 T + d to 1.5 T + d, and the codes from about 13 to 45 at the slow corner. Fix: the shift is budgeted, not removed. The time rebuilt from STOP and CODE does not depend on where the boundary lies. The longest interval, 1.5 T + d, is shorter than the code bench's longest, 1.5 T - 60 ps, so the swing and overflow budgets hold. The logic runs with no delay in ngspice and never takes a capture after a falling edge at that edge, so the shortest interval, 0.5 T + d, is converted by a bench of its own (short) whose clock stays high 0.64 ns longer: a capture 60 ps before that falling edge gives 0.5 T - 0.58 ns. It converts with no flag at every corner, code 13 at ss_cold and 14 at tt and ff_hot against 13.03 (shortest_interval row, CI run on commit dce17a1), 7 codes above UNF's limit.

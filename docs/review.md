@@ -1,6 +1,6 @@
 # Review status
 
-The status of each finding of the design reviews (see the design review document: sections "Design review", "Review of the first whole circuit" and "Review of the changes"), with the bench, test or run that shows it mended. "CI run" below is `bash .ci/run` on a clean clone of commit 5c72da0, whose figures the README and the datasheet give; it simulates the five drawn blocks from their extracted layouts. "Logic bench" is the sign-off bench logic (benches/logic/dart_logic_bench.sv through meas/logic.py): the control logic and the gate latch's function inside the real-number model, at the plan's nominal parameters, in Icarus.
+The status of each finding of the design reviews (see the design review document: sections "Design review", "Review of the first whole circuit" and "Review of the changes"), with the bench, test or run that shows it mended. "CI run" below is `bash .ci/run` on a clean clone of commit dce17a1, whose figures the README and the datasheet give; it simulates the five drawn blocks from their extracted layouts. "Logic bench" is the sign-off bench logic (benches/logic/dart_logic_bench.sv through meas/logic.py): the control logic and the gate latch's function inside the real-number model, at the plan's nominal parameters, in Icarus.
 
 | id | finding | shown by | status |
 |---|---|---|---|
@@ -19,7 +19,7 @@ The status of each finding of the design reviews (see the design review document
 | R13 | ripple measured against the run's first conversion | ripple bench runs its sequence twice, with and without the ripple, and takes the shift conversion by conversion; its edges fall half a period off the clock, so two phases have an edge inside the interval; tests/test_meas.py, a history-only input gives no shift | mended |
 | R13b | history | history row: 4.6 ps at tt, 6.5 ps at ss_cold, 11.9 ps at ff_hot against 20 ps (CI run); the cascode gates' charge now comes from NCD, not the filtered NC | mended |
 | R14 | captures across DONE's rise | the gate latch alone takes a capture, one falling-edge flop samples it, MISS is formed in the clock domain; logic bench, sweep (0.05 ns steps), late and burst cases (each capture converted or flagged, never both, never neither) | mended in the logic |
-| R15 | E0's boundary shifted by the sampling path | the logic's clock passes a replica of the gate latch's set path: the boundary lies within 15 ps of the falling edge at the three corners (stretch runs at tt, ss_cold and ff_hot with the latch and clock nodes saved); the code bench's capture 60 ps before a falling edge converts at the expected E0 at every corner (CI run); in the routed logic the clock tree moves the boundary by d = -0.58 ns at the flow's slow corner and -0.18 ns at its fast one (flow bench, CI run), so intervals run from 0.5 T + d to 1.5 T + d, the longest inside the code bench's range | mended in the circuit, d budgeted; the shortest interval, 0.5 T + d, is converted by no transistor run |
+| R15 | E0's boundary shifted by the sampling path | the logic's clock passes a replica of the gate latch's set path: the boundary lies within 15 ps of the falling edge at the three corners (stretch runs at tt, ss_cold and ff_hot with the latch and clock nodes saved); the code bench's capture 60 ps before a falling edge converts at the expected E0 at every corner (CI run); in the routed logic the clock tree moves the boundary by d = -0.58 ns at the flow's slow corner and -0.18 ns at its fast one (flow bench, CI run), so intervals run from 0.5 T + d to 1.5 T + d, the longest inside the code bench's range; the shortest, 0.5 T - 0.58 ns, converts with no flag at every corner (shortest_interval row, CI run) | mended in the circuit, d budgeted |
 | R16 | discharge started on the cascode gate's slow rise | the sink is steered by its two cascodes' gates, which cross at the same point of the edges at both ends of the interval; code bench: offset +0.29 LSB at tt (CI run), from -1.1 LSB | mended |
 | C1 | which edge was E0 | STOP output; logic bench, falling case: captures from 50 ps before to 50 ps after a falling edge, each capture time rebuilt from the edge at which the timer saw STOP and from CODE, within 0.05 ns of the true time (limit one LSB) | mended in the logic |
 | C2 | one flop takes CMP | rtl/dart_ctrl.sv; logic bench, rounding case with the comparator's delay at 0.2 to 3.0 ns; the flow's constraints time CMP's arrival, the comparator's clock and decision included, against the falling edge that samples it, and the routed logic meets them (flow_setup +0.12 ns, CI run) | mended |
