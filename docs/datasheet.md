@@ -53,12 +53,12 @@ In idle the reset switch holds the ramp at VSTART and DONE is high. The edges be
 | stopping edge | the edge after the first one that finds the ramp above VSTART, or E57 | CODE, OVF and UNF are updated and held, and the reset switch closes |
 | DONE | 4 rising edges after the stopping edge | DONE rises and a new capture can be taken |
 
-The interval dt lies between 0.5 T + d and 1.5 T + d, and the code is round(32 dt / T) before calibration, 16 at 0.5 T and 48 at 1.5 T. DONE rises at the edge E(CODE + 6), plus the output's delay (about 0.65 ns in the code bench's run at tt on commit 2b2d4b0), so it comes dt + (CODE + 6) T after the capture. With OVF the conversion stops at E57 with CODE 56, and DONE comes dt + 61 T after the capture, at most 62.5 periods. UNF is raised when the comparator flips at E7 or earlier (CODE 6 or less). No interval in the range gives such a code, because the convert row keeps every code within 7 LSB of 16 to 48, so UNF means that the reference is missing or the comparator is stuck.
+The interval dt lies between 0.5 T + d and 1.5 T + d, and the code is round(32 dt / T) before calibration, 16 at 0.5 T and 48 at 1.5 T. DONE rises at the edge E(CODE + 6), plus the output's delay (about 0.65 ns in the code bench's run at tt on commit 2b2d4b0), so it comes dt + (CODE + 6) T after the capture. With OVF the conversion stops at E57 with CODE 56, and DONE comes dt + 61 T after the capture, at most 62.5 periods. UNF is raised when the comparator flips at E7 or earlier (CODE 6 or less). No interval in the range gives such a code: the lowest, at 0.5 T + d, is 13 or 14 in the shortest_interval row, and that row and the convert row fail on any flag. UNF therefore means that the reference is missing or the comparator is stuck.
 
 ### Timing that you must meet
 
 - **CAPTURE** is taken only while DONE is high. A capture while DONE is low is not converted and raises MISS, and the conversion in progress goes on. A capture within a few hundred picoseconds of DONE's rise is either converted or dropped with MISS raised, never converted wrongly (the logic's testbench sweeps such captures, no transistor run does). The benches hold CAPTURE high for two clock periods.
-- **STOP** is registered at E0 and falls at E1. Sample it on the rising clock edge: the first edge that sees it high is E1, and the conversion belongs to the edge before it. A capture within a few picoseconds of a falling clock edge may be taken on either side of that edge, and STOP tells you which edge was E0.
+- **STOP** is registered at E0 and falls at E1. Sample it on the rising clock edge: the first edge that sees it high is E1, and the conversion belongs to the edge before it. A capture within a few picoseconds of the boundary, |d| after a falling clock edge, may be taken on either side of it, and STOP tells you which edge was E0.
 - **CODE, OVF and UNF** are held from the stopping edge, and valid while DONE is high. They change at the stopping edge of the next conversion, so read them when DONE rises.
 - **MISS** is set or cleared two to three clock periods after each capture. Discard the time of a capture that raised MISS, because it has no code of its own.
 - **RST_N** low puts the switches in their idle state at once and blocks new captures. Its release is synchronised to CLK by two flops, and DONE stays low for 24 rising clock edges after it while VSTART recovers. The reset bench pulses RST_N low for one clock period.
