@@ -89,6 +89,7 @@ signoff: logic layout | $(BUILD)
 	for config in $$others; do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config, beside $$first, into $(BUILD)/signoff-$$name.log"; \
+	  rm -f $(BUILD)/signoff-$$name.status; \
 	  ( $(SIGNOFF) run $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.status ) & \
 	done; \
 	echo "== signoff run $$first"; \

@@ -6,6 +6,8 @@ VVDD vdd_src 0 {vdd}
 * The routed logic takes a capture at a falling edge up to |d| after it (d = -0.58 ns at the flow's slow
 * corner), while the logic runs with no delay here. Moving the falling edge later by 0.64 ns gives the
 * same shortest interval, 0.5 T + d, to a capture 60 ps before that edge.
+* This replaces the fixture's clock_high, since ngspice takes a parameter's last definition; the post
+* script fails if the interval it finds is not under half a period.
 .param clock_high={period/2+0.64n}
 
 * One capture 60 ps before the falling edge after edge k1

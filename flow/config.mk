@@ -24,7 +24,7 @@ export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 # Floorplan
-# About 150 cells. A core half filled keeps the wires and the clock tree short: at 25% the clock reached
+# About 150 cells. A core 40% filled keeps the wires and the clock tree short: at 25% the clock reached
 # seen 0.79 ns after its port at the slow corner, against 0.70 ns here.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

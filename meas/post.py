@@ -69,6 +69,9 @@ def short(waves, vdd):
     if len(found) != 1:
         raise MeasureError(f"the shortest interval bench needs one conversion, and found {len(found)}")
     one = found[0]
+    if not 0 < one.interval < PERIOD / 2:
+        raise MeasureError(f"the interval is {one.interval / PERIOD:.4f} periods, not under half a period, so the clock's "
+                           "falling edge was not moved and the capture was taken at the next one")
     if one.flags():
         raise MeasureError(f"the shortest interval raised {' and '.join(one.flags())}, so its code is no measurement")
     print(f"interval {one.interval / PERIOD:.4f} periods, code {one.code} against 32 dt/T = {one.ideal:.2f}")

@@ -96,6 +96,12 @@ def test_short_interval_needs_the_falling_edge_moved(tmp_path):
         figures_of(Bench().add(10, SHORT, 13), "short", tmp_path)
 
 
+def test_short_interval_on_a_square_clock_fails(tmp_path):
+    # A deck whose falling edge stayed at half a period takes the capture at the next one: 1.5 T + d
+    with pytest.raises(MeasureError, match="half a period"):
+        figures_of(Bench().add(10, PERIOD + SHORT, 45), "short", tmp_path)
+
+
 def test_short_interval_with_a_flag_or_two_conversions_fails(tmp_path):
     with pytest.raises(MeasureError, match="UNF"):
         figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 5, unf=1), "short", tmp_path)
