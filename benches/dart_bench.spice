@@ -1,6 +1,8 @@
 * Dart-Stretch bench fixture
 .include ../cells/dart_top.spice
+.include ../cells/dart_analog.spice
 .include ../cells/dart_bias.spice
+.include ../cells/dart_edge.spice
 .param period=6.25n
 
 * Supply through 1 ohm

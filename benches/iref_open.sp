@@ -25,10 +25,10 @@ RRSTN rstn_src rst_n 50
 .control
 set wr_singlescale
 set wr_vecnames
-save cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart)
+save cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.xanalog.ramp) v(xdut.xanalog.vstart)
 run
-let ramp = v(xdut.ramp)
-let vstart = v(xdut.vstart)
+let ramp = v(xdut.xanalog.ramp)
+let vstart = v(xdut.xanalog.vstart)
 wrdata waves.txt cap_src clk_src done ovf unf stop code5 code4 code3 code2 code1 code0 ramp vstart
 .endc
 .end

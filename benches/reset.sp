@@ -27,11 +27,11 @@ RRSTN rstn_src rst_n 50
 .control
 set wr_singlescale
 set wr_vecnames
-save cap_src clk_src rstn_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.ramp) v(xdut.vstart) v(xdut.rst_g)
+save cap_src clk_src rstn_src done ovf unf stop code5 code4 code3 code2 code1 code0 v(xdut.xanalog.ramp) v(xdut.xanalog.vstart) v(xdut.xanalog.rst_g)
 run
-let ramp = v(xdut.ramp)
-let vstart = v(xdut.vstart)
-let rst = v(xdut.rst_g)
+let ramp = v(xdut.xanalog.ramp)
+let vstart = v(xdut.xanalog.vstart)
+let rst = v(xdut.xanalog.rst_g)
 wrdata waves.txt cap_src clk_src rstn_src done ovf unf stop code5 code4 code3 code2 code1 code0 ramp vstart rst
 .endc
 .end

@@ -229,3 +229,63 @@ def reset_pulses(waves, vdd):
 def vstart_before(waves, when):
     """VSTART averaged over the cycle before a time, the idle reference."""
     return window_mean(waves, "vstart", when - PERIOD, when)
+
+
+def boundary_captures(waves, vdd):
+    """Each capture of the boundary bench: its offset from the nearest falling clock edge, and whether the
+    gate latch was cleared half a period after that edge (taken there) or a period and a half after it.
+
+    Offsets are positive for captures after the edge. SEEN, as the logic reads it at the rising edge half a
+    period after the falling edge, must agree with the latch."""
+    time, half = waves["time"], vdd / 2
+    captures = crossings(time, waves["cap_src"], half, "rise")
+    if not len(captures):
+        raise MeasureError("no capture edge in the waveforms")
+    falls = crossings(time, waves["clk_src"], half, "fall")
+    rises = crossings(time, waves["clk_src"], half, "rise")
+    sets = crossings(time, waves["gate"], half, "rise")
+    clears = crossings(time, waves["gate"], half, "fall")
+    if not len(falls) or not len(rises):
+        raise MeasureError("no clock edges in the waveforms")
+    found = []
+    for number, capture in enumerate(captures, 1):
+        fall = float(falls[np.argmin(np.abs(falls - capture))])
+        if abs(capture - fall) > PERIOD / 4:
+            raise MeasureError(f"capture {number} at {capture * 1e9:.4f} ns is not near a falling clock edge")
+        set_at = first_after(sets, capture - 0.1 * PERIOD, capture + PERIOD / 2)
+        if set_at is None:
+            raise MeasureError(f"capture {number}: the gate latch did not set")
+        clear = first_after(clears, set_at, fall + 2 * PERIOD)
+        if clear is None:
+            raise MeasureError(f"capture {number}: the gate latch was not cleared within two periods of the falling edge")
+        edge = rises[rises < clear]
+        if not len(edge):
+            raise MeasureError(f"capture {number}: no rising clock edge before the latch cleared")
+        after = (edge[-1] - fall) / PERIOD
+        if abs(after - 0.5) < 0.1:
+            taken = True
+        elif abs(after - 1.5) < 0.1:
+            taken = False
+        else:
+            raise MeasureError(f"capture {number}: the latch cleared at the rising edge {after:.2f} periods after the falling "
+                               "edge, neither half a period nor a period and a half")
+        read_high = np.interp(fall + PERIOD / 2, time, waves["seen"]) > half
+        if read_high != taken:
+            raise MeasureError(f"capture {number}: SEEN is {'high' if read_high else 'low'} at the rising edge after the "
+                               f"falling edge, but the latch was cleared {'there' if taken else 'a period later'}")
+        found.append((float(capture - fall), taken))
+    return found
+
+
+def boundary_offset(captures):
+    """The boundary between the latest capture taken at its falling edge and the earliest one missed, in seconds
+    after the edge. Every capture before it must be taken and every one after it missed."""
+    taken = [offset for offset, was in captures if was]
+    missed = [offset for offset, was in captures if not was]
+    if not taken or not missed:
+        raise MeasureError(f"the boundary lies outside the sweep: {len(taken)} captures taken at their falling edge, "
+                           f"{len(missed)} missed")
+    if max(taken) >= min(missed):
+        raise MeasureError(f"a capture {max(taken) * 1e12:+.1f} ps from the edge was taken and one at "
+                           f"{min(missed) * 1e12:+.1f} ps missed: the boundary is not one place")
+    return (max(taken) + min(missed)) / 2

@@ -78,6 +78,17 @@ def short(waves, vdd):
     return {"raw_error_lsb": abs(one.code - one.ideal), "code": one.code, "interval_lsb": one.ideal}
 
 
+def boundary(waves, vdd):
+    """E0's boundary against the falling clock edge, from captures swept across it."""
+    captures = figures.boundary_captures(waves, vdd)
+    for number, (offset, taken) in enumerate(captures, 1):
+        print(f"capture {number}: {offset * 1e12:+.1f} ps from the falling edge, "
+              f"{'taken there' if taken else 'taken at the next one'}")
+    offset = figures.boundary_offset(captures)
+    print(f"boundary {offset * 1e12:+.1f} ps from the falling edge at CLK")
+    return {"offset_ps": offset * 1e12}
+
+
 def history(waves, vdd):
     found = timed(waves, vdd)
     first = found[0]
@@ -141,6 +152,7 @@ BENCHES = {
     "code": (code, conversion.NEEDED + TIMED),
     "stretch": (stretch, conversion.NEEDED + TIMED),
     "short": (short, conversion.NEEDED + TIMED),
+    "boundary": (boundary, ["cap_src", "clk_src", "gate", "seen"]),
     "history": (history, conversion.NEEDED + TIMED),
     "iref_open": (iref_open, conversion.NEEDED + ["ramp", "vstart"]),
     "reset": (reset, conversion.NEEDED + ["ramp", "vstart", "rst", "rstn_src"]),

@@ -8,8 +8,8 @@ module dart_ctrl (
     input  logic       cmp,
     input  logic       gate,
     input  logic       accept_held,
+    input  logic       seen,
     output logic       accept,
-    output logic       e0_enable,
     output logic       hold,
     output logic       chg,
     output logic [5:0] code,
@@ -34,7 +34,9 @@ module dart_ctrl (
   logic [1:0] arrivals;     // capture edges, taken or not, counted in Gray code
   logic accepted;           // the capture that found the gate latch clear found accept_held high
   // Falling clock domain
-  logic seen;               // the gate latch, sampled: a capture was taken
+  // seen, the gate latch sampled at the falling edge, comes from the kit flop beside the latch in the
+  // edge path (dart_edge), which also forms the latch's clear enable and the reset switch's hold from it;
+  // the rising-edge flops here take it half a period later.
   logic charging;           // recharge enabled half a period after E0
   logic sample;             // the only flop that takes CMP
   // Rising clock domain
@@ -63,19 +65,16 @@ module dart_ctrl (
     end
   end
 
-  // Gate controls
-  // The gate latch in the analog top level takes a capture edge while accept is high, and is cleared
-  // by the clock edge that finds e0_enable high. seen, the one flop that samples the latch, is that
-  // enable, so the latch is cleared exactly at the edge E0 at which the sequence below starts.
-  // accept also stays low while a counted capture waits for its classification, because a capture
-  // taken then would get the earlier one's classification. It uses the sampled count, so it never
-  // moves at a capture edge, where the latch's enable must hold.
-  // Both must reach the latch within half a period of the falling edge, so seen drives them through
-  // one gate each.
-  assign ready     = rst_n & idle & (arrivals_1 == classified);
-  assign accept    = ready & ~seen;
-  assign e0_enable = rst_n & seen;
-  assign done      = accept & (arrivals == classified);
+  // Gate control
+  // The gate latch in the edge path takes a capture edge while accept is high, and is cleared by the
+  // clock edge that finds seen high, so the latch is cleared exactly at the edge E0 at which the sequence
+  // below starts. accept also stays low while a counted capture waits for its classification, because a
+  // capture taken then would get the earlier one's classification. It uses the sampled count, so it
+  // never moves at a capture edge, where the latch's enable must hold. It must be low at the latch
+  // before E0 clears it, half a period after seen rises, so seen drives it through one gate.
+  assign ready  = rst_n & idle & (arrivals_1 == classified);
+  assign accept = ready & ~seen;
+  assign done   = accept & (arrivals == classified);
 
   // Capture count
   // Every capture edge counts, taken or not. Gray code, so the clock domain never samples a count that
@@ -111,11 +110,9 @@ module dart_ctrl (
   // Falling edge samples
   always_ff @(negedge clk or negedge released) begin
     if (!released) begin
-      seen     <= 1'b0;
       charging <= 1'b0;
       sample   <= 1'b0;
     end else begin
-      seen     <= gate;
       charging <= converting;
       sample   <= cmp;
     end
@@ -200,10 +197,10 @@ module dart_ctrl (
   end
 
   // Switch controls
-  // hold keeps the reset switch open from the sample of the gate latch to the stopping edge, or to the
-  // falling edge after E0 for a dropped capture; the latch itself opens it from the capture to E0. Both
-  // drop at once when RST_N falls.
-  assign hold = rst_n & (seen | converting);
+  // hold keeps the reset switch open while a conversion is in progress, from E0 to the stopping edge;
+  // the latch opens it from the capture to E0 and seen from the falling edge before E0 to the falling
+  // edge after it, in the edge path. Both drop at once when RST_N falls.
+  assign hold = rst_n & converting;
   assign chg  = rst_n & charging & converting;
 
 endmodule
