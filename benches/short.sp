@@ -1,22 +1,21 @@
-Dart-Stretch shortest interval bench
+Dart-Stretch bench of the captures beside a falling clock edge
 .include dart_bench.spice
 VVDD vdd_src 0 {vdd}
 
-* Clock high for 0.64 ns more than half a period
-* The routed logic takes a capture at a falling edge up to |d| after it (d = -0.58 ns at the flow's slow
-* corner), while the logic runs with no delay here. Moving the falling edge later by 0.64 ns gives the
-* same shortest interval, 0.5 T + d, to a capture 60 ps before that edge.
-* This replaces the fixture's clock_high, since ngspice takes a parameter's last definition; the post
-* script fails if the interval it finds is not under half a period.
-.param clock_high={period/2+0.64n}
-
-* One capture 60 ps before the falling edge after edge k1
-.param k1=32
-.param tc1={k1*period+clock_high-60p}
-.param width={2*period} tstop={62*period}
+* Two captures, 20 ps either side of a falling clock edge
+* E0's boundary lies within 30 ps of the falling edge at CLK, so the first, 20 ps before the falling edge
+* before edge k1, is taken there and converts the shortest interval, 0.5 T + 20 ps; the second, 20 ps
+* after the falling edge before edge k2 - 1, is taken at the next one and converts the longest,
+* 1.5 T - 20 ps. DONE first rises about 25 periods after the start (RST_N's release and the logic's
+* recovery), and the first conversion is idle again about 24 periods after its capture.
+.param k1=28 k2=55
+.param tc1={(k1-0.5)*period-20p} tc2={(k2-1.5)*period+20p}
+.param width={period} tstop={112*period}
 
 * Capture through 50 ohm
-VCAP cap_src 0 pwl(0 0 {tc1-50p} 0 {tc1+50p} {vdd} {tc1+width} {vdd} {tc1+width+100p} 0)
+VCAP cap_src 0 pwl(0 0
++ {tc1-50p} 0 {tc1+50p} {vdd} {tc1+width} {vdd} {tc1+width+100p} 0
++ {tc2-50p} 0 {tc2+50p} {vdd} {tc2+width} {vdd} {tc2+width+100p} 0)
 RCAP cap_src capture 50
 
 * Reset at power-up

@@ -25,15 +25,14 @@ export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 # Floorplan
 # About 150 cells. A core 40% filled keeps the wires and the clock tree short: at 25% the clock reached
-# seen 0.79 ns after its port at the slow corner, against 0.70 ns here.
+# the falling-edge flops 0.79 ns after its port at the slow corner, against 0.71 ns here.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # Port buffers
 # Left to itself, buffer_ports picks clkdlybuf4s15_1, a delay cell: 0.43 ns more at the slow corner on
-# every port, and on the gate input it moves E0's boundary. Inputs get buf_2. Outputs get none, because
-# e0_enable, accept and hold have half a period from the falling edge, and a buffer behind their last
-# gate cost 0.25 ns of it.
+# every port. Inputs get buf_2. Outputs get none, because accept has half a period from SEEN at the
+# falling edge and hold half a period from E0, and a buffer behind their last gate cost 0.25 ns of it.
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 
 # Clock tree

@@ -3,7 +3,8 @@ current_design dart_ctrl
 
 # Clocks
 # CLK is the logic's clock at its port, the clock receiver's output behind the replica of the gate
-# latch's set path. Captures are timed as if they came no faster than the clock.
+# latch's set path, which also clocks SEEN in the edge path. Captures are timed as if they came no
+# faster than the clock.
 create_clock -name CLK -period 6.25 [get_ports clk]
 create_clock -name CAPTURE -period 6.25 [get_ports capture]
 
@@ -17,6 +18,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports {capture 
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand3_2 -pin Y [get_ports gate]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dlxtn_1 -pin Q [get_ports accept_held]
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtn_1 -from_pin CLK_N -pin Q [get_ports seen]
 set_load 0.01 [all_outputs]
 
 # Comparator answer
@@ -30,11 +32,11 @@ set_input_delay -clock CLK -max 3.0 [get_ports cmp]
 set_input_delay -clock CLK -min 0.0 [get_ports cmp]
 
 # Gate latch
-# The latch's set comes from the capture at any time, and its place against the falling edge that seen
-# samples is the boundary of E0, which the flow bench reports; it is not a timed path. Its clear at E0
-# is: it comes one nand3_2 after the logic's clock edge (0.19 ns in the ss_n40C_1v60 Liberty), bounded
-# here by 0.4 ns. Against CAPTURE the latch rises a nand4_1 and a nand3_2 after the capture edge
-# (0.13 ns in the ff_100C_1v95 Liberty), so accepted must take the old gate at that edge.
+# The logic reads the latch only at capture edges, in accepted. Its set comes from the capture at any
+# time, and SEEN in the edge path samples it, so it is not a timed path. Its clear at E0 is: it comes
+# one nand3_2 after the logic's clock edge (0.19 ns in the ss_n40C_1v60 Liberty), bounded here by
+# 0.4 ns. Against CAPTURE the latch rises a nand4_1 and a nand3_2 after the capture edge (0.13 ns in the
+# ff_100C_1v95 Liberty), so accepted must take the old gate at that edge.
 set_input_delay -clock CLK -max 0.4 [get_ports gate]
 set_input_delay -clock CLK -min 0.0 [get_ports gate]
 set_input_delay -clock CAPTURE -min 0.1 -add_delay [get_ports gate]
@@ -45,16 +47,25 @@ set_input_delay -clock CAPTURE -min 0.1 -add_delay [get_ports gate]
 # against CAPTURE: the logic takes a capture on its edge either way.
 set_input_delay -clock CAPTURE -min 0.0 [get_ports accept_held]
 
-# Gate latch enables and switch drivers
-# Each enable passes a hold latch (dlxtn_1) that closes at the clock receiver's rising edge, which leads
-# the logic's clock by the replica's nand4_1 and nand3_2 (0.35 ns in the ss_n40C_1v60 Liberty).
-# e0_enable must reach it a setup time (0.30 ns for a rising D) before that edge: 0.7 ns ahead of the
-# logic's clock. accept must be low at the set gate before E0 clears the latch, a nand3_2 (0.19 ns)
-# after the logic's clock, through the open hold latch (0.49 ns): 0.3 ns ahead, 0.4 ns here. hold must
-# be high before the latch falls at E0, and chg is held to the same.
-set_output_delay -clock CLK -max 0.7 [get_ports e0_enable]
-set_output_delay -clock CLK -max 0.4 [get_ports {accept hold chg}]
-set_output_delay -clock CLK -min 0.0 [get_ports {accept e0_enable hold chg}]
+# SEEN
+# The kit flop beside the gate latch in the edge path (dfrtn_1) samples the latch at the falling edge of
+# the logic's clock at this clk port. Its clock-to-Q in the ss_n40C_1v60 Liberty is 1.00 ns rising and
+# 0.87 ns falling into the hold latch and or2 beside it and their wire (6 fF), with a 0.30 ns fall at its
+# clock (the replica's nand3_2 into 30 fF, this clk port's 12 fF among them); bounded here by 1.2 ns.
+# The driving cell adds what the logic's own load puts on it. The rising-edge flops take SEEN half a
+# period later, accept passes it on to the set gate, and accepted reads it at a capture edge.
+set_input_delay -clock CLK -clock_fall -max 1.2 [get_ports seen]
+set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports seen]
+
+# Gate latch's set enable and switch drivers
+# accept passes a hold latch (dlxtn_1) to the set gate. It must be low there before E0 clears the latch,
+# a nand3_2 (0.19 ns in the ss_n40C_1v60 Liberty) after the logic's clock, through the open hold latch
+# (0.49 ns): 0.3 ns ahead, 0.4 ns here. chg is held to the same. hold rises at E0 and holds the reset
+# switch open from the falling edge after it, where SEEN falls a clock-to-Q after the edge: it must be
+# high at the or2 that joins the two by that falling edge at this clk port.
+set_output_delay -clock CLK -min 0.0 [get_ports {accept hold chg}]
+set_output_delay -clock CLK -max 0.4 [get_ports {accept chg}]
+set_output_delay -clock CLK -clock_fall -max 0.0 -add_delay [get_ports hold]
 
 # Timer outputs
 # The timer samples them at the rising edge, and 1.0 ns is left for the top level's output buffers
@@ -64,13 +75,14 @@ set_output_delay -clock CLK -min 0.0 [get_ports {code[*] ovf unf miss stop}]
 
 # DONE falls at a capture edge through the capture count, asynchronous to CLK, so the timer must take
 # it through a synchroniser. It has no setup window there and is bounded instead to half a period from
-# whichever register moves it.
+# whichever register moves it, SEEN in the edge path among them.
 set_max_delay 3.125 -ignore_clock_latency -from [all_registers -clock_pins] -to [get_ports done]
+set_max_delay 3.125 -from [get_ports seen] -to [get_ports done]
 
 # Domain crossings
 # CAPTURE is asynchronous to CLK. The count crosses in Gray code and accepted is read at E0, half a
 # period or more after the capture, so each crossing is bounded by half a period from the launching
-# register, with no hold check between the domains.
+# register, SEEN's among them, with no hold check between the domains.
 set_max_delay 3.125 -ignore_clock_latency -from [get_clocks CLK] -to [get_clocks CAPTURE]
 set_max_delay 3.125 -ignore_clock_latency -from [get_clocks CAPTURE] -to [get_clocks CLK]
 set_false_path -hold -from [get_clocks CLK] -to [get_clocks CAPTURE]
@@ -78,7 +90,7 @@ set_false_path -hold -from [get_clocks CAPTURE] -to [get_clocks CLK]
 
 # Reset
 # RST_N is asynchronous: it clears the synchroniser at once and is released through it, so its paths to
-# the registers are not timed. It also forces the latch enables and switch controls low directly,
-# which must take under 2.0 ns.
+# the registers are not timed. It also forces the set enable and switch controls low directly, which
+# must take under 2.0 ns; the edge path clears SEEN itself.
 set_false_path -from [get_ports rst_n] -to [all_registers]
-set_max_delay 2.0 -from [get_ports rst_n] -to [get_ports {accept e0_enable hold chg}]
+set_max_delay 2.0 -from [get_ports rst_n] -to [get_ports {accept hold chg}]

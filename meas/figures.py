@@ -277,15 +277,32 @@ def boundary_captures(waves, vdd):
     return found
 
 
-def boundary_offset(captures):
-    """The boundary between the latest capture taken at its falling edge and the earliest one missed, in seconds
-    after the edge. Every capture before it must be taken and every one after it missed."""
-    taken = [offset for offset, was in captures if was]
-    missed = [offset for offset, was in captures if not was]
+def boundary_window(captures):
+    """How early before its falling edge a capture may already be missed there, and how late after it a capture
+    may still be taken there, in seconds after the edge, each to half a step of the sweep.
+
+    Where every capture taken comes before every one missed, both are the midpoint between the latest taken
+    and the earliest missed. Near a flop's balance point captures may go either way; the window then spans
+    them."""
+    taken = sorted(offset for offset, was in captures if was)
+    missed = sorted(offset for offset, was in captures if not was)
     if not taken or not missed:
         raise MeasureError(f"the boundary lies outside the sweep: {len(taken)} captures taken at their falling edge, "
                            f"{len(missed)} missed")
-    if max(taken) >= min(missed):
-        raise MeasureError(f"a capture {max(taken) * 1e12:+.1f} ps from the edge was taken and one at "
-                           f"{min(missed) * 1e12:+.1f} ps missed: the boundary is not one place")
-    return (max(taken) + min(missed)) / 2
+    offsets = np.sort([offset for offset, _ in captures])
+    steps = np.diff(offsets)
+    if np.any(steps <= 0):
+        raise MeasureError("two captures of the sweep lie at the same offset from their edge")
+    step = float(np.median(steps))
+    if np.mean(taken) >= np.mean(missed):
+        raise MeasureError("captures after the edge were taken there and captures before it missed: the sweep's sense is reversed")
+    if taken[-1] < missed[0]:
+        middle = (taken[-1] + missed[0]) / 2
+        return middle, middle
+    return missed[0] - step / 2, taken[-1] + step / 2
+
+
+def boundary_offset(window):
+    """The end of the boundary's window farther from the edge, with its sign."""
+    early, late = window
+    return late if abs(late) >= abs(early) else early

@@ -51,14 +51,13 @@ def route_violations(drc_report, metrics):
 
 
 def corner_figures(report, corner):
-    """Worst setup and hold slack and the boundary shift from one corner's timing report, in ns."""
+    """Worst setup and hold slack from one corner's timing report, in ns."""
     named = re.findall(r"^corner (\S+)$", report, flags=re.MULTILINE)
     if named != [corner]:
         raise MeasureError(f"timing report names corners {named}, not {corner}")
     return {
         "setup": only_number(report, rf"^worst slack max {NUMBER}$", f"{corner} setup slack"),
         "hold": only_number(report, rf"^worst slack min {NUMBER}$", f"{corner} hold slack"),
-        "shift": only_number(report, rf"^boundary shift = {NUMBER} ns$", f"{corner} boundary shift"),
     }
 
 
@@ -70,12 +69,9 @@ def figures(work):
                                                    read_text(logs / "5_2_route.json"))}
     corners = {corner: corner_figures(read_text(reports / f"timing_{corner}.rpt"), corner) for corner in CORNERS}
     for corner, found in corners.items():
-        print(f"{corner} corner: setup slack {found['setup']:+.4f} ns, hold slack {found['hold']:+.4f} ns, "
-              f"boundary shift {found['shift']:+.4f} ns")
+        print(f"{corner} corner: setup slack {found['setup']:+.4f} ns, hold slack {found['hold']:+.4f} ns")
     values["setup_slack_ns"] = min(found["setup"] for found in corners.values())
     values["hold_slack_ns"] = min(found["hold"] for found in corners.values())
-    for corner in CORNERS:
-        values[f"boundary_shift_{corner}_ns"] = corners[corner]["shift"]
     return values
 
 
@@ -89,7 +85,7 @@ def run(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Routed control logic: violations, slack and the boundary of E0")
+    parser = argparse.ArgumentParser(description="Routed control logic: route violations and worst slack")
     parser.add_argument("--work", help="flow work folder (default: $SIGNOFF_DIR/flow, else build/flow)")
     parser.add_argument("--measure", action="store_true", help="read the reports of a run already in the folder")
     arguments = parser.parse_args(argv)

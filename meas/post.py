@@ -63,19 +63,26 @@ def write_ripple_table(path, conversions, phases, shifts):
     print(f"wrote {path}")
 
 
+# The short bench's captures lie this far before and after a falling clock edge
+SHORT_SIDE = 20e-12
+
+
 def short(waves, vdd):
-    """The one conversion of the shortest interval, which must convert with no flag."""
+    """The captures beside a falling clock edge: the one before it converts 0.5 T + 20 ps and the one after it
+    1.5 T - 20 ps, each with no flag. conversion.find holds STOP to the edge E0 that lies there."""
     found = timed(waves, vdd)
-    if len(found) != 1:
-        raise MeasureError(f"the shortest interval bench needs one conversion, and found {len(found)}")
-    one = found[0]
-    if not 0 < one.interval < PERIOD / 2:
-        raise MeasureError(f"the interval is {one.interval / PERIOD:.4f} periods, not under half a period, so the clock's "
-                           "falling edge was not moved and the capture was taken at the next one")
-    if one.flags():
-        raise MeasureError(f"the shortest interval raised {' and '.join(one.flags())}, so its code is no measurement")
-    print(f"interval {one.interval / PERIOD:.4f} periods, code {one.code} against 32 dt/T = {one.ideal:.2f}")
-    return {"raw_error_lsb": abs(one.code - one.ideal), "code": one.code, "interval_lsb": one.ideal}
+    if len(found) != 2:
+        raise MeasureError(f"the short bench needs two conversions, and found {len(found)}")
+    for one, expected in zip(found, (PERIOD / 2 + SHORT_SIDE, 1.5 * PERIOD - SHORT_SIDE)):
+        if abs(one.interval - expected) > 1e-12:
+            raise MeasureError(f"conversion {one.index} has an interval of {one.interval * 1e12:.1f} ps, not "
+                               f"{expected * 1e12:.1f} ps: its capture is not {SHORT_SIDE * 1e12:.0f} ps from a falling edge")
+        if one.flags():
+            raise MeasureError(f"conversion {one.index} raised {' and '.join(one.flags())}, so its code is no measurement")
+        print(f"interval {one.interval / PERIOD:.4f} periods, code {one.code} against 32 dt/T = {one.ideal:.2f}")
+    shortest, longest = found
+    return {"raw_error_lsb": max(abs(one.code - one.ideal) for one in found),
+            "shortest_code": shortest.code, "longest_code": longest.code}
 
 
 def boundary(waves, vdd):
@@ -84,9 +91,13 @@ def boundary(waves, vdd):
     for number, (offset, taken) in enumerate(captures, 1):
         print(f"capture {number}: {offset * 1e12:+.1f} ps from the falling edge, "
               f"{'taken there' if taken else 'taken at the next one'}")
-    offset = figures.boundary_offset(captures)
-    print(f"boundary {offset * 1e12:+.1f} ps from the falling edge at CLK")
-    return {"offset_ps": offset * 1e12}
+    early, late = figures.boundary_window(captures)
+    if early == late:
+        print(f"boundary {late * 1e12:+.1f} ps from the falling edge at CLK")
+    else:
+        print(f"captures from {early * 1e12:+.1f} to {late * 1e12:+.1f} ps from the falling edge at CLK went either way")
+    offset = figures.boundary_offset((early, late))
+    return {"offset_ps": offset * 1e12, "window_ps": (late - early) * 1e12}
 
 
 def history(waves, vdd):

@@ -1,12 +1,13 @@
 // Dart-Stretch gate latch, behavioural
 `timescale 1ns / 1ps
 
-// The function of the hd-cell gate latch of the top level. The hold latch passes accept while CAPTURE
-// is low and holds it while CAPTURE is high, HOLD_DELAY late at its output accept_held. A capture edge
-// opens the set gate for PULSE, or until CAPTURE falls, and the latch sets at the first moment in that
-// window at which accept_held is high: at the edge itself, or late if accept_held rises inside the
-// window, as the cells do. A clock edge clears it when e0_enable was high just before the edge, and
-// RST_N low holds it clear. DIS is the latch; RST is on unless the latch or hold is high.
+// The function of the hd-cell gate latch and its SEEN flop in the edge path (dart_edge). The hold latch
+// passes accept while CAPTURE is low and holds it while CAPTURE is high, HOLD_DELAY late at its output
+// accept_held. A capture edge opens the set gate for PULSE, or until CAPTURE falls, and the latch sets at
+// the first moment in that window at which accept_held is high: at the edge itself, or late if
+// accept_held rises inside the window, as the cells do. SEEN samples the latch at each falling clock
+// edge. A rising clock edge clears the latch when SEEN was high just before the edge, and RST_N low holds
+// the latch and SEEN clear. DIS is the latch; RST is on unless the latch, SEEN or hold is high.
 module dart_gate #(
     parameter realtime HOLD_DELAY = 0.4,   // dlxtn D to Q at ss_cold
     parameter realtime PULSE = 0.6         // set gate's edge pulse
@@ -15,25 +16,29 @@ module dart_gate #(
     input  logic clk,
     input  logic rst_n,
     input  logic accept,
-    input  logic e0_enable,
     input  logic hold,
     output logic accept_held,
     output logic gate,
+    output logic seen,
     output logic dis,
     output logic rst
 );
 
   logic held;                        // the hold latch's state, before its delay
+  logic seen_held;                   // SEEN through the clear gate's hold latch
   realtime edge_at = -1.0e9;         // the last capture edge
 
   // Late sets, for the testbench
   int late_sets = 0;
   realtime late_set_at = 0.0;
 
+  // Power-up in the state that RST_N low holds, since a RST_N low from time 0 has no edge
   initial begin
     held = 1'b0;
     accept_held = 1'b0;
     gate = 1'b0;
+    seen = 1'b0;
+    seen_held = 1'b0;
   end
 
   // Hold latch
@@ -59,11 +64,19 @@ module dart_gate #(
   end
   always @(posedge accept_held) try_set();
 
+  // SEEN
+  // The kit flop samples the latch at each falling edge of the logic's clock; RST_N low holds it clear.
+  always @(negedge clk) if (rst_n === 1'b1) seen <= gate;
+  always @(rst_n) if (rst_n !== 1'b1) seen <= 1'b0;
+
   // Clear and reset
-  always @(posedge clk) if (e0_enable === 1'b1) gate <= 1'b0;
+  // The clear gate's hold latch passes SEEN while CLK is low and holds it from the rising edge, so the
+  // edge after the falling edge that found the latch set, E0, clears it.
+  always @(clk, seen) if (clk !== 1'b1) seen_held = seen;
+  always @(posedge clk) if (seen_held === 1'b1) gate <= 1'b0;
   always @(rst_n) if (rst_n !== 1'b1) gate <= 1'b0;
 
   assign dis = gate;
-  assign rst = ~(gate | hold);
+  assign rst = ~(gate | seen | hold);
 
 endmodule

@@ -141,23 +141,23 @@ module dart_model #(
 
   initial read_parameters();
 
-  // Control logic and gate latch
+  // Control logic, and the edge path's gate latch with its SEEN flop
   logic cmp = 1'b0;
-  logic gate, accept, accept_held, e0_enable, hold, chg, dis, rst;
+  logic gate, accept, accept_held, seen, hold, chg, dis, rst;
 
   dart_ctrl control (
       .clk(clk), .capture(capture), .rst_n(rst_n), .cmp(cmp), .gate(gate), .accept_held(accept_held),
-      .accept(accept), .e0_enable(e0_enable), .hold(hold), .chg(chg),
+      .seen(seen), .accept(accept), .hold(hold), .chg(chg),
       .code(code), .ovf(ovf), .unf(unf), .done(done), .miss(miss), .stop(stop)
   );
 
   dart_gate gate_latch (
-      .capture(capture), .clk(clk), .rst_n(rst_n), .accept(accept), .e0_enable(e0_enable),
-      .hold(hold), .accept_held(accept_held), .gate(gate), .dis(dis), .rst(rst)
+      .capture(capture), .clk(clk), .rst_n(rst_n), .accept(accept), .hold(hold),
+      .accept_held(accept_held), .gate(gate), .seen(seen), .dis(dis), .rst(rst)
   );
 
   // Switch states at the ramp
-  // Transport delays in ns; the reset switch opens with the discharge and closes with the logic.
+  // Transport delays in ns; the reset switch opens with the discharge and closes at once with RST.
   logic discharging = 1'b0, charging = 1'b0, resetting = 1'b1;
   logic first_conversion = 1'b1;
 

@@ -101,6 +101,30 @@ class Bench:
         return columns
 
 
+def boundary_waves(offsets, taken_before=0.0, either=(), first=4, spacing=3):
+    """The boundary bench's waveforms: capture k lies offsets[k] from the falling clock edge at
+    (first + spacing k + 1/2) T. The gate latch sets 0.3 ns after each capture; a capture before
+    taken_before, or one whose number is in either with its outcome flipped, is taken at that edge (SEEN
+    high 0.5 ns after it, latch cleared 0.3 ns after the rising edge half a period later), else at the next."""
+    falls = [(first + spacing * number + 0.5) * PERIOD for number in range(len(offsets))]
+    end = falls[-1] + 2.5 * PERIOD
+    time = np.arange(0, end, STEP / 4)
+    captures = [fall + offset for fall, offset in zip(falls, offsets)]
+    sets, clears, seen_rises, seen_falls = [], [], [], []
+    for number, (fall, capture, offset) in enumerate(zip(falls, captures, offsets)):
+        taken = (offset < taken_before) != (number in either)
+        edge = fall if taken else fall + PERIOD
+        sets.append(capture + 0.3e-9)
+        clears.append(edge + PERIOD / 2 + 0.3e-9)
+        seen_rises.append(edge + 0.5e-9)
+        seen_falls.append(edge + PERIOD + 0.5e-9)
+    return {"time": time,
+            "clk_src": sample(clock_points(end), time),
+            "cap_src": sample(pulse_points(captures, [t + PERIOD for t in captures]), time),
+            "gate": sample(pulse_points(sets, clears), time),
+            "seen": sample(pulse_points(seen_rises, seen_falls), time)}
+
+
 def write(columns, path):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])

@@ -32,8 +32,6 @@ def test_figures_of_the_cases(tmp_path):
         "route_violations": 2,
         "setup_slack_ns": pytest.approx(-0.1698, abs=1e-6),
         "hold_slack_ns": pytest.approx(0.1038, abs=1e-6),
-        "boundary_shift_slow_ns": pytest.approx(-0.6708, abs=1e-6),
-        "boundary_shift_fast_ns": pytest.approx(-0.2147, abs=1e-6),
     }
 
 
@@ -51,12 +49,6 @@ def test_worst_slack_in_the_other_order(tmp_path):
     values = flow.figures(work_folder(tmp_path, timing_fast_rpt=[("worst slack min 0.1347", "worst slack min 0.0500")]))
     assert values["setup_slack_ns"] == pytest.approx(-0.1698, abs=1e-6)
     assert values["hold_slack_ns"] == pytest.approx(0.0500, abs=1e-6)
-
-
-def test_boundary_shift_keeps_its_corner_and_sign(tmp_path):
-    values = flow.figures(work_folder(tmp_path, timing_fast_rpt=[("boundary shift = -0.2147", "boundary shift = 0.1250")]))
-    assert values["boundary_shift_slow_ns"] == pytest.approx(-0.6708, abs=1e-6)
-    assert values["boundary_shift_fast_ns"] == pytest.approx(0.1250, abs=1e-6)
 
 
 def test_clean_route_counts_zero(tmp_path):
@@ -79,7 +71,8 @@ def test_missing_report_fails(tmp_path, name):
     {"timing_slow_rpt": [("worst slack max -0.1698", "worst slack max INF")]},
     {"timing_fast_rpt": [("worst slack min 0.1347\n", "")]},
     {"timing_fast_rpt": [("worst slack min 0.1347", "worst slack min 0.1347\nworst slack min 0.5000")]},
-    {"timing_slow_rpt": [("boundary shift = -0.6708 ns", "boundary shift = -0.6708 ps")]},
+    {"timing_slow_rpt": [("worst slack max -0.1698", "worst slack max -0.1698 ns")]},
+    {"timing_fast_rpt": [("worst slack max 0.2468", "worst slack max 0,2468")]},
     {"timing_slow_rpt": [("corner slow", "corner fast")]},
     {"5_route_drc_rpt": [("violation type: Short", "violation type: Short\nviolation type: Short")]},
     {"5_2_route_json": [('"detailedroute__route__drc_errors": 2,', '"detailedroute__route__drc_errors": "2",')]},
@@ -102,8 +95,9 @@ def test_bench_prints_each_figure(tmp_path, capsys):
     assert flow.main(["--measure", "--work", str(work_folder(tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "setup_slack_ns = -0.1698" in lines
-    assert "boundary_shift_fast_ns = -0.2147" in lines
+    assert "hold_slack_ns = 0.1038" in lines
     assert "route_violations = 2" in lines
+    assert not [line for line in lines if "boundary" in line]
 
 
 def test_failed_flow_script_fails(tmp_path, monkeypatch):

@@ -72,45 +72,44 @@ def test_stretch_known_answer(tmp_path):
         assert figures_of(bench, "stretch", tmp_path)["factor"] == pytest.approx(stretch, rel=1e-3)
 
 
-SHORT_HIGH = PERIOD / 2 + 0.64e-9
-SHORT = PERIOD / 2 - 0.58e-9  # 13.03 LSB
+SIDE = 20e-12
+SHORTEST = PERIOD / 2 + SIDE        # 16.1 LSB
+LONGEST = 1.5 * PERIOD - SIDE       # 47.9 LSB
 
 
-def test_short_interval_known_answer(tmp_path):
-    values = figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 13), "short", tmp_path)
-    assert values["interval_lsb"] == pytest.approx(13.03, abs=0.01)
-    assert values["code"] == 13
-    assert values["raw_error_lsb"] == pytest.approx(0.03, abs=0.01)
+def short_bench(codes=(16, 48), **flags):
+    return Bench().add(10, SHORTEST, codes[0], **flags).add(80, LONGEST, codes[1])
 
 
-def test_short_interval_error_either_side(tmp_path):
-    low = figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 11), "short", tmp_path)
-    high = figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 15), "short", tmp_path)
-    assert low["raw_error_lsb"] == pytest.approx(2.03, abs=0.01)
-    assert high["raw_error_lsb"] == pytest.approx(1.97, abs=0.01)
+def test_short_bench_known_answer(tmp_path):
+    values = figures_of(short_bench(), "short", tmp_path)
+    assert values["shortest_code"] == 16 and values["longest_code"] == 48
+    assert values["raw_error_lsb"] == pytest.approx(0.1024, abs=1e-3)
 
 
-def test_short_interval_needs_the_falling_edge_moved(tmp_path):
-    # With a square clock the capture lies after the falling edge, so E0 is a period later than STOP says
+def test_short_bench_error_of_either_conversion(tmp_path):
+    assert figures_of(short_bench((19, 48)), "short", tmp_path)["raw_error_lsb"] == pytest.approx(2.8976, abs=1e-3)
+    assert figures_of(short_bench((16, 45)), "short", tmp_path)["raw_error_lsb"] == pytest.approx(2.8976, abs=1e-3)
+
+
+def test_short_bench_capture_taken_at_the_wrong_edge_fails(tmp_path):
+    # The capture after the falling edge taken at it: STOP rises a period before the E0 that the bench expects
     with pytest.raises(MeasureError, match="another clock edge"):
-        figures_of(Bench().add(10, SHORT, 13), "short", tmp_path)
+        figures_of(Bench(stop_shift=-PERIOD).add(10, LONGEST, 16), "short", tmp_path)
+    # A capture that is not 20 ps from its edge
+    with pytest.raises(MeasureError, match="not 20 ps from a falling edge"):
+        figures_of(Bench().add(10, SHORTEST + 60e-12, 16).add(80, LONGEST, 48), "short", tmp_path)
 
 
-def test_short_interval_on_a_square_clock_fails(tmp_path):
-    # A deck whose falling edge stayed at half a period takes the capture at the next one: 1.5 T + d
-    with pytest.raises(MeasureError, match="half a period"):
-        figures_of(Bench().add(10, PERIOD + SHORT, 45), "short", tmp_path)
-
-
-def test_short_interval_with_a_flag_or_two_conversions_fails(tmp_path):
+def test_short_bench_with_a_flag_or_one_conversion_fails(tmp_path):
     with pytest.raises(MeasureError, match="UNF"):
-        figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 5, unf=1), "short", tmp_path)
-    with pytest.raises(MeasureError, match="one conversion"):
-        figures_of(Bench(clock_high=SHORT_HIGH).add(10, SHORT, 13).add(80, SHORT, 13), "short", tmp_path)
+        figures_of(short_bench((5, 48), unf=1), "short", tmp_path)
+    with pytest.raises(MeasureError, match="two conversions"):
+        figures_of(Bench().add(10, SHORTEST, 16), "short", tmp_path)
 
 
-def test_short_interval_without_the_ramp_fails(tmp_path):
-    columns = Bench(clock_high=SHORT_HIGH).add(10, SHORT, 13).waves()
+def test_short_bench_without_the_ramp_fails(tmp_path):
+    columns = short_bench().waves()
     del columns["ramp"]
     path = write(columns, tmp_path / "waves.txt")
     with pytest.raises(MeasureError):

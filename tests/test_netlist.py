@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-TOP = Path(__file__).resolve().parent.parent / "cells" / "dart_top.spice"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+# The levels above the kit cells and the analog leaf blocks, flattened into one netlist for the checks
+LEVELS = ["dart_top", "dart_analog", "dart_edge"]
 
 # Switch control ports of the analog cells, by their place in the port list (from 0)
 SWITCH_PORTS = {"dart_sink": {7: "DIS", 8: "DISB"}, "dart_source": {6: "CHG", 7: "CHGB"}, "dart_reset": {2: "RST", 3: "RSTB"}}
@@ -101,8 +103,74 @@ def problems(text, capture="capture_rx", clock="clk_rx"):
     return found
 
 
+def subcircuits(text):
+    """Each subcircuit's ports and body statements, by name."""
+    found, current = {}, None
+    for statement in statements(text):
+        words = statement.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(statement)
+    return found
+
+
+def flatten(texts, top):
+    """The top subcircuit's statements with every instance of another subcircuit in texts expanded in place,
+    its nets renamed: ports to the instance's nets, the rest prefixed with the instance's name."""
+    defined = {}
+    for text in texts:
+        defined.update(subcircuits(text))
+    if top not in defined:
+        return ""
+
+    def expand(name, rename, prefix):
+        ports, body = defined[name]
+        lines = []
+        for statement in body:
+            words = statement.replace("[", " [ ").replace("]", " ] ").split()
+            cell = words[-1]
+            if words[0][0] in "Xx" and cell in defined:
+                nets = [rename.get(net, prefix + net) for net in words[1:-1]]
+                inner = dict(zip(defined[cell][0], nets))
+                lines += expand(cell, inner, f"{prefix}{words[0]}.")
+                continue
+            if words[0][0] in "XxAa":
+                nets = [word if word in "[]" or "=" in word else rename.get(word, prefix + word) for word in words[1:-1]]
+                lines.append(" ".join([prefix + words[0]] + nets + [cell]))
+            else:
+                lines.append(statement)
+        return lines
+
+    ports = defined[top][0]
+    return "\n".join(expand(top, {port: port for port in ports}, "")) + "\n"
+
+
+def top_netlist():
+    return flatten([(CELLS / f"{level}.spice").read_text() for level in LEVELS], "dart_top")
+
+
 def test_top_level_switches_driven_by_kit_cells():
-    assert problems(TOP.read_text()) == []
+    # from the pins, through the receivers
+    assert problems(top_netlist(), capture="CAPTURE", clock="CLK") == []
+
+
+def test_flatten_keeps_models_and_renames_inner_nets():
+    inner = ".subckt inner A Y VDD VSS\nXI A n1 VSS VSS VDD VDD Y sky130_fd_sc_hd__nand2_1\n.ends inner\n"
+    outer = (".subckt outer P Q VDD VSS\n.model m adc_bridge in_low=0.9 in_high=0.9\nXU P Q VDD VSS inner\n"
+             "AR [Q] [q_d] m\n.ends outer\n")
+    flat = flatten([outer, inner], "outer").split("\n")
+    assert ".model m adc_bridge in_low=0.9 in_high=0.9" in flat
+    assert "XU.XI P XU.n1 VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_1" in flat
+    assert "AR [ Q ] [ q_d ] m" in flat
+
+
+def test_missing_level_gives_an_empty_netlist_that_fails():
+    assert flatten([(CELLS / "dart_top.spice").read_text()], "nothing") == ""
+    assert problems(flatten([(CELLS / "dart_top.spice").read_text()], "nothing")) != []
 
 
 SMALL = """* small top

@@ -42,9 +42,10 @@ module dart_logic_bench;
       .code(code), .ovf(ovf), .unf(unf), .done(done), .miss(miss), .stop(stop)
   );
 
-  // Control logic and gate latch inside the model
+  // Control logic, gate latch and SEEN inside the model
+  // seen, the edge path's sample of the gate latch, is the latch's clear enable.
   wire accept = model.accept;
-  wire e0_enable = model.e0_enable;
+  wire seen = model.seen;
   wire hold = model.hold;
   wire chg = model.chg;
   wire dis = model.dis;
@@ -102,7 +103,7 @@ module dart_logic_bench;
 
   function automatic int unknown_bits();
     logic [14:0] outputs;
-    outputs = {accept, e0_enable, hold, chg, code, ovf, unf, done, miss, stop};
+    outputs = {accept, seen, hold, chg, code, ovf, unf, done, miss, stop};
     unknown_bits = 0;
     for (int i = 0; i < 15; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
   endfunction
@@ -131,11 +132,11 @@ module dart_logic_bench;
   // Edge log
   int dis_rises, dis_falls, chg_rises, chg_falls, rst_rises, rst_falls;
   int done_rises, done_falls, stop_rises, stop_falls, stop_seen;
-  int accept_rises, accept_falls, enable_rises, enable_falls, hold_rises, hold_falls;
+  int accept_rises, accept_falls, seen_rises, seen_falls, hold_rises, hold_falls;
   int miss_changes;
   realtime dis_rise_at, dis_fall_at, chg_rise_at, chg_fall_at, rst_rise_at, rst_fall_at;
   realtime done_rise_at, done_fall_at, stop_rise_at, stop_fall_at, stop_seen_at;
-  realtime accept_rise_at, accept_fall_at, enable_rise_at, enable_fall_at, hold_rise_at, hold_fall_at;
+  realtime accept_rise_at, accept_fall_at, seen_rise_at, seen_fall_at, hold_rise_at, hold_fall_at;
   realtime miss_change_at[4];
   logic miss_change_to[4];
 
@@ -151,8 +152,8 @@ module dart_logic_bench;
   always @(negedge stop) begin stop_falls++; stop_fall_at = $realtime; end
   always @(posedge accept) begin accept_rises++; accept_rise_at = $realtime; end
   always @(negedge accept) begin accept_falls++; accept_fall_at = $realtime; end
-  always @(posedge e0_enable) begin enable_rises++; enable_rise_at = $realtime; end
-  always @(negedge e0_enable) begin enable_falls++; enable_fall_at = $realtime; end
+  always @(posedge seen) begin seen_rises++; seen_rise_at = $realtime; end
+  always @(negedge seen) begin seen_falls++; seen_fall_at = $realtime; end
   always @(posedge hold) begin hold_rises++; hold_rise_at = $realtime; end
   always @(negedge hold) begin hold_falls++; hold_fall_at = $realtime; end
   always @(miss) begin
@@ -185,24 +186,24 @@ module dart_logic_bench;
   task automatic clear_log();
     dis_rises = 0; dis_falls = 0; chg_rises = 0; chg_falls = 0; rst_rises = 0; rst_falls = 0;
     done_rises = 0; done_falls = 0; stop_rises = 0; stop_falls = 0; stop_seen = 0;
-    accept_rises = 0; accept_falls = 0; enable_rises = 0; enable_falls = 0; hold_rises = 0; hold_falls = 0;
+    accept_rises = 0; accept_falls = 0; seen_rises = 0; seen_falls = 0; hold_rises = 0; hold_falls = 0;
     miss_changes = 0;
   endtask
 
   task automatic expect_quiet(input string where);
     if (dis_rises + dis_falls + chg_rises + chg_falls + rst_rises + rst_falls + done_rises
         + done_falls + stop_rises + stop_falls + stop_seen + accept_rises + accept_falls
-        + enable_rises + enable_falls + hold_rises + hold_falls + miss_changes != 0)
+        + seen_rises + seen_falls + hold_rises + hold_falls + miss_changes != 0)
       fail($sformatf("outputs moved %s", where));
   endtask
 
   // Overlap
-  always @(dis, chg, rst, accept, e0_enable) begin
+  always @(dis, chg, rst, accept, seen) begin
     #(STEP);
     if (dis === 1'b1 && chg === 1'b1) fail("dis and chg on together");
     if (dis === 1'b1 && rst === 1'b1) fail("dis and rst on together");
     if (chg === 1'b1 && rst === 1'b1) fail("chg and rst on together");
-    if (accept === 1'b1 && e0_enable === 1'b1) fail("accept and e0_enable high together");
+    if (accept === 1'b1 && seen === 1'b1) fail("accept and seen high together");
   end
 
   // Flags hold between stops
@@ -419,13 +420,13 @@ module dart_logic_bench;
       expect_time_either("accept fall", accept_fall_at, next_clock_edge(t_capture), t_capture);
     else expect_time("accept fall", accept_fall_at, next_clock_edge(t_capture));
     expect_time("accept rise", accept_rise_at, done_at);
-    expect_int("e0_enable rises", enable_rises, 1);
-    expect_int("e0_enable falls", enable_falls, 1);
-    expect_time("e0_enable rise", enable_rise_at, e0 - HALF);
-    expect_time("e0_enable fall", enable_fall_at, e0 + HALF);
+    expect_int("seen rises", seen_rises, 1);
+    expect_int("seen falls", seen_falls, 1);
+    expect_time("seen rise", seen_rise_at, e0 - HALF);
+    expect_time("seen fall", seen_fall_at, e0 + HALF);
     expect_int("hold rises", hold_rises, 1);
     expect_int("hold falls", hold_falls, 1);
-    expect_time("hold rise", hold_rise_at, e0 - HALF);
+    expect_time("hold rise", hold_rise_at, e0);
     expect_time("hold fall", hold_fall_at, stop_at);
 
     // Result
@@ -490,12 +491,11 @@ module dart_logic_bench;
     expect_int("stop rises for a dropped capture", stop_rises, 0);
     expect_int("timer edges seeing stop for a dropped capture", stop_seen, 0);
     expect_int("chg rises for a dropped capture", chg_rises, 0);
-    expect_int("e0_enable rises for a dropped capture", enable_rises, 1);
-    expect_time("e0_enable rise for a dropped capture", enable_rise_at, e0 - HALF);
-    expect_time("e0_enable fall for a dropped capture", enable_fall_at, e0 + HALF);
-    expect_int("hold rises for a dropped capture", hold_rises, 1);
-    expect_time("hold rise for a dropped capture", hold_rise_at, e0 - HALF);
-    expect_time("hold fall for a dropped capture", hold_fall_at, e0 + HALF);
+    expect_int("seen rises for a dropped capture", seen_rises, 1);
+    expect_int("seen falls for a dropped capture", seen_falls, 1);
+    expect_time("seen rise for a dropped capture", seen_rise_at, e0 - HALF);
+    expect_time("seen fall for a dropped capture", seen_fall_at, e0 + HALF);
+    expect_int("hold rises for a dropped capture", hold_rises, 0);
     expect_int("done falls for a dropped capture", done_falls, 1);
     expect_time("done fall for a dropped capture", done_fall_at, t_capture);
     expect_int("done rises for a dropped capture", done_rises, 1);
@@ -528,7 +528,7 @@ module dart_logic_bench;
     expect_bit("dis", dis, 1'b0);
     expect_bit("chg", chg, 1'b0);
     expect_bit("accept", accept, 1'b1);
-    expect_bit("e0_enable", e0_enable, 1'b0);
+    expect_bit("seen", seen, 1'b0);
     expect_bit("hold", hold, 1'b0);
     if (anchor == 0) @(negedge clk);
     if (phase > 0.0) #(phase);
@@ -661,7 +661,7 @@ module dart_logic_bench;
       expect_int("rst falls after a missed capture", rst_falls, 0);
       expect_int("chg rises after a missed capture", chg_rises, 0);
       expect_int("stop rises after a missed capture", stop_rises, 0);
-      expect_int("e0_enable rises after a missed capture", enable_rises, 0);
+      expect_int("seen rises after a missed capture", seen_rises, 0);
       expect_int("hold rises after a missed capture", hold_rises, 0);
       expect_int("code after a missed capture", code, above_first - 1);
       expect_int("done rises after a missed capture", done_rises, 1);
@@ -691,7 +691,7 @@ module dart_logic_bench;
     expect_int("done rises at reset", done_rises, 0);
     expect_int("stop rises at reset", stop_rises, 0);
     expect_int("accept rises at reset", accept_rises, 0);
-    expect_int("e0_enable rises at reset", enable_rises, 0);
+    expect_int("seen rises at reset", seen_rises, 0);
     expect_int("hold rises at reset", hold_rises, 0);
     if (miss_changes > 1 || (miss_changes == 1 && miss_change_to[0] !== 1'b0)) fail("miss rose at reset");
     expect_bit("dis in reset", dis, 1'b0);
@@ -700,7 +700,7 @@ module dart_logic_bench;
     expect_bit("done in reset", done, 1'b0);
     expect_bit("stop in reset", stop, 1'b0);
     expect_bit("accept in reset", accept, 1'b0);
-    expect_bit("e0_enable in reset", e0_enable, 1'b0);
+    expect_bit("seen in reset", seen, 1'b0);
     expect_bit("hold in reset", hold, 1'b0);
     expect_int("code in reset", code, 0);
     expect_bit("ovf in reset", ovf, 1'b0);
@@ -733,7 +733,7 @@ module dart_logic_bench;
     expect_int("chg rises in recovery", chg_rises, 0);
     expect_int("rst falls in recovery", rst_falls, 0);
     expect_int("stop rises in recovery", stop_rises, 0);
-    expect_int("e0_enable rises in recovery", enable_rises, 0);
+    expect_int("seen rises in recovery", seen_rises, 0);
     expect_int("hold rises in recovery", hold_rises, 0);
     expect_int("accept rises in recovery", accept_rises, 1);
     expect_bit("rst in idle", rst, 1'b1);
@@ -757,7 +757,7 @@ module dart_logic_bench;
     expect_bit("rst at power-up", rst, 1'b1);
     expect_bit("done at power-up", done, 1'b0);
     expect_bit("accept at power-up", accept, 1'b0);
-    expect_bit("e0_enable at power-up", e0_enable, 1'b0);
+    expect_bit("seen at power-up", seen, 1'b0);
     expect_bit("hold at power-up", hold, 1'b0);
     #(2 * PERIOD + 1.0);
     if (unknown_bits() != 0) fail("outputs unknown two cycles into power-up with RST_N low");
@@ -990,7 +990,7 @@ module dart_logic_bench;
     $display("case %0s: %0d captures %0.1f ns apart, code %0d, miss %b, failures %0d", label, edges, spacing,
              code, miss, failures);
     // Recover from a failed burst, so that the next one starts from idle
-    while (done !== 1'b1 || dis !== 1'b0 || hold !== 1'b0) @(negedge clk);
+    while (done !== 1'b1 || dis !== 1'b0 || seen !== 1'b0 || hold !== 1'b0) @(negedge clk);
     clear_log();
   endtask
 

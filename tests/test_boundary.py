@@ -1,0 +1,85 @@
+"""Tests of the boundary bench's measurement against waveforms with known answers"""
+
+import numpy as np
+import pytest
+
+from meas import figures, post
+from meas.waves import MeasureError, read
+from synthetic import PERIOD, VDD, boundary_waves, write
+
+SWEEP = [(-75 + 5 * number) * 1e-12 for number in range(31)]
+
+
+def measured(columns, tmp_path):
+    path = write(columns, tmp_path / "waves.txt")
+    return post.boundary(read(path, post.BENCHES["boundary"][1]), VDD)
+
+
+def test_boundary_after_the_edge(tmp_path):
+    # Taken up to +10 ps, missed from +15 ps: the boundary is at +12.5 ps
+    values = measured(boundary_waves(SWEEP, taken_before=12e-12), tmp_path)
+    assert values["offset_ps"] == pytest.approx(12.5, abs=0.01)
+    assert values["window_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_boundary_before_the_edge_keeps_its_sign(tmp_path):
+    values = measured(boundary_waves(SWEEP, taken_before=-23e-12), tmp_path)
+    assert values["offset_ps"] == pytest.approx(-22.5, abs=0.01)
+
+
+def test_captures_that_go_either_way_widen_the_window(tmp_path):
+    # Boundary near +12.5 ps, but the capture at +20 ps (number 19) was taken and the one at +5 ps
+    # (number 16) missed: captures from +2.5 to +22.5 ps went either way, the far end is the figure
+    values = measured(boundary_waves(SWEEP, taken_before=12e-12, either=(16, 19)), tmp_path)
+    assert values["offset_ps"] == pytest.approx(22.5, abs=0.01)
+    assert values["window_ps"] == pytest.approx(20.0, abs=0.01)
+    # The same on the other side of the edge, in the other order: the far end is the early one
+    values = measured(boundary_waves(SWEEP, taken_before=-12e-12, either=(10, 13)), tmp_path)
+    assert values["offset_ps"] == pytest.approx(-27.5, abs=0.01)
+
+
+def test_window_ends_either_order():
+    assert figures.boundary_offset((-27.5e-12, 7.5e-12)) == pytest.approx(-27.5e-12)
+    assert figures.boundary_offset((-7.5e-12, 27.5e-12)) == pytest.approx(27.5e-12)
+
+
+def test_offsets_measured_from_the_falling_edge():
+    # A rising-edge reference would put every offset half a period off
+    captures = figures.boundary_captures(boundary_waves(SWEEP, taken_before=0.0), VDD)
+    assert [offset for offset, _ in captures] == pytest.approx(SWEEP, abs=0.5e-12)
+    assert [taken for _, taken in captures] == [offset < 0 for offset in SWEEP]
+
+
+def test_boundary_outside_the_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measured(boundary_waves(SWEEP, taken_before=0.2e-9), tmp_path)
+
+
+def test_reversed_sense_fails(tmp_path):
+    # Captures after the edge taken there and those before it missed
+    flipped = tuple(range(len(SWEEP)))
+    with pytest.raises(MeasureError, match="reversed"):
+        measured(boundary_waves(SWEEP, taken_before=0.0, either=flipped), tmp_path)
+
+
+def test_seen_that_disagrees_with_the_latch_fails(tmp_path):
+    columns = boundary_waves(SWEEP, taken_before=0.0)
+    columns["seen"] = np.zeros_like(columns["seen"])
+    with pytest.raises(MeasureError, match="SEEN is low"):
+        measured(columns, tmp_path)
+
+
+def test_latch_that_never_clears_fails(tmp_path):
+    columns = boundary_waves(SWEEP, taken_before=0.0)
+    # stuck high from just after the fifth capture set it
+    columns["gate"] = np.where(columns["time"] > 16.5 * PERIOD + 0.5e-9, VDD, columns["gate"])
+    with pytest.raises(MeasureError, match="not cleared"):
+        measured(columns, tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    columns = boundary_waves(SWEEP, taken_before=0.0)
+    del columns["seen"]
+    path = write(columns, tmp_path / "waves.txt")
+    with pytest.raises(MeasureError, match="no column seen"):
+        read(path, post.BENCHES["boundary"][1])

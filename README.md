@@ -22,9 +22,10 @@ The two edges that bound the interval never pass through the logic. A gate latch
                                       +-- INP  dart_latch  INN -- VSTART;  CLK, NT
                                                preamplifier + StrongARM -> SR latch -> CMP
     CAPTURE -> hd receiver -+-> gate latch (hd cells): set by CAPTURE when accepted, cleared by E0
-    CLK ----> hd receiver --+      when enabled -> DIS/DISB, RST, through hd drivers (all on VDDT)
-    CLK, RST_N, CMP, gate, held accept --> d_cosim: rtl/dart_ctrl.sv -> accept, E0 enable, RST hold, CHG
-                                                        +-> CODE[5:0] OVF UNF DONE MISS STOP
+    CLK ----> hd receiver --+      when SEEN is high -> DIS/DISB, RST, through hd drivers (all on VDDT)
+                                   SEEN: a kit flop samples the latch at the logic clock's falling edge
+    CLK, RST_N, CMP, gate, held accept, SEEN --> d_cosim: rtl/dart_ctrl.sv -> accept, RST hold, CHG
+                                                              +-> CODE[5:0] OVF UNF DONE MISS STOP
 
 ## Results
 
@@ -74,11 +75,11 @@ The plot (docs/plots/transfer.png, written by `make datasheet` from that run) sh
 
 ## Conversion
 
-In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods, moved by the boundary's shift d described below. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS, and so is one that sets the latch before the latch's held enable has reached it (a capture within a few hundred picoseconds of DONE's rise): the logic drops that conversion at E0, with no STOP and no new code. RST_N low puts the switches in their idle state at once and blocks the latch; its release reaches the logic through a two-flop synchroniser, and the logic holds DONE low for 24 cycles after it while VSTART recovers.
+In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS, and so is one that sets the latch before the latch's held enable has reached it (a capture within a few hundred picoseconds of DONE's rise): the logic drops that conversion at E0, with no STOP and no new code. RST_N low puts the switches in their idle state at once and blocks the latch; its release reaches the logic through a two-flop synchroniser, and the logic holds DONE low for 24 cycles after it while VSTART recovers.
 
 The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2.4 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
 
-The logic's clock passes a copy of the gate latch's set path, so the boundary between one E0 and the next lies within 15 ps of the falling clock edge at the logic's clock pin at the three corners. In the routed logic the clock tree delays the flop that samples the latch, which moves the boundary by d = -0.58 ns at the flow's slow corner and -0.18 ns at its fast one: the interval runs from 0.5 T + d to 1.5 T + d. A capture near the boundary may be taken at either side of it, and STOP tells the timer which edge was E0.
+The flop that samples the latch, SEEN, is a kit flop beside the latch in the edge path, on the logic's clock, which passes a copy of the gate latch's set path; a buffer on its D makes up for the time that the flop still takes D after its clock edge. So the boundary between one E0 and the next is set by the edge path's transistors alone, not by the routed logic's clock tree, and the boundary bench measures it against the falling clock edge. SEEN opens the latch's clear gate for E0, and holds the reset switch open from the falling edge before E0 to the one after it, by which time the logic's hold has taken over; the logic takes SEEN half a period after it changes. A capture near the boundary may be taken at either side of it, and STOP tells the timer which edge was E0.
 
 ## Documents
 
@@ -100,7 +101,7 @@ The logic's clock passes a copy of the gate latch's set path, so the boundary be
 | `make logic-test` | runs the control logic's self-checking bench around the model in Icarus, as the sign-off bench logic does, and prints its failures and unknown outputs (a few seconds) |
 | `make layout` | draws dart_sink, dart_source, dart_reset, dart_cap and dart_latch with Magic from layout/dart_core.tcl into build/layout/ |
 | `make layout-plots` | remakes the pictures of the drawn blocks in docs/layout/ |
-| `make flow` | runs the control logic through the kit's stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners, about 2 minutes on 2 threads) into build/flow/, and prints the flow bench's figures: route violations, worst setup and hold slack, and the shift of E0's boundary at each corner |
+| `make flow` | runs the control logic through the kit's stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners, about 2 minutes on 2 threads) into build/flow/, and prints the flow bench's figures: route violations, and the worst setup and hold slack at each corner |
 | `make crossings` | runs each block's shortest block bench at the crossing corners and holds it to its limits (outside CI; results in docs/crossings.md) |
 
 `.ci/run` installs what the checks use and runs `make check`.
@@ -117,7 +118,7 @@ While designing, run one bench at one corner with `signoff sim signoff/dart.toml
 |---|---|
 | cells/ | one subcircuit a file: dart_sink, dart_source, dart_bias, dart_reset, dart_cap, dart_latch, and the top level dart_top |
 | rtl/ | dart_ctrl.sv, the conversion control |
-| model/ | dart_model.sv, the real-number model of the interpolator around the control logic; dart_gate.sv, the gate latch's function inside it; nominal.params, the plan's nominal parameters |
+| model/ | dart_model.sv, the real-number model of the interpolator around the control logic; dart_gate.sv, the function of the gate latch and its flop SEEN inside it; nominal.params, the plan's nominal parameters |
 | layout/ | dart_core.tcl, the Magic script that draws the five core blocks |
 | benches/ | the ngspice decks of the sign-off rows, blocks/ for the block benches and the crossing runs, model/ for the model bench's decks and its conversion bench, and logic/ for the control logic's self-checking bench around the model |
 | meas/ | the Python measurements behind the benches' figures, the ripple bench's two runs, the model bench, the datasheet's plots and the demo's progress lines |
