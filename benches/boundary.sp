@@ -46,7 +46,10 @@ XLHELD accept_held 0 0 vdd vdd load_held sky130_fd_sc_hd__inv_1
 XLSEEN seen 0 0 vdd vdd load_seen sky130_fd_sc_hd__inv_1
 XLCMP cmp 0 0 vdd vdd load_cmp sky130_fd_sc_hd__inv_1
 
-* 50 ps steps at most, as in the other benches
+* 50 ps steps at most, as in the other benches, with tighter tolerances than ngspice's own: with its
+* defaults (trtol=7, reltol=1e-3) the boundary came out 10 ps early at tt, against 37.5 ps with these or
+* with 20 ps steps (D straight from the latch); they double the run's time.
+.options trtol=1 reltol=1e-4
 .tran 50p {tstop} 0 50p
 .control
 set wr_singlescale

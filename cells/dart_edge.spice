@@ -88,11 +88,16 @@ XCAPL CAPTURE_RX vddt vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__
 
 * E0's sampling flop
 * SEEN samples the gate latch at the logic clock's falling edge, which the replica above times to the
-* latch's set by a capture at the falling edge at CLK. The flop still takes a D that comes after its
-* clock (the master's pass gate closes two inverters after CLK_N falls): the buffer delays D by about
-* that, so the boundary stays at the falling edge at every corner. RST_N clears it at once.
-XSEEND GATE VSS VSS vddt vddt seen_d sky130_fd_sc_hd__buf_1
-XSEEN CLK_LOGIC seen_d RST_N_RX VSS VSS vddt vddt SEEN sky130_fd_sc_hd__dfrtn_1
+* latch's set by a capture at the falling edge at CLK. A flop still takes a D that rises after its clock,
+* because its master's pass gate closes two inverters after CLK_N falls; with D straight from the latch
+* this moved E0's boundary 22 to 42 ps after the falling edge (tt 32, ss_cold 42, ss at 85 C and 1.62 V
+* 22, ff at -40 C and 1.98 V 27 ps; boundary bench). That spread is small because the flop's window and
+* the replica's own mismatch move against each other over the corners, so the data is delayed by an RC
+* that follows neither: a 16 um poly resistor (about 19 kOhm at tt) into the D pin's gates. dfbbn_1
+* rather than dfrtn_1, whose window spread twice as far (27 to 62 ps with D straight from the latch).
+* Its set is tied off; RST_N clears it at once.
+XSEEDR GATE seen_d VSS sky130_fd_pr__res_high_po w=0.35 l=16
+XSEEN CLK_LOGIC seen_d RST_N_RX vddt VSS VSS vddt vddt SEEN seen_b sky130_fd_sc_hd__dfbbn_1
 * SEEN, or the logic's conversion in progress, holds the reset switch open from the falling edge before
 * E0 to the stopping edge
 XHOLD SEEN HOLD VSS VSS vddt vddt hold_any sky130_fd_sc_hd__or2_1

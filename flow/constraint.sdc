@@ -18,7 +18,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports {capture 
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand3_2 -pin Y [get_ports gate]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dlxtn_1 -pin Q [get_ports accept_held]
-set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtn_1 -from_pin CLK_N -pin Q [get_ports seen]
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfbbn_1 -from_pin CLK_N -pin Q [get_ports seen]
 set_load 0.01 [all_outputs]
 
 # Comparator answer
@@ -48,12 +48,14 @@ set_input_delay -clock CAPTURE -min 0.1 -add_delay [get_ports gate]
 set_input_delay -clock CAPTURE -min 0.0 [get_ports accept_held]
 
 # SEEN
-# The kit flop beside the gate latch in the edge path (dfrtn_1) samples the latch at the falling edge of
-# the logic's clock at this clk port. Its clock-to-Q in the ss_n40C_1v60 Liberty is 1.00 ns rising and
-# 0.87 ns falling into the hold latch and or2 beside it and their wire (6 fF), with a 0.30 ns fall at its
-# clock (the replica's nand3_2 into 30 fF, this clk port's 12 fF among them); bounded here by 1.2 ns.
-# The driving cell adds what the logic's own load puts on it. The rising-edge flops take SEEN half a
-# period later, accept passes it on to the set gate, and accepted reads it at a capture edge.
+# The kit flop beside the gate latch in the edge path (dfbbn_1) samples the latch at the falling edge of
+# the logic's clock at this clk port. In the boundary bench at ss_cold SEEN rises 1.4 to 1.6 ns after the
+# falling edge at CLK, which reaches this clk port through the receiver and replica 0.66 ns after it:
+# 0.7 to 0.95 ns of clock-to-Q into the hold latch, the or2 beside it and the logic's input; bounded here
+# by 1.2 ns. A capture within a few picoseconds of the boundary leaves the flop slow to settle, up to
+# 2.7 ns after the falling edge at CLK in that bench, which no bound here covers: the design review
+# records it. The driving cell adds what the logic's own load puts on it. The rising-edge flops take
+# SEEN half a period later, accept passes it on to the set gate, and accepted reads it at a capture edge.
 set_input_delay -clock CLK -clock_fall -max 1.2 [get_ports seen]
 set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports seen]
 

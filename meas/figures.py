@@ -306,3 +306,20 @@ def boundary_offset(window):
     """The end of the boundary's window farther from the edge, with its sign."""
     early, late = window
     return late if abs(late) >= abs(early) else early
+
+
+def seen_settling(waves, vdd):
+    """The latest time after a falling clock edge at which SEEN rose through half the supply, in seconds: near
+    the boundary the flop takes longest to settle."""
+    time, half = waves["time"], vdd / 2
+    rises = crossings(time, waves["seen"], half, "rise")
+    falls = crossings(time, waves["clk_src"], half, "fall")
+    delays = []
+    for rise in rises:
+        before = falls[falls < rise]
+        if not len(before):
+            raise MeasureError(f"SEEN rose at {rise * 1e9:.3f} ns, before any falling clock edge")
+        delays.append(rise - before[-1])
+    if not delays:
+        raise MeasureError("SEEN never rose")
+    return float(max(delays))

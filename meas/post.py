@@ -97,7 +97,9 @@ def boundary(waves, vdd):
     else:
         print(f"captures from {early * 1e12:+.1f} to {late * 1e12:+.1f} ps from the falling edge at CLK went either way")
     offset = figures.boundary_offset((early, late))
-    return {"offset_ps": offset * 1e12, "window_ps": (late - early) * 1e12}
+    settle = figures.seen_settling(waves, vdd)
+    print(f"SEEN rose at most {settle * 1e12:.0f} ps after its falling edge at CLK")
+    return {"offset_ps": offset * 1e12, "window_ps": (late - early) * 1e12, "seen_settle_ps": settle * 1e12}
 
 
 def history(waves, vdd):

@@ -101,11 +101,13 @@ class Bench:
         return columns
 
 
-def boundary_waves(offsets, taken_before=0.0, either=(), first=4, spacing=3):
+def boundary_waves(offsets, taken_before=0.0, either=(), first=4, spacing=3, settle=None):
     """The boundary bench's waveforms: capture k lies offsets[k] from the falling clock edge at
     (first + spacing k + 1/2) T. The gate latch sets 0.3 ns after each capture; a capture before
     taken_before, or one whose number is in either with its outcome flipped, is taken at that edge (SEEN
-    high 0.5 ns after it, latch cleared 0.3 ns after the rising edge half a period later), else at the next."""
+    high 0.5 ns after it, or settle[k] after it, latch cleared 0.3 ns after the rising edge half a period
+    later), else at the next."""
+    settle = settle or {}
     falls = [(first + spacing * number + 0.5) * PERIOD for number in range(len(offsets))]
     end = falls[-1] + 2.5 * PERIOD
     time = np.arange(0, end, STEP / 4)
@@ -116,7 +118,7 @@ def boundary_waves(offsets, taken_before=0.0, either=(), first=4, spacing=3):
         edge = fall if taken else fall + PERIOD
         sets.append(capture + 0.3e-9)
         clears.append(edge + PERIOD / 2 + 0.3e-9)
-        seen_rises.append(edge + 0.5e-9)
+        seen_rises.append(edge + settle.get(number, 0.5e-9))
         seen_falls.append(edge + PERIOD + 0.5e-9)
     return {"time": time,
             "clk_src": sample(clock_points(end), time),

@@ -83,3 +83,24 @@ def test_missing_column_fails(tmp_path):
     path = write(columns, tmp_path / "waves.txt")
     with pytest.raises(MeasureError, match="no column seen"):
         read(path, post.BENCHES["boundary"][1])
+
+
+def test_seen_settling_known_answer(tmp_path):
+    # SEEN rises 0.5 ns after each falling edge that takes a capture; capture 21's rises 1.2 ns after it
+    assert measured(boundary_waves(SWEEP, taken_before=0.0), tmp_path)["seen_settle_ps"] == pytest.approx(500, abs=1)
+    slow = measured(boundary_waves(SWEEP, taken_before=0.0, settle={20: 1.2e-9}), tmp_path)
+    assert slow["seen_settle_ps"] == pytest.approx(1200, abs=1)
+    assert slow["offset_ps"] == pytest.approx(-2.5, abs=0.01)
+
+
+def test_seen_settling_takes_the_latest():
+    time = np.linspace(0, 20e-9, 20001)
+    waves = {"time": time, "clk_src": np.where(((time - PERIOD / 2) % PERIOD) < PERIOD / 2, 0.0, VDD)}
+    seen = np.zeros_like(time)
+    for fall, delay in zip([PERIOD * k + PERIOD / 2 for k in (0, 1, 2)], (0.4e-9, 1.3e-9, 0.7e-9)):
+        seen = np.where((time > fall + delay) & (time < fall + delay + 1e-9), VDD, seen)
+    waves["seen"] = seen
+    assert figures.seen_settling(waves, VDD) == pytest.approx(1.3e-9, abs=2e-12)
+    waves["seen"] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="never rose"):
+        figures.seen_settling(waves, VDD)
