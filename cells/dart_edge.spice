@@ -65,39 +65,36 @@ XGSET CAPTURE_RX capture_late_b ACCEPT_HELD RST_N_RX VSS VSS vddt vddt set_b sky
 XGCLR clk_rx clk_late_b e0_enable_held vddt VSS VSS vddt vddt clear_b sky130_fd_sc_hd__nand4_1
 * RST_N clears the latch and blocks its set gate, so no capture sets it while RST_N is low; the other
 * half and the clear gate have VDDT in the same inputs for equal delays
-XLSET set_b gate_b vddt VSS VSS vddt vddt GATE sky130_fd_sc_hd__nand3_2
-XLCLR clear_b GATE RST_N_RX VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
+XLSET set_b gate_b vddt VSS VSS vddt vddt gate_i sky130_fd_sc_hd__nand3_2
+XLCLR clear_b gate_i RST_N_RX VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
 
 * Logic clock
 * A replica of the latch's set path, the same two cells with the same loads, so the falling-edge sample
 * of the latch finds a capture that came up to the falling clock edge itself: E0's boundary stays at the
 * falling edge (R15). The clock edges that the logic sees lag the receiver by the same delay.
 XCLKR1 clk_rx vddt vddt vddt VSS VSS vddt vddt clk_replica_b sky130_fd_sc_hd__nand4_1
-XCLKR2 clk_replica_b vddt vddt VSS VSS vddt vddt CLK_LOGIC sky130_fd_sc_hd__nand3_2
+XCLKR2 clk_replica_b vddt vddt VSS VSS vddt vddt clk_logic_i sky130_fd_sc_hd__nand3_2
 * The replica's falling edge passes the rise of the first cell and the fall of the second, the set path
 * the other two: two extra inputs on the first cell's output even them out (within 15 ps at the three
 * corners).
 XCLKL0 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load0 sky130_fd_sc_hd__nand3_1
 XCLKL5 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load5 sky130_fd_sc_hd__nand3_1
-XCLKL1 CLK_LOGIC vddt vddt VSS VSS vddt vddt clk_load1 sky130_fd_sc_hd__nand3_2
-XCLKL2 CLK_LOGIC VSS VSS vddt vddt clk_load2 sky130_fd_sc_hd__clkinv_2
-XCLKL3 CLK_LOGIC VSS VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
-XCLKL4 CLK_LOGIC VSS VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
+XCLKL1 clk_logic_i vddt vddt VSS VSS vddt vddt clk_load1 sky130_fd_sc_hd__nand3_2
+XCLKL2 clk_logic_i VSS VSS vddt vddt clk_load2 sky130_fd_sc_hd__clkinv_2
+XCLKL3 clk_logic_i VSS VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
+XCLKL4 clk_logic_i VSS VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
 * the capture receiver gets the replica's input load, so both receivers stay equal
 XCAPL CAPTURE_RX vddt vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand4_1
 
 * E0's sampling flop
 * SEEN samples the gate latch at the logic clock's falling edge, which the replica above times to the
-* latch's set by a capture at the falling edge at CLK. A flop still takes a D that rises after its clock,
-* because its master's pass gate closes two inverters after CLK_N falls; with D straight from the latch
-* this moved E0's boundary 22 to 42 ps after the falling edge (tt 32, ss_cold 42, ss at 85 C and 1.62 V
-* 22, ff at -40 C and 1.98 V 27 ps; boundary bench). That spread is small because the flop's window and
-* the replica's own mismatch move against each other over the corners, so the data is delayed by an RC
-* that follows neither: a 16 um poly resistor (about 19 kOhm at tt) into the D pin's gates. dfbbn_1
-* rather than dfrtn_1, whose window spread twice as far (27 to 62 ps with D straight from the latch).
-* Its set is tied off; RST_N clears it at once.
-XSEEDR GATE seen_d VSS sky130_fd_pr__res_high_po w=0.35 l=16
-XSEEN CLK_LOGIC seen_d RST_N_RX vddt VSS VSS vddt vddt SEEN seen_b sky130_fd_sc_hd__dfbbn_1
+* latch's set by a capture at the falling edge at CLK. A flop still takes a D that rises a little after
+* its clock, since its master's pass gate closes two inverters after CLK_N falls; the replica's latch
+* node, which rises through a PMOS where the clock falls through three NMOS, comes about that much later
+* at tt, so D is taken straight from the latch and the boundary lies within 18 ps of the falling edge over
+* the corners (boundary bench). dfbbn_1 rather than dfrtn_1, whose window spread twice as far over the
+* corners. Its set is tied off; RST_N clears it at once.
+XSEEN clk_logic_i gate_i RST_N_RX vddt VSS VSS vddt vddt SEEN seen_b sky130_fd_sc_hd__dfbbn_1
 * SEEN, or the logic's conversion in progress, holds the reset switch open from the falling edge before
 * E0 to the stopping edge
 XHOLD SEEN HOLD VSS VSS vddt vddt hold_any sky130_fd_sc_hd__or2_1
@@ -106,23 +103,29 @@ XHOLD SEEN HOLD VSS VSS vddt vddt hold_any sky130_fd_sc_hd__or2_1
 * At each change the latch output that moves first is the one that turns a sink cascode on, so the
 * sink's two cascodes overlap and never leave its drain floating.
 XDDIS gate_b VSS VSS vddt vddt DIS sky130_fd_sc_hd__clkinv_2
-XDDISB GATE VSS VSS vddt vddt DISB sky130_fd_sc_hd__clkinv_2
+XDDISB gate_i VSS VSS vddt vddt DISB sky130_fd_sc_hd__clkinv_2
 * The reset switch opens one gate after the latch sets, ahead of the sink's cascodes; the hold keeps it
 * open from the falling edge before E0 to the stopping edge.
-XDRST GATE hold_any VSS VSS vddt vddt RST sky130_fd_sc_hd__nor2_2
-XDRSTB GATE hold_any VSS VSS vddt vddt RSTB sky130_fd_sc_hd__or2_2
+XDRST gate_i hold_any VSS VSS vddt vddt RST sky130_fd_sc_hd__nor2_2
+XDRSTB gate_i hold_any VSS VSS vddt vddt RSTB sky130_fd_sc_hd__or2_2
 * Recharge: the logic's CHG, with its complement from an inverter; the source's 0.4 ns gate filters
 * make the two switches overlap.
 XICHG CHG VSS VSS VDD VDD chg_b sky130_fd_sc_hd__inv_1
 XDCHG CHG VSS VSS VDD VDD CHGG sky130_fd_sc_hd__buf_2
 XDCHGB chg_b VSS VSS VDD VDD CHGBG sky130_fd_sc_hd__buf_2
 
+* Outputs to the logic
+* The latch and the logic clock drive the logic through buffers, so the logic's input and its route, which
+* the block cannot know, load neither the latch's set nor the replica that SEEN samples it against.
+XOGATE gate_i VSS VSS vddt vddt GATE sky130_fd_sc_hd__buf_1
+XOCLK clk_logic_i VSS VSS vddt vddt CLK_LOGIC sky130_fd_sc_hd__buf_2
+
 * Estimated wire loads inside the block
 * about 0.1 fF per um of route, until the block is drawn
 CWCLK clk_rx VSS 5f
 CWCAP CAPTURE_RX VSS 5f
 CWRST RST_N_RX VSS 5f
-CWGATE GATE VSS 3f
+CWGATE gate_i VSS 3f
 CWGATEB gate_b VSS 3f
 CWCLKR clk_replica_b VSS 2f
 CWSET set_b VSS 2f

@@ -12,12 +12,14 @@ from pathlib import Path
 CONFIG = "benches/blocks/blocks.toml"
 CORNERS = ["ss_hot_1v62", "ff_hot_1v62", "ff_cold_1v98", "ss_cold_rc_low", "ff_hot_rc_high"]
 
-# The shortest bench of each block, by run time at tt
+# The shortest bench of each block, by run time at tt, and the edge path's boundary bench, whose row
+# holds at the crossing corners too
 BENCHES = {
     "ramp_currents": "sink and source",
     "ramp_vstart": "bias",
     "ramp_reset": "reset",
     "latch_offset": "latch",
+    "boundary": "edge path",
 }
 PARALLEL = 2
 
@@ -28,6 +30,7 @@ LIMITS = {
     "ramp_vstart": {"vstart_ripple_mv": (None, 0.5), "zout_1meg_kohm": (None, 3.0)},
     "ramp_reset": {"ron_kohm": (None, 2.0), "reset_cycles": (None, 64.0)},
     "latch_offset": {"ends_right": (2.0, None)},
+    "boundary": {"offset_ps": (-30.0, 30.0)},
 }
 
 

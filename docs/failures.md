@@ -87,4 +87,19 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
    3. The core filled to 40% (placement density 0.6) in place of 25% (0.45): the clock reaches seen 0.70 ns after its port, and setup is met with +0.12 ns at the slow corner and +0.22 ns at the fast one (flow bench in the CI run on commit dce17a1).
 
    Fix: the three changes together (rtl/dart_ctrl.sv, flow/config.mk). The margin at the slow corner is small and rests on the placement, so every change to the logic must be followed by the flow bench.
-4. **E0's boundary moved by the logic's clock tree.** The replica of the gate latch's set path puts the boundary at the falling edge for a logic whose flops sit at its clock port. In the routed logic seen's clock pin comes 0.70 ns (slow) and 0.25 ns (fast) after that port, against 0.23 and 0.09 ns from the gate input to its D pin, so the boundary moves by d = -0.58 ns and -0.18 ns (flow bench in the CI run on commit dce17a1, setup check with the derates). A capture up to 0.58 ns after a falling edge is still taken at it, so intervals run from 0.5 T + d to 1.5 T + d, and the codes from about 13 to 45 at the slow corner. Fix: the shift is budgeted, not removed. The time rebuilt from STOP and CODE does not depend on where the boundary lies. The longest interval, 1.5 T + d, is shorter than the code bench's longest, 1.5 T - 60 ps, so the swing and overflow budgets hold. The logic runs with no delay in ngspice and never takes a capture after a falling edge at that edge, so the shortest interval, 0.5 T + d, is converted by a bench of its own (short) whose clock stays high 0.64 ns longer: a capture 60 ps before that falling edge gives 0.5 T - 0.58 ns. It converts with no flag at every corner, code 13 at ss_cold and 14 at tt and ff_hot against 13.03 (shortest_interval row, CI run on commit dce17a1), 7 codes above UNF's limit.
+4. **E0's boundary moved by the logic's clock tree.** (Superseded: the flop that decides E0 now sits in the edge path at transistor level, see "Edge path".) The replica of the gate latch's set path puts the boundary at the falling edge for a logic whose flops sit at its clock port. In the routed logic seen's clock pin comes 0.70 ns (slow) and 0.25 ns (fast) after that port, against 0.23 and 0.09 ns from the gate input to its D pin, so the boundary moves by d = -0.58 ns and -0.18 ns (flow bench in the CI run on commit dce17a1, setup check with the derates). A capture up to 0.58 ns after a falling edge is still taken at it, so intervals run from 0.5 T + d to 1.5 T + d, and the codes from about 13 to 45 at the slow corner. Fix: the shift is budgeted, not removed. The time rebuilt from STOP and CODE does not depend on where the boundary lies. The longest interval, 1.5 T + d, is shorter than the code bench's longest, 1.5 T - 60 ps, so the swing and overflow budgets hold. The logic runs with no delay in ngspice and never takes a capture after a falling edge at that edge, so the shortest interval, 0.5 T + d, is converted by a bench of its own (short) whose clock stays high 0.64 ns longer: a capture 60 ps before that falling edge gives 0.5 T - 0.58 ns. It converts with no flag at every corner, code 13 at ss_cold and 14 at tt and ff_hot against 13.03 (shortest_interval row, CI run on commit dce17a1), 7 codes above UNF's limit.
+
+## Edge path
+
+The falling-edge flop SEEN, which decides E0, moved out of the routed logic into the edge path (dart_edge) as a kit flop beside the gate latch. Each figure below is from the boundary bench (benches/boundary.sp, captures swept across a falling edge in 5 ps steps), run with `signoff sim` on scratch copies of the edge path; "the eight corners" are tt, ss_cold and ff_hot and the five crossing corners (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V, ss_cold with low-resistance passives, ff_hot with high-resistance ones).
+
+1. **The boundary bench's own error.** With ngspice's default tolerances (trtol=7, reltol=1e-3) the boundary came out 10 ps early at tt, and at ff at -40 C a capture 15 ps after the edge was missed while those at 20 and 25 ps were taken. Fix: the bench runs with trtol=1 and reltol=1e-4, where 20 ps steps move nothing; it takes twice as long.
+2. **A buffer in the data path doubled the flop's window the other way.** With D straight from the latch, a dfrtn_1 took captures up to 37.5 ps (tt), 62.5 ps (ss_cold) and 27.5 ps (ff_hot) after the falling edge: its negative setup beside what was left of the replica's match. A buf_1 (two inverters) into D moved the boundary to -27.5 and -37.5 ps (default tolerances).
+3. **Inverter pairs tracked the gate delays, which the window does not.** Seven pairs (inv_2 then inv_1, inv_1 then inv_1, inv_1 then inv_2, inv_4 then inv_1, clkinv_4 then clkinv_1, clkinv_1 then inv_1, inv_2 then clkinv_1) gave -2.5 to -17.5 ps at tt and ss_cold at best, but each was at -27.5 ps or beyond at ss 85 C 1.62 V: there the gates are as slow as at ss_cold, while the window with D straight was 32.5 ps, half of ss_cold's. The replica's mismatch (GATE rises through a PMOS, the logic clock falls through three NMOS) and the flop's window (its clock inverter's weak PMOS) move apart with temperature.
+4. **A faster copy of the replica's last stage for the flop's clock** (a nand3_2 with no, one or two dummy loads) put the boundary at -32.5 to -72.5 ps at tt and beyond -75 ps at ss 85 C.
+5. **A second replica for a rising-edge flop**, from an inverting receiver through the set path's own cells (nand4, nand3_2, GATE's loads), missed every capture of the sweep: the inverting receiver runs a stage ahead of the clock buffer that the capture passes.
+6. **Inverted data into a flop with an inverted output** (dfbbn_1 after a clkinv_1) missed every capture too: a falling D needs a setup of over 100 ps.
+
+Fix: dfbbn_1, whose window with D straight from the latch spreads half as far (22.5 to 42.5 ps over tt, ss_cold, ss 85 C and ff -40 C), with a 16 um res_high_po (about 19 kOhm) into its D pin: an RC that follows the resistor's corner, not the transistors'. The boundary lies at -12.5 to +17.5 ps over the eight corners (+2.5 at tt, +7.5 at ss_cold, -2.5 at ff_hot; -12.5 with high-resistance passives at ff_hot and +17.5 with low-resistance ones at ss_cold).
+
+7. **SEEN settles late near the boundary.** A capture within a few picoseconds of the boundary leaves the flop near its balance point, and it settles late: in the boundary bench SEEN rose up to 2.7 ns after the falling edge at ss_cold (1.4 to 1.6 ns otherwise), against about 3.0 ns before the clear enable's hold latch closes at the next rising edge; dfrtn_1 did the same (2.9 ns). Not mended: a SEEN that settles after that latch has closed but before the logic samples it would start a conversion whose discharge ends a period late. The design review records it as an open finding.
