@@ -34,8 +34,8 @@ XCVDDT15 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.
 * A clock buffer keeps its rise and fall delays within 21 ps of each other at ss_cold (buf_2: 62 ps),
 * so a capture 60 ps from a falling clock edge still falls on the right side of it.
 XRCLK CLK VSS VSS vddt vddt clk_rx sky130_fd_sc_hd__clkbuf_2
-XRCAP CAPTURE VSS VSS vddt vddt CAPTURE_RX sky130_fd_sc_hd__clkbuf_2
-XRRST RST_N VSS VSS vddt vddt RST_N_RX sky130_fd_sc_hd__clkbuf_2
+XRCAP CAPTURE VSS VSS vddt vddt capture_rx_i sky130_fd_sc_hd__clkbuf_2
+XRRST RST_N VSS VSS vddt vddt rst_n_rx_i sky130_fd_sc_hd__clkbuf_2
 * The comparator's clock, from VDD: the comparator sits on VDD
 XRLAT CLK VSS VSS VDD VDD CLK_LATCH sky130_fd_sc_hd__clkbuf_4
 
@@ -53,20 +53,20 @@ XSRN OUTP CMP VSS VSS VDD VDD cmp_b sky130_fd_sc_hd__nand2_1
 * after a capture edge cannot take that capture late. The hold passes the enable 0.2 to 0.4 ns late, so
 * one that rose just before the edge can still set the latch late: the logic reads ACCEPT_HELD at the
 * capture edge and drops such a conversion as a miss.
-XHCAP ACCEPT CAPTURE_RX VSS VSS vddt vddt ACCEPT_HELD sky130_fd_sc_hd__dlxtn_1
+XHCAP ACCEPT capture_rx_i VSS VSS vddt vddt ACCEPT_HELD sky130_fd_sc_hd__dlxtn_1
 XHCLK SEEN clk_rx VSS VSS vddt vddt e0_enable_held sky130_fd_sc_hd__dlxtn_1
 * Each receiver's edge passes its gate for a delay buffer's time only (0.5 to 1 ns), so a CAPTURE that
 * is already high when the logic starts to accept is not taken, and a clock edge clears the latch once.
-XCAPD1 CAPTURE_RX VSS VSS vddt vddt capture_late sky130_fd_sc_hd__clkdlybuf4s50_1
+XCAPD1 capture_rx_i VSS VSS vddt vddt capture_late sky130_fd_sc_hd__clkdlybuf4s50_1
 XCAPD2 capture_late VSS VSS vddt vddt capture_late_b sky130_fd_sc_hd__clkinv_1
 XCLKD1 clk_rx VSS VSS vddt vddt clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
 XCLKD2 clk_late VSS VSS vddt vddt clk_late_b sky130_fd_sc_hd__clkinv_1
-XGSET CAPTURE_RX capture_late_b ACCEPT_HELD RST_N_RX VSS VSS vddt vddt set_b sky130_fd_sc_hd__nand4_1
+XGSET capture_rx_i capture_late_b ACCEPT_HELD rst_n_rx_i VSS VSS vddt vddt set_b sky130_fd_sc_hd__nand4_1
 XGCLR clk_rx clk_late_b e0_enable_held vddt VSS VSS vddt vddt clear_b sky130_fd_sc_hd__nand4_1
 * RST_N clears the latch and blocks its set gate, so no capture sets it while RST_N is low; the other
 * half and the clear gate have VDDT in the same inputs for equal delays
 XLSET set_b gate_b vddt VSS VSS vddt vddt gate_i sky130_fd_sc_hd__nand3_2
-XLCLR clear_b gate_i RST_N_RX VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
+XLCLR clear_b gate_i rst_n_rx_i VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
 
 * Logic clock
 * A replica of the latch's set path, the same two cells with the same loads, so the falling-edge sample
@@ -84,17 +84,17 @@ XCLKL2 clk_logic_i VSS VSS vddt vddt clk_load2 sky130_fd_sc_hd__clkinv_2
 XCLKL3 clk_logic_i VSS VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
 XCLKL4 clk_logic_i VSS VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
 * the capture receiver gets the replica's input load, so both receivers stay equal
-XCAPL CAPTURE_RX vddt vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand4_1
+XCAPL capture_rx_i vddt vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand4_1
 
 * E0's sampling flop
 * SEEN samples the gate latch at the logic clock's falling edge, which the replica above times to the
 * latch's set by a capture at the falling edge at CLK. A flop still takes a D that rises a little after
-* its clock, since its master's pass gate closes two inverters after CLK_N falls; the replica's latch
-* node, which rises through a PMOS where the clock falls through three NMOS, comes about that much later
-* at tt, so D is taken straight from the latch and the boundary lies within 18 ps of the falling edge over
-* the corners (boundary bench). dfbbn_1 rather than dfrtn_1, whose window spread twice as far over the
-* corners. Its set is tied off; RST_N clears it at once.
-XSEEN clk_logic_i gate_i RST_N_RX vddt VSS VSS vddt vddt SEEN seen_b sky130_fd_sc_hd__dfbbn_1
+* its clock, since its master's pass gate closes two inverters after CLK_N falls; the latch node, which
+* rises through a PMOS where the replica's clock falls through three NMOS, comes about that much later,
+* so D is taken straight from the latch: the boundary lies 12 ps before to 18 ps after the falling edge
+* over the three corners and five crossing corners (boundary bench). dfbbn_1 rather than dfrtn_1, whose
+* window spread twice as far over the corners. Its set is tied off; RST_N clears it at once.
+XSEEN clk_logic_i gate_i rst_n_rx_i vddt VSS VSS vddt vddt SEEN seen_b sky130_fd_sc_hd__dfbbn_1
 * SEEN, or the logic's conversion in progress, holds the reset switch open from the falling edge before
 * E0 to the stopping edge
 XHOLD SEEN HOLD VSS VSS vddt vddt hold_any sky130_fd_sc_hd__or2_1
@@ -115,16 +115,19 @@ XDCHG CHG VSS VSS VDD VDD CHGG sky130_fd_sc_hd__buf_2
 XDCHGB chg_b VSS VSS VDD VDD CHGBG sky130_fd_sc_hd__buf_2
 
 * Outputs to the logic
-* The latch and the logic clock drive the logic through buffers, so the logic's input and its route, which
-* the block cannot know, load neither the latch's set nor the replica that SEEN samples it against.
+* The receivers, the latch and the logic clock drive the logic through buffers, so the logic's inputs and
+* their routes, which the block cannot know, load neither the latch's set path nor the replica that SEEN
+* samples it against.
+XOCAP capture_rx_i VSS VSS vddt vddt CAPTURE_RX sky130_fd_sc_hd__buf_1
+XORST rst_n_rx_i VSS VSS vddt vddt RST_N_RX sky130_fd_sc_hd__buf_1
 XOGATE gate_i VSS VSS vddt vddt GATE sky130_fd_sc_hd__buf_1
 XOCLK clk_logic_i VSS VSS vddt vddt CLK_LOGIC sky130_fd_sc_hd__buf_2
 
 * Estimated wire loads inside the block
 * about 0.1 fF per um of route, until the block is drawn
 CWCLK clk_rx VSS 5f
-CWCAP CAPTURE_RX VSS 5f
-CWRST RST_N_RX VSS 5f
+CWCAP capture_rx_i VSS 5f
+CWRST rst_n_rx_i VSS 5f
 CWGATE gate_i VSS 3f
 CWGATEB gate_b VSS 3f
 CWCLKR clk_replica_b VSS 2f
