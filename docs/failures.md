@@ -91,15 +91,14 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 
 ## Edge path
 
-The falling-edge flop SEEN, which decides E0, moved out of the routed logic into the edge path (dart_edge) as a kit flop beside the gate latch. Each figure below is from the boundary bench (benches/boundary.sp, captures swept across a falling edge in 5 ps steps), run with `signoff sim` on scratch copies of the edge path; "the eight corners" are tt, ss_cold and ff_hot and the five crossing corners (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V, ss_cold with low-resistance passives, ff_hot with high-resistance ones).
+The falling-edge flop SEEN, which decides E0, moved out of the routed logic into the edge path (dart_edge) as a kit flop beside the gate latch. Each figure below is from the boundary bench (benches/boundary.sp, captures swept across a falling edge in 5 ps steps) or the short bench, run with `signoff sim` on scratch copies of the edge path; "the eight corners" are tt, ss_cold and ff_hot and the five crossing corners (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V, ss_cold with low-resistance passives, ff_hot with high-resistance ones).
 
 1. **The boundary bench's own error.** With ngspice's default tolerances (trtol=7, reltol=1e-3) the boundary came out 10 ps early at tt, and at ff at -40 C a capture 15 ps after the edge was missed while those at 20 and 25 ps were taken. Fix: the bench runs with trtol=1 and reltol=1e-4, where 20 ps steps move nothing; it takes twice as long.
-2. **A buffer in the data path doubled the flop's window the other way.** With D straight from the latch, a dfrtn_1 took captures up to 37.5 ps (tt), 62.5 ps (ss_cold) and 27.5 ps (ff_hot) after the falling edge: its negative setup beside what was left of the replica's match. A buf_1 (two inverters) into D moved the boundary to -27.5 and -37.5 ps (default tolerances).
-3. **Inverter pairs tracked the gate delays, which the window does not.** Seven pairs (inv_2 then inv_1, inv_1 then inv_1, inv_1 then inv_2, inv_4 then inv_1, clkinv_4 then clkinv_1, clkinv_1 then inv_1, inv_2 then clkinv_1) gave -2.5 to -17.5 ps at tt and ss_cold at best, but each was at -27.5 ps or beyond at ss 85 C 1.62 V: there the gates are as slow as at ss_cold, while the window with D straight was 32.5 ps, half of ss_cold's. The replica's mismatch (GATE rises through a PMOS, the logic clock falls through three NMOS) and the flop's window (its clock inverter's weak PMOS) move apart with temperature.
+2. **A buffer in the data path overshot.** With D straight from the latch a dfrtn_1 took captures up to 37.5 ps (tt), 62.5 ps (ss_cold) and 27.5 ps (ff_hot) after the falling edge; a buf_1 (two inverters) into D moved the boundary to -27.5 and -37.5 ps (default tolerances).
+3. **Inverter pairs tracked the gate delays, which the window does not.** Seven pairs (inv_2 then inv_1, inv_1 then inv_1, inv_1 then inv_2, inv_4 then inv_1, clkinv_4 then clkinv_1, clkinv_1 then inv_1, inv_2 then clkinv_1) gave -2.5 to -17.5 ps at tt and ss_cold at best, but each was at -27.5 ps or beyond at ss 85 C 1.62 V, where the gates are as slow as at ss_cold while the window with D straight was half of ss_cold's.
 4. **A faster copy of the replica's last stage for the flop's clock** (a nand3_2 with no, one or two dummy loads) put the boundary at -32.5 to -72.5 ps at tt and beyond -75 ps at ss 85 C.
-5. **A second replica for a rising-edge flop**, from an inverting receiver through the set path's own cells (nand4, nand3_2, GATE's loads), missed every capture of the sweep: the inverting receiver runs a stage ahead of the clock buffer that the capture passes.
+5. **A second replica for a rising-edge flop**, from an inverting receiver through the set path's own cells, missed every capture of the sweep: the inverting receiver runs a stage ahead of the clock buffer that the capture passes.
 6. **Inverted data into a flop with an inverted output** (dfbbn_1 after a clkinv_1) missed every capture too: a falling D needs a setup of over 100 ps.
+7. **The bench and the whole circuit disagreed: the logic's inputs loaded the set path.** dfbbn_1 spread half as far as dfrtn_1 (22.5 to 42.5 ps with D straight), and a 16 um poly resistor into its D put the bench's boundary within -12.5 to +17.5 ps at the eight corners. But the whole circuit's short bench took a capture 20 ps after the falling edge at that edge at ss_cold. The bench loads each output of the macro with one hd input, as the logic's input buffers would, while the whole circuit's bridges load nothing; CAPTURE_RX, GATE and CLK_LOGIC were the receiver's, the latch's and the replica's own nodes, so the logic's load moved the set path (the capture receiver by 31 ps at ss_cold) and the replica. Fix: the block drives CAPTURE_RX, RST_N_RX, GATE and CLK_LOGIC through buffers of its own, and the flop takes D straight from the latch node (the buffers' input loads took the place of the resistor's delay). The boundary lies at -12.5 to +17.5 ps over the eight corners (+7.5 at tt, +17.5 at ss_cold, +7.5 at ff_hot, -12.5 at ss 85 C), and the short bench's captures 20 ps either side of the edge convert as 0.5 T and 1.5 T at the three corners. The bench's captures, three periods apart, pull VDDT 45 mV further down than conversions do at ss_cold; with VDDT's resistor cut to a third the boundary moved 5 ps (ss_cold) and 0 ps (tt).
 
-Fix: dfbbn_1, whose window with D straight from the latch spreads half as far (22.5 to 42.5 ps over tt, ss_cold, ss 85 C and ff -40 C), with a 16 um res_high_po (about 19 kOhm) into its D pin: an RC that follows the resistor's corner, not the transistors'. The boundary lies at -12.5 to +17.5 ps over the eight corners (+2.5 at tt, +7.5 at ss_cold, -2.5 at ff_hot; -12.5 with high-resistance passives at ff_hot and +17.5 with low-resistance ones at ss_cold).
-
-7. **SEEN settles late near the boundary.** A capture within a few picoseconds of the boundary leaves the flop near its balance point, and it settles late: in the boundary bench SEEN rose up to 2.7 ns after the falling edge at ss_cold (1.4 to 1.6 ns otherwise), against about 3.0 ns before the clear enable's hold latch closes at the next rising edge; dfrtn_1 did the same (2.9 ns). Not mended: a SEEN that settles after that latch has closed but before the logic samples it would start a conversion whose discharge ends a period late. The design review records it as an open finding.
+8. **SEEN settles late near the boundary.** A capture within a few picoseconds of the boundary leaves the flop near its balance point, and it settles late: in the boundary bench SEEN rose up to 3.0 ns after the falling edge at ss_cold (1.4 to 1.6 ns otherwise, and up to 4.2 ns in runs of the variants above), against about 3.0 ns before the clear enable's hold latch closes at the next rising edge; dfrtn_1 did the same (2.9 ns). Not mended: a SEEN that settles after that latch has closed but before the logic samples it would start a conversion whose discharge ends a period late. The review status records it as an open finding.
