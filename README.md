@@ -4,7 +4,7 @@ Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130
 
 A 40 uA sink discharges a 0.75 pF MIM capacitor (RAMP) from the start level VSTART for the interval, and a 1.25 uA source recharges it. The recharge takes 32 times as long as the discharge, and the logic counts the clock edges until a comparator finds RAMP back above VSTART. The code rests on the ratio of two mirrors fed from one reference and on one comparator threshold. The capacitor, the sink, its filtered gates and VSTART are all referred to VSS, and the source's gates are filtered to VDD, so the ramp does not follow the supply bounce of the CPU core beside it.
 
-The two edges that bound the interval never pass through the logic. A gate latch of sky130_fd_sc_hd cells at transistor level is set by the capture receiver and cleared by the clock receiver at E0, through gates that the logic opens, and it steers the sink's 40 uA between RAMP and VDD by the gates of two cascodes that share the mirror's drain.
+The two edges that bound the interval never pass through the logic, and neither does the decision of which clock edge is E0. The edge path (dart_edge) holds every kit cell of the analog side at transistor level: a gate latch of sky130_fd_sc_hd cells, set by the capture receiver through a gate that the logic opens and cleared by the clock receiver at E0, steers the sink's 40 uA between RAMP and VDD by the gates of two cascodes that share the mirror's drain, and a kit flop beside it, SEEN, samples the latch at the falling clock edge and enables its clear at E0. The analog macro (dart_analog) joins the edge path to the ramp core and the comparator; the top level (dart_top) adds the logic and the output drivers.
 
 ## Block diagram
 
@@ -79,7 +79,7 @@ In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gat
 
 The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2.4 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
 
-The flop that samples the latch, SEEN, is a kit flop beside the latch in the edge path, on the logic's clock, which passes a copy of the gate latch's set path; a buffer on its D makes up for the time that the flop still takes D after its clock edge. So the boundary between one E0 and the next is set by the edge path's transistors alone, not by the routed logic's clock tree, and the boundary bench measures it against the falling clock edge. SEEN opens the latch's clear gate for E0, and holds the reset switch open from the falling edge before E0 to the one after it, by which time the logic's hold has taken over; the logic takes SEEN half a period after it changes. A capture near the boundary may be taken at either side of it, and STOP tells the timer which edge was E0.
+The flop that samples the latch, SEEN, is a kit flop (dfbbn_1) beside the latch in the edge path. Its clock passes a replica of the latch's set path, and it takes D straight from the latch node: the time that a flop still takes D after its clock edge makes up for the latch node's lag behind the replica, so the boundary between one E0 and the next lies within 18 ps of the falling clock edge at the three corners and five crossing corners (boundary bench). It is set by the edge path's transistors alone, not by the routed logic's clock tree: the receivers, the latch and the logic clock reach the logic through buffers of their own, so the logic's load moves none of them. SEEN opens the latch's clear gate for E0, and holds the reset switch open from the falling edge before E0 to the one after it, by which time the logic's hold has taken over; the logic takes SEEN half a period after it changes. A capture near the boundary may be taken at either side of it, and STOP tells the timer which edge was E0. Near its balance point SEEN settles slowly (up to 3 ns after the falling edge at ss_cold in the boundary bench), which the review status lists as an open finding.
 
 ## Documents
 
@@ -102,7 +102,7 @@ The flop that samples the latch, SEEN, is a kit flop beside the latch in the edg
 | `make layout` | draws dart_sink, dart_source, dart_reset, dart_cap and dart_latch with Magic from layout/dart_core.tcl into build/layout/ |
 | `make layout-plots` | remakes the pictures of the drawn blocks in docs/layout/ |
 | `make flow` | runs the control logic through the kit's stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners, about 2 minutes on 2 threads) into build/flow/, and prints the flow bench's figures: route violations, and the worst setup and hold slack at each corner |
-| `make crossings` | runs each block's shortest block bench at the crossing corners and holds it to its limits (outside CI; results in docs/crossings.md) |
+| `make crossings` | runs each block's shortest block bench and the boundary bench at the crossing corners and holds them to their limits (outside CI; results in docs/crossings.md) |
 
 `.ci/run` installs what the checks use and runs `make check`.
 
@@ -116,7 +116,7 @@ While designing, run one bench at one corner with `signoff sim signoff/dart.toml
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file: dart_sink, dart_source, dart_bias, dart_reset, dart_cap, dart_latch, and the top level dart_top |
+| cells/ | one subcircuit a file: the blocks dart_edge, dart_sink, dart_source, dart_bias, dart_reset, dart_cap and dart_latch, the analog macro dart_analog that joins them, and the top level dart_top |
 | rtl/ | dart_ctrl.sv, the conversion control |
 | model/ | dart_model.sv, the real-number model of the interpolator around the control logic; dart_gate.sv, the function of the gate latch and its flop SEEN inside it; nominal.params, the plan's nominal parameters |
 | layout/ | dart_core.tcl, the Magic script that draws the five core blocks |
