@@ -1,6 +1,6 @@
 # Crossing runs
 
-Each block's shortest block bench, run once at the crossings of the specification's ranges that the three
+Each block's shortest block bench, and the boundary bench of the edge path (the sign-off bench of E0's boundary row, whose limit holds at the crossings too), run once at the crossings of the specification's ranges that the three
 sign-off corners leave out: slow transistors hot at low supply, fast transistors hot at low supply, fast
 transistors cold at high supply, and the poly resistors and capacitors against the transistors (slow and
 cold with low resistance, fast and hot with high resistance). `make crossings` runs them, holds each to its
@@ -22,7 +22,7 @@ Every block still meets its limits over that span.
 
 ## The run
 
-Made by `make crossings` on commit f0b2e96; each run is `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER --samples 0 --out OUT`. Figures are as the benches print them.
+Made by `make crossings` on commit 99aab95; each run is `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER --samples 0 --out OUT`. Figures are as the benches print them.
 
 | corner | process | supply (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -102,6 +102,14 @@ Made by `make crossings` on commit f0b2e96; each run is `signoff sim benches/blo
 | preamp_offset_mv | -0 | -0 | -0 | -0 | -0 |
 | strongarm_share_mv | -0.00030517 | 0.00030517 | 0.00030517 | -0.00030517 | -0.00030517 |
 
+## boundary (edge path)
+
+| figure | ss_hot_1v62 | ff_hot_1v62 | ff_cold_1v98 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| offset_ps | -12.5 | 7.5 | 17.5 | 12.5 | 12.5 |
+| window_ps | 0 | 0 | 0 | 0 | 0 |
+| seen_settle_ps | 1838.9 | 1167.6 | 749.36 | 3965.8 | 793.89 |
+
 ## Limits
 
 | bench | figure | least | most |
@@ -114,5 +122,6 @@ Made by `make crossings` on commit f0b2e96; each run is `signoff sim benches/blo
 | ramp_reset | ron_kohm | None | 2.0 |
 | ramp_reset | reset_cycles | None | 64.0 |
 | latch_offset | ends_right | 2.0 | None |
+| boundary | offset_ps | -30.0 | 30.0 |
 
 Every limit is met at every crossing corner.
