@@ -27,7 +27,12 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-.tran 50p {tstop} 0 50p
+* tstop: the seventh DONE rises at 349.1 periods at tt and ff_hot (code 48), 348.2 at ss_cold (47)
+* Steps of 200 ps at most, under the logic's 250 ps d_cosim delay (cells/dart_top.spice): a quarter to a
+* third less time than 50 ps steps. Against 50 ps steps and the 100 ps delay the codes were the same at tt
+* and ff_hot; at ss_cold the second conversion, on a code boundary, gave 21 for 22, as it does with 45 ps
+* steps.
+.tran 50p {tstop} 0 200p
 
 * Run into waves.raw and load it back
 * ngspice writes a raw file point by point while it runs, so meas.progress can show the simulated time

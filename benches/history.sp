@@ -24,7 +24,14 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-.tran 50p {tstop} 0 50p
+* tstop: the fifth DONE rises at 310.1 periods at tt, the latest corner
+* Steps of 200 ps at most, under the logic's 250 ps d_cosim delay (cells/dart_top.spice): a quarter to a
+* third less time than 50 ps steps. Against 50 ps steps and the 100 ps delay the worst shift moved by 4.6 ps
+* at most (tt); 50, 45 and 40 ps steps alone move it by 2.1 ps, and 100 ps steps as much as 200 ps
+* steps. With reltol=1e-4 it is 6.2 ps at tt with 50 ps steps and 6.3 ps with 200 ps steps.
+* At the simulator's default tolerances a crossing moves by some 60 ps rms between runs that differ only
+* in their step ceiling (50, 45 or 40 ps), and a shift is two crossings' difference over 32.
+.tran 50p {tstop} 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,10 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-.tran 50p {tstop} 0 50p
+* Steps of 200 ps at most, under the logic's 250 ps d_cosim delay (cells/dart_top.spice): a quarter to a
+* third less time than 50 ps steps. Against 50 ps steps and the 100 ps delay the flag and the idle cycles
+* were the same at the three corners.
+.tran 50p {tstop} 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,11 @@ VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd}
 + {reset_at-50p} {vdd} {reset_at+50p} 0 {reset_at+period-50p} 0 {reset_at+period+50p} {vdd})
 RRSTN rstn_src rst_n 50
 
-.tran 50p {tstop} 0 50p
+* tstop: the third DONE rises at 177.1 periods at tt and ff_hot
+* Steps of 200 ps at most, under the logic's 250 ps d_cosim delay (cells/dart_top.spice): a quarter to a
+* third less time than 50 ps steps. Against 50 ps steps and the 100 ps delay the idle cycles were the same
+* at the three corners and the recovery error moved by 0.031 LSB at most, 45 ps steps by 0.012 LSB.
+.tran 50p {tstop} 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

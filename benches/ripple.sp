@@ -36,7 +36,14 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-.tran 50p {tstop} 0 50p
+* tstop: the eighth DONE rises at 357.2 periods at ss_cold, the latest corner
+* Steps of 200 ps at most, under the logic's 250 ps d_cosim delay (cells/dart_top.spice): a quarter to a
+* third less time than 50 ps steps. Against 50 ps steps and the 100 ps delay the worst shift went from
+* 8.7, 9.5 and 6.4 ps to 8.1, 13.8 and 7.3 ps at tt, ss_cold and ff_hot; 50, 45 and 40 ps steps alone give
+* 5.6 to 8.7, 9.5 to 12.1 and 6.4 to 13.6 ps.
+* At the simulator's default tolerances a crossing moves by some 60 ps rms between runs that differ only
+* in their step ceiling (50, 45 or 40 ps), and a shift is two crossings' difference over 32.
+.tran 50p {tstop} 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

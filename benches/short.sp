@@ -22,7 +22,8 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-.tran 50p {tstop} 0 50p
+* 200 ps steps at most, as in the other whole-circuit benches, below the logic's 250 ps delay
+.tran 50p {tstop} 0 200p
 
 .control
 set wr_singlescale

@@ -9,7 +9,7 @@ XANALOG VDD VSS IREF CLK CAPTURE RST_N accept hold chg clk_logic capture_rx rst_
 
 * Control logic
 * Thresholds at vdd/2 and 10 ps delays: default bridges pass each edge through UNKNOWN and count it twice.
-* The logic's 100 ps delay is longer than the 50 ps longest step of the benches, so d_cosim never has to
+* The logic's 250 ps delay is longer than the 200 ps longest step of the benches, so d_cosim never has to
 * cut back a step that Icarus has already run past (ngspice reports a time reversal then).
 * No bridge output drives a switch: the logic's outputs only open the latch's set gate, hold the reset
 * switch open and start the recharge. The operating point is taken before the logic's first event, with
@@ -19,7 +19,7 @@ XANALOG VDD VSS IREF CLK CAPTURE RST_N accept hold chg clk_logic capture_rx rst_
 * accept_held arrives inside the edge pulse; the logic drops such a capture.
 .model dart_receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model dart_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-.model dart_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dart_ctrl.vvp"] delay=100p
+.model dart_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dart_ctrl.vvp"] delay=250p
 ARECEIVE [clk_logic capture_rx rst_n_rx cmp gate accept_held seen]
 + [clk_d capture_d rst_n_d cmp_d gate_d accept_held_d seen_d] dart_receiver
 ALOGIC [clk_d capture_d rst_n_d cmp_d gate_d accept_held_d seen_d]

@@ -30,6 +30,10 @@ HISTOGRAM_INTERVALS = 2000
 RAMP_CONVERSIONS = {"a": (40, 1.0), "b": (84, 1.4), "c": (140, 1.0)}   # E0 in periods, interval in periods
 SWING = 0.6                 # the lines are fitted from VSTART down by this much, at most to 0.35 V
 LOWEST = 0.35
+# The whole circuit's run (benches/stretch.sp) takes steps of up to 200 ps where RAMP stands still, so a
+# 0.8 ns window may hold only 4 of its points: the switch delays read RAMP on an even 10 ps grid, linear
+# between the simulator's points
+GRID = 10e-12
 PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 CONVERSION = re.compile(r"^conversion interval_ns=(\S+) code=(\d+) ovf=([01]) unf=([01]) miss=([01]) "
                         r"e0_ns=(\S+) crossing_ns=(\S+)$", re.M)
@@ -120,6 +124,12 @@ def level_between(time, value, start, end):
     return float(np.mean(window(time, value, start, end)[1]))
 
 
+def even_grid(time, value, step=GRID):
+    """A waveform on an even time grid, linear between the simulator's points."""
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, value)
+
+
 def meets(line, level):
     slope, intercept = line
     if slope == 0:
@@ -131,7 +141,7 @@ def switch_delays(waves, one):
     """Start and stop of the discharge and start of the recharge, where the fitted lines of RAMP meet its
     idle level and its level between the two phases: the discharge from its capture edge and E0, the
     recharge from the falling edge after E0."""
-    time, ramp = waves["time"], waves["ramp"]
+    time, ramp = even_grid(waves["time"], waves["ramp"])
     idle = level_between(time, ramp, one.capture - 1.0e-9, one.capture)
     bottom = level_between(time, ramp, one.e0 + 2.2e-9, one.e0 + PERIOD / 2 - 0.1e-9)
     discharge = fitted_line(time, ramp, one.e0 - 0.1e-9 - PERIOD, one.e0 - 0.1e-9)

@@ -31,13 +31,15 @@ The pins are those of the top level, cells/dart_top.spice. Every digital pin swi
 | temperature | -40 to 85 C |
 | reference current into IREF | 10 uA |
 | clock | 160 MHz (T = 6.25 ns), 50% duty cycle |
-| interval from CAPTURE to E0 | 0.5 T + d to 1.5 T + d, set by the circuit itself (d is given below) |
+| interval from CAPTURE to E0 | 0.5 T + b to 1.5 T + b, set by the circuit itself (the boundary's offset b is given below) |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow transistors with high resistance and capacitance) and ff_hot (1.98 V, 85 C, fast transistors with low resistance and capacitance). The benches feed VDD through 1 ohm and IREF from a source with 10 MOhm and 0.2 pF beside it on VDD.
 
 The falling clock edge sets both the boundary between one E0 and the next and the start of the recharge, so a duty cycle other than 50% moves the code range and its offset.
 
-The boundary does not lie exactly at the falling edge at the pins. The logic's clock passes a copy of the gate latch's set path, which puts the boundary within 15 ps of the falling edge at the logic's clock pin in the transistor runs. Inside the routed logic, the clock tree delays the clock of the flop that samples the gate latch, so a capture that comes up to |d| after a falling edge is still taken at it. The flow bench gives d = -0.58 ns at the slow corner (ss, 1.60 V, -40 C) and -0.18 ns at the fast one (ff, 1.95 V, 100 C), which puts the codes between about 13 and 45 at the slow corner and between 15 and 47 at the fast one. The time that you rebuild from STOP and CODE does not depend on d. The longest interval, 1.5 T + d, is shorter than the code bench's longest, and the shortest, 0.5 T + d at the slow corner, converts with no flag at every corner (shortest_interval row below). Its bench keeps the clock high 0.64 ns longer, because the logic runs with no delay in the transistor runs and takes a capture at a falling edge only if it came before that edge.
+The boundary between one E0 and the next lies within a few tens of picoseconds of the falling edge at the CLK pin, and nothing outside the analog macro moves it. SEEN, a kit flop beside the gate latch in the edge path, samples the latch at the falling edge of a replica of the latch's set path, and the latch's clear at E0 follows SEEN. A capture that comes up to b after a falling edge is still taken at it (b negative: one that comes up to |b| before it is not). The boundary bench, which sweeps a capture across a falling edge in 5 ps steps, gives b = BOUNDARY_TT at tt, BOUNDARY_SS at ss_cold and BOUNDARY_FF at ff_hot (boundary row below), and -12.5 to +17.5 ps at the five crossing corners (the crossing report). The time that you rebuild from STOP and CODE does not depend on b. Captures 20 ps before and 20 ps after a falling edge convert as 0.5 T + 20 ps and 1.5 T - 20 ps with no flag at every corner (boundary_sides row below).
+
+A capture within a few picoseconds of the boundary leaves SEEN near its balance point, and it settles late: up to 3.0 ns after the falling edge at ss_cold in the boundary bench (1.4 to 1.6 ns otherwise), against about 3 ns before the latch's clear enable is held for E0. Such a capture may start a conversion whose discharge ends a period late, with no flag. How often this happens was not estimated; the review status lists it as an open finding.
 
 ## Conversion
 
@@ -53,12 +55,12 @@ In idle the reset switch holds the ramp at VSTART and DONE is high. The edges be
 | stopping edge | the edge after the first one that finds the ramp above VSTART, or E57 | CODE, OVF and UNF are updated and held, and the reset switch closes |
 | DONE | 4 rising edges after the stopping edge | DONE rises and a new capture can be taken |
 
-The interval dt lies between 0.5 T + d and 1.5 T + d, and the code is round(32 dt / T) before calibration, 16 at 0.5 T and 48 at 1.5 T. DONE rises at the edge E(CODE + 6), plus the output's delay (about 0.65 ns in the code bench's run at tt on commit 2b2d4b0), so it comes dt + (CODE + 6) T after the capture. With OVF the conversion stops at E57 with CODE 56, and DONE comes dt + 61 T after the capture, at most 62.5 periods. UNF is raised when the comparator flips at E7 or earlier (CODE 6 or less). No interval in the range gives such a code: the lowest, at 0.5 T + d, is 13 or 14 in the shortest_interval row, and that row and the convert row fail on any flag. UNF therefore means that the reference is missing or the comparator is stuck.
+The interval dt lies between 0.5 T + b and 1.5 T + b, and the code is round(32 dt / T) before calibration, 16 at 0.5 T and 48 at 1.5 T. DONE rises at the edge E(CODE + 6), plus the output's delay (about 0.65 ns in the code bench's run at tt on commit 2b2d4b0), so it comes dt + (CODE + 6) T after the capture. With OVF the conversion stops at E57 with CODE 56, and DONE comes dt + 61 T after the capture, at most 62.5 periods. UNF is raised when the comparator flips at E7 or earlier (CODE 6 or less). No interval in the range gives such a code: the lowest, at 0.5 T + 20 ps, is SHORT_LOW in the boundary_sides row, and that row and the convert row fail on any flag. UNF therefore means that the reference is missing or the comparator is stuck.
 
 ### Timing that you must meet
 
 - **CAPTURE** is taken only while DONE is high. A capture while DONE is low is not converted and raises MISS, and the conversion in progress goes on. A capture within a few hundred picoseconds of DONE's rise is either converted or dropped with MISS raised, never converted wrongly (the logic's testbench sweeps such captures, no transistor run does). The benches hold CAPTURE high for two clock periods.
-- **STOP** is registered at E0 and falls at E1. Sample it on the rising clock edge: the first edge that sees it high is E1, and the conversion belongs to the edge before it. A capture within a few picoseconds of the boundary, |d| after a falling clock edge, may be taken on either side of it, and STOP tells you which edge was E0.
+- **STOP** is registered at E0 and falls at E1. Sample it on the rising clock edge: the first edge that sees it high is E1, and the conversion belongs to the edge before it. A capture within a few picoseconds of the boundary, b after a falling clock edge, may be taken on either side of it, and STOP tells you which edge was E0.
 - **CODE, OVF and UNF** are held from the stopping edge, and valid while DONE is high. They change at the stopping edge of the next conversion, so read them when DONE rises.
 - **MISS** is set or cleared two to three clock periods after each capture. Discard the time of a capture that raised MISS, because it has no code of its own.
 - **RST_N** low puts the switches in their idle state at once and blocks new captures. Its release is synchronised to CLK by two flops, and DONE stays low for 24 rising clock edges after it while VSTART recovers. The reset bench pulses RST_N low for one clock period.
@@ -169,7 +171,7 @@ These parts and cases were not simulated, or not in the form that the figures ab
 - Power-up. Every bench starts from the operating point, so the settling of the bias filters after the supply and the reference come up is not simulated.
 - Noise in transient, and the StrongARM's sampled noise (see Noise).
 - Resistance of the drawn blocks' wiring. Their extraction is capacitance only, and the bias, the kit's cells and the top level's wiring are simulated from their schematics with estimated wire loads.
-- The routed logic's netlist with its delays. Every transistor run takes the logic from its RTL through d_cosim with no delay, and the flow bench times the routed logic at the flow's own Liberty corners only.
+- The routed logic's netlist with its delays. Every transistor run takes the logic from its RTL through d_cosim with a fixed 250 ps delay, and the flow bench times the routed logic at the flow's own Liberty corners only.
 - Supply current at ss_cold and ff_hot, and mismatch of any figure but the stretch factor.
 - Clock jitter, clock duty cycles other than 50%, and CAPTURE pulses shorter than two clock periods.
 - The extracted layouts at the crossings of the operating ranges (slow and fast transistors at the other temperature and supply, passives against transistors). Only each block's shortest bench ran there, on its schematic and outside CI (docs/crossings.md).

@@ -36,7 +36,7 @@ Each failure met while designing Dart-Stretch, with its cause and the fix that s
 4. **RST_N low from time 0 gives no edge.** Fix: the clocked flops reset on the first clock edge while RST_N is low, and DIS, CHG, RST and DONE are gated by RST_N directly.
 5. **VSTART ran 150 mV up over the first microsecond, and the first capture read code 29 at 0.6 T.** d_cosim starts every output low and reports only changes, so at the operating point both steering switches of the sink were open and its mirror drain sat at 0 V; when DISB closed, the drain's step kicked NB through the mirror's gate-drain capacitance, and NB's 1.9 us filter carried the error into every bias current. Fix: the logic gives one signal a switch and inverting bridges make the complements, and the reset switch is driven by its off state, so the operating point is the idle state. The inverting bridges have since gone: every complement now comes from a kit cell, and the operating point is still the idle state (item 11).
 6. **The last interval of the code bench read code 16 at ss_cold.** The capture 60 ps after a falling clock edge came before it at the logic: the buf_2 receivers' fall delay exceeded their rise delay by 62 ps at ss_cold. Fix: clock buffers as receivers, within 21 ps; the post scripts now also fail a conversion whose STOP does not follow the bench's own E0.
-7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is longer than the benches' longest step (now 100 ps against 50 ps).
+7. **Time reversal in the Icarus shim at ss_cold.** When Icarus produced an output more than d_cosim's delay (then 10 ps) before the end of an analog step, d_cosim cut the step back past a time Icarus had already run to. Fix: the logic's delay is longer than the benches' longest step (now 250 ps against 200 ps).
 8. **A bench ran ten times slower than it should.** The picosecond breakpoint comb was written with an extra argument, which ngspice read as an unlimited number of pulses, so the comb never ended. Fix: the comb's pulse source takes the number of pulses as its eighth argument.
 9. **A capture converted while DONE was low.** accept rose at the end of the reset cycles even while a capture from the last cycle before it waited for its classification, so a capture just after was converted with DONE low. The waiting capture then took the converted one's classification (MISS low) and the converted one was flagged. Fix: accept also stays low until every capture that the clock domain has counted is classified. It compares the sampled count, so it never moves at a capture edge, where the gate latch's enable must hold.
 10. **Four capture edges in one clock period read as none.** The capture count is a 2-bit Gray code, so four edges between two rising clock edges leave the count where it was: DONE rises during the conversion that the first edge started, and MISS is not raised (five edges read as one). Fix: the count stops three ahead of the classified ones, so a burst never wraps it; every capture past the first of a burst is a miss anyway (burst case of the testbench).
