@@ -2,14 +2,14 @@ Dart-Stretch boundary bench
 * E0's boundary: how far from a falling clock edge a capture is still taken at that edge.
 * The analog macro with no control logic: the logic's outputs are bench sources, ACCEPT high throughout,
 * HOLD and CHG low, so the gate latch takes every capture, SEEN samples it at the next falling edge and
-* the rising edge after that, E0, clears it. 31 captures, each one period long and three periods and
+* the rising edge after that, E0, clears it. 17 captures, each one period long and three periods and
 * 5 ps after the one before, so that capture k comes early + k step from the falling edge at
-* (first + 3k + 1/2) T: from 75 ps before the edge to 75 ps after it. One that SEEN takes at that edge is
+* (first + 3k + 1/2) T: from 40 ps before the edge to 40 ps after it, past the row's 30 ps either way. One that SEEN takes at that edge is
 * cleared at the rising edge half a period later, one that it misses a period after that. The macro's
 * outputs to the logic each drive one hd input, as the logic's input buffers do.
 .include ../cells/dart_analog.spice
 .param period=6.25n
-.param first=4 steps=31 step=5p early=-75p
+.param first=4 steps=17 step=5p early=-40p
 .param tc0={(first+0.5)*period+early} tstop={(first+3*steps-0.5)*period}
 
 * Supply through 1 ohm; the reference as in the other benches, a mirror output beside the source
@@ -50,6 +50,8 @@ XLCMP cmp 0 0 vdd vdd load_cmp sky130_fd_sc_hd__inv_1
 * defaults (trtol=7, reltol=1e-3) the boundary came out 10 ps early at tt, against 37.5 ps with these or
 * with 20 ps steps (D straight from the latch); they double the run's time.
 .options trtol=1 reltol=1e-4
+* KLU, ngspice's other matrix solver: a sixth less time than its default, with the same figures
+.options klu
 .tran 50p {tstop} 0 50p
 .control
 set wr_singlescale

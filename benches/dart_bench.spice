@@ -5,6 +5,10 @@
 .include ../cells/dart_edge.spice
 .param period=6.25n
 
+* KLU, ngspice's other matrix solver: the stretch bench at tt ran in a sixth less time with it, and gave a
+* factor 0.016% off the default solver's (a run's numerical scatter)
+.options klu
+
 * Supply through 1 ohm
 * each deck feeds vdd_src
 RVDD vdd_src vdd 1

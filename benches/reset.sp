@@ -9,7 +9,7 @@ VVDD vdd_src 0 {vdd}
 .param k1=32 k2=96 k3=123
 .param tc1={k1*period-dt} tc2={k2*period-dt} tc3={k3*period-dt}
 .param reset_at={k2*period-200p}
-.param width={2*period} tstop={200*period}
+.param width={2*period} tstop={180*period}
 
 * Capture through 50 ohm
 VCAP cap_src 0 pwl(0 0
@@ -23,7 +23,7 @@ VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd}
 + {reset_at-50p} {vdd} {reset_at+50p} 0 {reset_at+period-50p} 0 {reset_at+period+50p} {vdd})
 RRSTN rstn_src rst_n 50
 
-* tstop: the third DONE rises at 177.1 periods at tt and ff_hot
+* tstop: the third DONE rises at 177.1 periods at tt and ff_hot, the latest corners
 * Steps of 200 ps at most, under the logic's 250 ps d_cosim delay (cells/dart_top.spice): a quarter to a
 * third less time than 50 ps steps. Against 50 ps steps and the 100 ps delay the idle cycles were the same
 * at the three corners and the recovery error moved by 0.031 LSB at most, 45 ps steps by 0.012 LSB.

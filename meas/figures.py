@@ -286,14 +286,19 @@ def boundary_window(captures):
     them."""
     taken = sorted(offset for offset, was in captures if was)
     missed = sorted(offset for offset, was in captures if not was)
-    if not taken or not missed:
-        raise MeasureError(f"the boundary lies outside the sweep: {len(taken)} captures taken at their falling edge, "
-                           f"{len(missed)} missed")
     offsets = np.sort([offset for offset, _ in captures])
+    if len(offsets) < 2:
+        raise MeasureError(f"the sweep has {len(offsets)} captures, too few for a boundary")
     steps = np.diff(offsets)
     if np.any(steps <= 0):
         raise MeasureError("two captures of the sweep lie at the same offset from their edge")
     step = float(np.median(steps))
+    # Beyond the sweep: the boundary lies before its first capture or after its last, and half a step past
+    # that end stands in for it, a bound that the row fails as long as the sweep spans the row's limits
+    if not taken:
+        return float(offsets[0]) - step / 2, float(offsets[0]) - step / 2
+    if not missed:
+        return float(offsets[-1]) + step / 2, float(offsets[-1]) + step / 2
     if np.mean(taken) >= np.mean(missed):
         raise MeasureError("captures after the edge were taken there and captures before it missed: the sweep's sense is reversed")
     if taken[-1] < missed[0]:

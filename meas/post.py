@@ -92,7 +92,10 @@ def boundary(waves, vdd):
         print(f"capture {number}: {offset * 1e12:+.1f} ps from the falling edge, "
               f"{'taken there' if taken else 'taken at the next one'}")
     early, late = figures.boundary_window(captures)
-    if early == late:
+    if all(taken for _, taken in captures) or not any(taken for _, taken in captures):
+        print(f"every capture of the sweep was {'taken at' if captures[0][1] else 'missed by'} its falling edge: "
+              f"the boundary lies beyond the sweep, and {late * 1e12:+.1f} ps is a bound")
+    elif early == late:
         print(f"boundary {late * 1e12:+.1f} ps from the falling edge at CLK")
     else:
         print(f"captures from {early * 1e12:+.1f} to {late * 1e12:+.1f} ps from the falling edge at CLK went either way")

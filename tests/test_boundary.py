@@ -50,9 +50,16 @@ def test_offsets_measured_from_the_falling_edge():
     assert [taken for _, taken in captures] == [offset < 0 for offset in SWEEP]
 
 
-def test_boundary_outside_the_sweep_fails(tmp_path):
-    with pytest.raises(MeasureError, match="outside the sweep"):
-        measured(boundary_waves(SWEEP, taken_before=0.2e-9), tmp_path)
+def test_boundary_beyond_the_sweep_gives_a_bound_past_its_end(tmp_path):
+    # Every capture taken: the boundary lies after the last, at +75 ps, so +77.5 ps stands in for it
+    assert measured(boundary_waves(SWEEP, taken_before=0.2e-9), tmp_path)["offset_ps"] == pytest.approx(77.5, abs=0.01)
+    # Every capture missed: before the first, at -75 ps
+    assert measured(boundary_waves(SWEEP, taken_before=-0.2e-9), tmp_path)["offset_ps"] == pytest.approx(-77.5, abs=0.01)
+
+
+def test_sweep_of_one_capture_fails():
+    with pytest.raises(MeasureError, match="too few"):
+        figures.boundary_window([(0.0, True)])
 
 
 def test_reversed_sense_fails(tmp_path):
