@@ -34,28 +34,31 @@ Each figure below comes from the CI run named under the table, at each corner of
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | convert_typical, convert: raw code error | at most 3 LSB (tt), 7 LSB | 0.69 LSB | 0.69 LSB | 0.77 LSB | met |
-| code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.84 LSB | 0.51 LSB | met |
-| stretch: stretch factor | 30.4 to 33.6 | 31.68 | 31.74 | 31.54 | met |
-| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.39 to 32.28 | | | met |
-| ripple_shift: worst of eight ripple phases, against a ripple-free run | at most 98 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
-| ripple_shift_goal (stretch row) | at most 49 ps | 5.3 ps | 12.3 ps | 7.0 ps | met |
+| code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.67 LSB | 0.51 LSB | met |
+| stretch: stretch factor | 30.4 to 33.6 | 31.68 | 31.74 | 31.55 | met |
+| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.36 to 32.38 | | | met |
+| ripple_shift: worst of eight ripple phases, against a ripple-free run | at most 98 ps | 3.7 ps | 13.1 ps | 10.1 ps | met |
+| ripple_shift_goal (stretch row) | at most 49 ps | 3.7 ps | 13.1 ps | 10.1 ps | met |
 | reset_idle: capture to idle, longest case | at most 64 cycles | 56.2 | 55.2 | 56.2 | met |
-| supply_current | at most 200 uA | 178.8 uA | | | met |
-| model_agreement: the model's stretch factor against the transistors' | at most 1% | 0.47% | 0.26% | 0.59% | met |
-| dnl (stretch row): 2000 intervals on the model | at most 0.3 LSB | 0.046 LSB | 0.045 LSB | 0.016 LSB | met |
-| reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.05 LSB | 0.01 LSB | 0.02 LSB | met |
-| history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 4.6 ps | 6.5 ps | 11.9 ps | met |
-| shortest_interval (project row): one conversion at 0.5 T + d, d = -0.58 ns | at most 7 LSB, no flag | 0.97 LSB | 0.03 LSB | 0.97 LSB | met |
+| supply_current | at most 200 uA | 182.7 uA | | | met |
+| model_agreement: the model's stretch factor against the transistors' | at most 1% | 0.48% | 0.25% | 0.55% | met |
+| dnl (stretch row): 2000 intervals on the model | at most 0.3 LSB | 0.060 LSB | 0.061 LSB | 0.064 LSB | met |
+| reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.03 LSB | 0.03 LSB | 0.04 LSB | met |
+| history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 9.4 ps | 4.4 ps | 9.1 ps | met |
+| boundary (project row): E0's boundary from the falling edge at CLK, captures swept in 5 ps steps | -30 to +30 ps | +7.5 ps | +12.5 ps | +7.5 ps | met |
+| boundary_sides (project row): captures 20 ps before and after a falling edge, raw code error, no flag | at most 7 LSB | 0.10 LSB (codes 16, 48) | 0.10 LSB (16, 48) | 0.90 LSB (17, 48) | met |
 | iref_open_flagged, iref_open_idle (project rows): a conversion with IREF open | flagged, idle within 64 cycles | OVF, 62.75 | OVF, 62.75 | OVF, 62.75 | met |
 | logic_bench, logic_reset: failures and unknown outputs of the logic bench around the model (Icarus) | 0 | 0, 0 | | | met |
-| flow_routed, flow_setup, flow_hold: the logic through the stock OpenROAD flow | 0 violations, slack of at least 0 | 0, +0.12 ns, +0.15 ns | | | met, worst of the flow's slow and fast corners with a 5% derate |
-| core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.56 | met; DRC clean and LVS matched for all five blocks |
+| flow_routed, flow_setup, flow_hold: the logic through the stock OpenROAD flow | 0 violations, slack of at least 0 | 0, +0.15 ns, +0.16 ns | | | met, worst of the flow's slow and fast corners with a 5% derate |
+| core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.69 | 31.68 | 31.54 | met; DRC clean and LVS matched for all five blocks; core_stretch_bias and core_stretch_edge pending until those blocks are drawn |
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit dce17a1, 27 minutes on 8 cores. It ended SIGNOFF PASS for signoff/dart.toml and for signoff/dart_core.toml, and the four planted faults were caught: the OVF driver copied from the UNF line, a sink unit left as a dummy in the layout script, the sink's output drains wired to the diode row (LVS), and the overflow stopping one edge late in the logic. The crossing runs are outside CI, and [the crossing report](docs/crossings.md) gives them.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit 9598eee, 22 minutes on 8 cores and 155.8 CPU-minutes (user + sys, as .ci/run prints it). It ended SIGNOFF PASS for signoff/dart.toml and SIGNOFF OPEN for signoff/dart_core.toml, whose two open rows are those of the blocks not drawn yet (dart_bias and dart_edge, listed in signoff/pending with signoff/dart_analog.toml, which the next part writes). The five planted faults were caught: the OVF driver copied from the UNF line, a sink unit left as a dummy in the layout script, the sink's output drains wired to the diode row (LVS), the overflow stopping one edge late in the logic, and SEEN wired to the buffered GATE (boundary beyond -40 ps at every corner, a bound of -42.5 ps). The crossing runs are outside CI, and [the crossing report](docs/crossings.md) gives them (E0's boundary -12.5 to +17.5 ps at the five crossing corners, `make crossings` on commit 99aab95).
+
+CPU time by bench in that run (each ngspice run on one thread, eight at a time; the minutes are each run's wall time, summed, so they carry the contention of eight runs on eight cores and add up to more than the CPU time): stretch 57.9 (33 runs: three corners and 30 mismatch samples), ripple 45.6 (6), model 16.6 (18), code 16.2 (3), history 11.7 (3), reset 11.2 (3), the drawn core's stretch 8.5 (3), the SEEN fault's boundary runs 4.2 (3), boundary 4.1 (3), the sink-dummy fault's stretch 3.8 (3), short 3.4 (3), supply 3.3 (1), the OVF fault's iref_open 3.1 (3), iref_open 3.0 (3); the rest is the tests, the layout, the logic bench and the flow.
 
 ![Codes of seven intervals at the three corners](docs/plots/transfer.png)
 
-The plot (docs/plots/transfer.png, written by `make datasheet` from that run) shows the codes against round(32 dt/T). The codes' offset, the mean of code less 32 dt/T over the seven intervals, is +0.29 LSB at tt (-0.14 at ss_cold, +0.43 at ff_hot), and the stretch factor is 1% under 32. A two-point fit removes both.
+The plot (docs/plots/transfer.png, written by `make datasheet` from that run) shows the codes against round(32 dt/T). The codes' offset, the mean of code less 32 dt/T over the seven intervals, is +0.29 LSB at tt (-0.29 at ss_cold, +0.43 at ff_hot), and the stretch factor is 1% under 32. A two-point fit removes both.
 
 ## Ports
 

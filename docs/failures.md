@@ -102,3 +102,7 @@ The falling-edge flop SEEN, which decides E0, moved out of the routed logic into
 7. **The bench and the whole circuit disagreed: the logic's inputs loaded the set path.** dfbbn_1 spread half as far as dfrtn_1 (22.5 to 42.5 ps with D straight), and a 16 um poly resistor into its D put the bench's boundary within -12.5 to +17.5 ps at the eight corners. But the whole circuit's short bench took a capture 20 ps after the falling edge at that edge at ss_cold. The bench loads each output of the macro with one hd input, as the logic's input buffers would, while the whole circuit's bridges load nothing; CAPTURE_RX, GATE and CLK_LOGIC were the receiver's, the latch's and the replica's own nodes, so the logic's load moved the set path (the capture receiver by 31 ps at ss_cold) and the replica. Fix: the block drives CAPTURE_RX, RST_N_RX, GATE and CLK_LOGIC through buffers of its own, and the flop takes D straight from the latch node (the buffers' input loads took the place of the resistor's delay). The boundary lies at -12.5 to +17.5 ps over the eight corners (+7.5 at tt, +17.5 at ss_cold, +7.5 at ff_hot, -12.5 at ss 85 C), and the short bench's captures 20 ps either side of the edge convert as 0.5 T and 1.5 T at the three corners. The bench's captures, three periods apart, pull VDDT 45 mV further down than conversions do at ss_cold; with VDDT's resistor cut to a third the boundary moved 5 ps (ss_cold) and 0 ps (tt).
 
 8. **SEEN settles late near the boundary.** A capture within a few picoseconds of the boundary leaves the flop near its balance point, and it settles late: in the boundary bench SEEN rose up to 3.0 ns after the falling edge at ss_cold (1.4 to 1.6 ns otherwise, and up to 4.2 ns in runs of the variants above), against about 3.0 ns before the clear enable's hold latch closes at the next rising edge; dfrtn_1 did the same (2.9 ns). Not mended: a SEEN that settles after that latch has closed but before the logic samples it would start a conversion whose discharge ends a period late. The review status records it as an open finding.
+
+## CI's cost
+
+1. **The first CI run of the edge path took 210 CPU-minutes and failed.** On commit 87b40d3 a clean clone's `bash .ci/run` took 31.5 minutes on 8 cores and 210 CPU-minutes, over the limit of 180, and ended SIGNOFF FAIL: the planted fault that wires SEEN to the buffered GATE moved the boundary beyond the boundary bench's ±30 ps sweep at ss_cold, where the bench then had no boundary to print and its figure was missing. Fixes: a boundary beyond the sweep is printed as a failing bound 2.5 ps past its end (the sweep now spans ±40 ps, 17 captures); ngspice's KLU solver in the whole-circuit benches and the boundary bench (the history bench ran in 292 s against 384 s, with the same figures within a run's scatter); the reset bench ends at 180 periods. The next clean clone's run, on commit 9598eee, took 22 minutes and 155.8 CPU-minutes and passed.
