@@ -8,11 +8,11 @@
 
 * Quiet supply of the interval's edge path
 * The receivers, the gate latch, the logic clock's replica and the sink and reset drivers run from VDDT:
-* VDD through 2.4 kOhm (tt) into 50 pF (about 120 ns), so a 50 mV step of VDD inside an interval moves
-* VDDT by under 4 mV before E0. Run from VDD, these cells moved the edges of the interval by about 1 ps/mV
-* at ss_cold, 83 ps of ripple shift for a ripple edge in mid-interval. They draw about 15 uA, mostly at the
-* clock's edges, so VDDT sits about 35 mV under VDD at ss_cold.
-XRVDDT VDD vddt VSS sky130_fd_pr__res_high_po w=0.69 l=4
+* VDD through 810 Ohm (tt) into 50 pF (about 40 ns), so a 50 mV step of VDD inside an interval moves
+* VDDT by under 11 mV before E0. Run from VDD, these cells moved the edges of the interval by about 1 ps/mV
+* at ss_cold, 83 ps of ripple shift for a ripple edge in mid-interval. With their junctions and wiring
+* they draw about 70 uA, mostly at the clock's edges, so VDDT sits about 60 mV under VDD.
+XRVDDT VDD vddt VSS sky130_fd_pr__res_high_po w=2.85 l=6
 XCVDDT1 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCVDDT2 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCVDDT3 VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -46,22 +46,24 @@ XSRN OUTP CMP VSS VSS VDD VDD cmp_b sky130_fd_sc_hd__nand2_1
 * Gate latch
 * The two edges that bound the interval never pass through the logic. The capture receiver sets the latch
 * through a gate that the logic opens while it accepts a capture, and the clock receiver clears it through
-* a gate that SEEN opens at the falling edge before E0; the latch turns DIS on and RST off at the capture
+* a gate that seen_i opens at the falling edge before E0; the latch turns DIS on and RST off at the capture
 * and DIS off at E0. Both edges pass through equal receivers, holding latches, pulse gates and latch
 * halves.
 * Each gate's enable is held from the receiver's rising edge until its fall, so an enable that rises just
-* after a capture edge cannot take that capture late. The hold passes the enable 0.2 to 0.4 ns late, so
+* after a capture edge cannot take that capture late. The hold passes the enable 0.2 to 0.8 ns late, so
 * one that rose just before the edge can still set the latch late: the logic reads ACCEPT_HELD at the
 * capture edge and drops such a conversion as a miss.
+* The clear's enable, held from the rising edge at clk_rx, is also the SEEN that the logic reads at E0,
+* so the latch's clear and the logic's start take one decision even when seen_i settles late.
 XHCAP ACCEPT capture_rx_i VSS VSS vddt vddt ACCEPT_HELD sky130_fd_sc_hd__dlxtn_1
-XHCLK SEEN clk_rx VSS VSS vddt vddt e0_enable_held sky130_fd_sc_hd__dlxtn_1
+XHCLK seen_i clk_rx VSS VSS vddt vddt e0_enable_held sky130_fd_sc_hd__dlxtn_1
 * Each receiver's edge passes its gate for a delay buffer's time only (0.5 to 1 ns), so a CAPTURE that
 * is already high when the logic starts to accept is not taken, and a clock edge clears the latch once.
 XCAPD1 capture_rx_i VSS VSS vddt vddt capture_late sky130_fd_sc_hd__clkdlybuf4s50_1
 XCAPD2 capture_late VSS VSS vddt vddt capture_late_b sky130_fd_sc_hd__clkinv_1
 XCLKD1 clk_rx VSS VSS vddt vddt clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
 XCLKD2 clk_late VSS VSS vddt vddt clk_late_b sky130_fd_sc_hd__clkinv_1
-XGSET capture_rx_i capture_late_b ACCEPT_HELD rst_n_rx_i VSS VSS vddt vddt set_b sky130_fd_sc_hd__nand4_1
+XGSET capture_rx_i capture_late_b ACCEPT_HELD set_allow VSS VSS vddt vddt set_b sky130_fd_sc_hd__nand4_1
 XGCLR clk_rx clk_late_b e0_enable_held vddt VSS VSS vddt vddt clear_b sky130_fd_sc_hd__nand4_1
 * RST_N clears the latch and blocks its set gate, so no capture sets it while RST_N is low; the other
 * half and the clear gate have VDDT in the same inputs for equal delays
@@ -80,24 +82,26 @@ XCLKR2 clk_replica_b vddt vddt VSS VSS vddt vddt clk_logic_i sky130_fd_sc_hd__na
 XCLKL0 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load0 sky130_fd_sc_hd__nand3_1
 XCLKL5 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load5 sky130_fd_sc_hd__nand3_1
 XCLKL1 clk_logic_i vddt vddt VSS VSS vddt vddt clk_load1 sky130_fd_sc_hd__nand3_2
-XCLKL2 clk_logic_i VSS VSS vddt vddt clk_load2 sky130_fd_sc_hd__clkinv_2
+XCLKL2 clk_logic_i VSS VSS vddt vddt clk_seen_b sky130_fd_sc_hd__clkinv_2
 XCLKL3 clk_logic_i VSS VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
 XCLKL4 clk_logic_i VSS VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
 * the capture receiver gets the replica's input load, so both receivers stay equal
 XCAPL capture_rx_i vddt vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand4_1
 
 * E0's sampling flop
-* SEEN samples the gate latch at the logic clock's falling edge, which the replica above times to the
-* latch's set by a capture at the falling edge at CLK. A flop still takes a D that rises a little after
-* its clock, since its master's pass gate closes two inverters after CLK_N falls; the latch node, which
-* rises through a PMOS where the replica's clock falls through three NMOS, comes about that much later,
-* so D is taken straight from the latch: the boundary lies 12 ps before to 18 ps after the falling edge
-* over the three corners and five crossing corners (boundary bench). dfbbn_1 rather than dfrtn_1, whose
-* window spread twice as far over the corners. Its set is tied off; RST_N clears it at once.
-XSEEN clk_logic_i gate_i rst_n_rx_i vddt VSS VSS vddt vddt SEEN seen_b sky130_fd_sc_hd__dfbbn_1
-* SEEN, or the logic's conversion in progress, holds the reset switch open from the falling edge before
+* seen_i samples the gate latch at the rising edge of clk_seen, the replica's falling edge through an
+* inverter and a buffer. They stand for the flop's setup time (80 ps at tt, 200 ps at ss_cold), so the
+* boundary stays within 30 ps after the falling edge at CLK. A positive-edge flop decides within 60 ps of
+* D's balance point and settles 0.8 ns after its clock at ss_cold, where a negative-edge kit flop slows
+* down over 300 ps of D's arrival. RST_N clears it.
+XSEEN clk_seen gate_i rst_n_rx_i VSS VSS vddt vddt seen_i sky130_fd_sc_hd__dfrtp_1
+XSEENCK clk_seen_b VSS VSS vddt vddt clk_seen sky130_fd_sc_hd__buf_1
+* seen_i blocks the set gate, so no later capture sets the latch again before E0 clears it
+XRSTI rst_n_rx_i VSS VSS vddt vddt rst_rx_b sky130_fd_sc_hd__inv_1
+XSETEN seen_i rst_rx_b VSS VSS vddt vddt set_allow sky130_fd_sc_hd__nor2_1
+* seen_i, or the logic's conversion in progress, holds the reset switch open from the falling edge before
 * E0 to the stopping edge
-XHOLD SEEN HOLD VSS VSS vddt vddt hold_any sky130_fd_sc_hd__or2_1
+XHOLD seen_i HOLD VSS VSS vddt vddt hold_any sky130_fd_sc_hd__or2_1
 
 * Switch drivers
 * At each change the latch output that moves first is the one that turns a sink cascode on, so the
@@ -122,6 +126,7 @@ XOCAP capture_rx_i VSS VSS vddt vddt CAPTURE_RX sky130_fd_sc_hd__buf_1
 XORST rst_n_rx_i VSS VSS vddt vddt RST_N_RX sky130_fd_sc_hd__buf_1
 XOGATE gate_i VSS VSS vddt vddt GATE sky130_fd_sc_hd__buf_1
 XOCLK clk_logic_i VSS VSS vddt vddt CLK_LOGIC sky130_fd_sc_hd__buf_2
+XOSEEN e0_enable_held VSS VSS vddt vddt SEEN sky130_fd_sc_hd__buf_1
 
 * Estimated wire loads inside the block
 * about 0.1 fF per um of route, until the block is drawn

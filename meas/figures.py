@@ -231,12 +231,13 @@ def vstart_before(waves, when):
     return window_mean(waves, "vstart", when - PERIOD, when)
 
 
-def boundary_captures(waves, vdd):
-    """Each capture of the boundary bench: its offset from the nearest falling clock edge, and whether the
-    gate latch was cleared half a period after that edge (taken there) or a period and a half after it.
+def boundary_decisions(waves, vdd):
+    """Each capture of the boundary bench: its offset from the nearest falling clock edge, whether the gate
+    latch was cleared half a period after that edge (taken there) or a period and a half after it, and
+    whether SEEN was high as the logic reads it after the rising edge half a period after the falling edge
+    (a quarter period later, while the clear's enable is held).
 
-    Offsets are positive for captures after the edge. SEEN, as the logic reads it at the rising edge half a
-    period after the falling edge, must agree with the latch."""
+    Offsets are positive for captures after the edge."""
     time, half = waves["time"], vdd / 2
     captures = crossings(time, waves["cap_src"], half, "rise")
     if not len(captures):
@@ -269,11 +270,19 @@ def boundary_captures(waves, vdd):
         else:
             raise MeasureError(f"capture {number}: the latch cleared at the rising edge {after:.2f} periods after the falling "
                                "edge, neither half a period nor a period and a half")
-        read_high = np.interp(fall + PERIOD / 2, time, waves["seen"]) > half
+        read_high = bool(np.interp(fall + 0.75 * PERIOD, time, waves["seen"]) > half)
+        found.append((float(capture - fall), taken, read_high))
+    return found
+
+
+def boundary_captures(waves, vdd):
+    """Each capture of the boundary bench as (offset, taken there); SEEN must agree with the latch."""
+    found = []
+    for number, (offset, taken, read_high) in enumerate(boundary_decisions(waves, vdd), 1):
         if read_high != taken:
-            raise MeasureError(f"capture {number}: SEEN is {'high' if read_high else 'low'} at the rising edge after the "
+            raise MeasureError(f"capture {number}: SEEN is {'high' if read_high else 'low'} after the rising edge after the "
                                f"falling edge, but the latch was cleared {'there' if taken else 'a period later'}")
-        found.append((float(capture - fall), taken))
+        found.append((offset, taken))
     return found
 
 
@@ -328,3 +337,43 @@ def seen_settling(waves, vdd):
     if not delays:
         raise MeasureError("SEEN never rose")
     return float(max(delays))
+
+
+def boundary_codes(decided):
+    """The worst raw code error against the edge that STOP names, over the sweep's unflagged conversions, and
+    the number of captures that raised a flag or started none. The sweep must hold captures taken at their
+    falling edge and captures taken a period later, or it did not cross the whole circuit's boundary."""
+    if len(decided) < 2:
+        raise MeasureError(f"the sweep has {len(decided)} captures, too few to cross the boundary")
+    clean = [one for one in decided if not one.flags()]
+    sides = {one.taken_there for one in decided if one.e0 is not None}
+    if sides != {True, False}:
+        side = "at its falling edge" if True in sides else "a period later" if sides else "at no edge"
+        raise MeasureError(f"every capture of the sweep that converted was taken {side}: the sweep does not "
+                           "cross the whole circuit's boundary")
+    there = [one.offset for one in decided if one.e0 is not None and one.taken_there]
+    later = [one.offset for one in decided if one.e0 is not None and not one.taken_there]
+    if np.mean(there) >= np.mean(later):
+        raise MeasureError("captures after the edge were taken there and captures before it a period later: the "
+                           "sweep's sense is reversed")
+    worst = max((one.error_lsb() for one in clean), default=None)
+    if worst is None:
+        raise MeasureError("every capture of the sweep raised a flag or started no conversion")
+    return {"error_lsb": worst, "flagged": len(decided) - len(clean), "captures": len(decided)}
+
+
+def sweep_span(decisions, step):
+    """Offsets of the first capture and the count of captures, step apart, that cover the span where the
+    boundary bench's decisions change, the latch's and SEEN's, and one step beyond it on each side."""
+    ends = []
+    for kind, column in (("latch's", 1), ("SEEN's", 2)):
+        yes = [item[0] for item in decisions if item[column]]
+        no = [item[0] for item in decisions if not item[column]]
+        if not yes or not no:
+            raise MeasureError(f"the {kind} decision does not change inside the boundary bench's sweep, so there is no "
+                               "span to convert")
+        ends += [max(yes), min(no)]
+    low, high = min(ends), max(ends)
+    first = low - step
+    count = int(np.floor((high + step - first) / step + 1e-6)) + 1
+    return first, count

@@ -163,12 +163,13 @@ def supply(waves, vdd):
 
 
 TIMED = ["ramp", "vstart"]
+BOUNDARY_NEEDED = ["cap_src", "clk_src", "gate", "seen"]
 RIPPLE_NEEDED = conversion.NEEDED + TIMED + ["vdd_src"]
 BENCHES = {
     "code": (code, conversion.NEEDED + TIMED),
     "stretch": (stretch, conversion.NEEDED + TIMED),
     "short": (short, conversion.NEEDED + TIMED),
-    "boundary": (boundary, ["cap_src", "clk_src", "gate", "seen"]),
+    "boundary": (boundary, BOUNDARY_NEEDED),
     "history": (history, conversion.NEEDED + TIMED),
     "iref_open": (iref_open, conversion.NEEDED + ["ramp", "vstart"]),
     "reset": (reset, conversion.NEEDED + ["ramp", "vstart", "rst", "rstn_src"]),

@@ -5,9 +5,10 @@
 // passes accept while CAPTURE is low and holds it while CAPTURE is high, HOLD_DELAY late at its output
 // accept_held. A capture edge opens the set gate for PULSE, or until CAPTURE falls, and the latch sets at
 // the first moment in that window at which accept_held is high: at the edge itself, or late if
-// accept_held rises inside the window, as the cells do. SEEN samples the latch at each falling clock
-// edge. A rising clock edge clears the latch when SEEN was high just before the edge, and RST_N low holds
-// the latch and SEEN clear. DIS is the latch; RST is on unless the latch, SEEN or hold is high.
+// accept_held rises inside the window, as the cells do. A flop samples the latch at each falling clock
+// edge and blocks the set gate while high. A rising clock edge clears the latch when the flop was high
+// just before the edge; SEEN is that clear enable, held from the rising edge. RST_N low holds the latch
+// and the flop clear. DIS is the latch; RST is on unless the latch, the flop or hold is high.
 module dart_gate #(
     parameter realtime HOLD_DELAY = 0.4,   // dlxtn D to Q at ss_cold
     parameter realtime PULSE = 0.6         // set gate's edge pulse
@@ -25,7 +26,7 @@ module dart_gate #(
 );
 
   logic held;                        // the hold latch's state, before its delay
-  logic seen_held;                   // SEEN through the clear gate's hold latch
+  logic sampled;                     // the flop that samples the latch
   realtime edge_at = -1.0e9;         // the last capture edge
 
   // Late sets, for the testbench
@@ -38,7 +39,7 @@ module dart_gate #(
     accept_held = 1'b0;
     gate = 1'b0;
     seen = 1'b0;
-    seen_held = 1'b0;
+    sampled = 1'b0;
   end
 
   // Hold latch
@@ -47,7 +48,7 @@ module dart_gate #(
 
   // Set gate
   task automatic try_set();
-    if (capture === 1'b1 && accept_held === 1'b1 && rst_n === 1'b1 && gate !== 1'b1
+    if (capture === 1'b1 && accept_held === 1'b1 && rst_n === 1'b1 && sampled !== 1'b1 && gate !== 1'b1
         && $realtime < edge_at + PULSE) begin
       gate <= 1'b1;
       if ($realtime > edge_at) begin
@@ -64,19 +65,19 @@ module dart_gate #(
   end
   always @(posedge accept_held) try_set();
 
-  // SEEN
+  // Sample
   // The kit flop samples the latch at each falling edge of the logic's clock; RST_N low holds it clear.
-  always @(negedge clk) if (rst_n === 1'b1) seen <= gate;
-  always @(rst_n) if (rst_n !== 1'b1) seen <= 1'b0;
+  always @(negedge clk) if (rst_n === 1'b1) sampled <= gate;
+  always @(rst_n) if (rst_n !== 1'b1) sampled <= 1'b0;
 
   // Clear and reset
-  // The clear gate's hold latch passes SEEN while CLK is low and holds it from the rising edge, so the
-  // edge after the falling edge that found the latch set, E0, clears it.
-  always @(clk, seen) if (clk !== 1'b1) seen_held = seen;
-  always @(posedge clk) if (seen_held === 1'b1) gate <= 1'b0;
+  // The clear gate's hold latch passes the sample while CLK is low and holds it from the rising edge, so
+  // the edge after the falling edge that found the latch set, E0, clears it. The logic reads it as SEEN.
+  always @(clk, sampled) if (clk !== 1'b1) seen = sampled;
+  always @(posedge clk) if (seen === 1'b1) gate <= 1'b0;
   always @(rst_n) if (rst_n !== 1'b1) gate <= 1'b0;
 
   assign dis = gate;
-  assign rst = ~(gate | seen | hold);
+  assign rst = ~(gate | sampled | hold);
 
 endmodule

@@ -34,9 +34,9 @@ module dart_ctrl (
   logic [1:0] arrivals;     // capture edges, taken or not, counted in Gray code
   logic accepted;           // the capture that found the gate latch clear found accept_held high
   // Falling clock domain
-  // seen, the gate latch sampled at the falling edge, comes from the kit flop beside the latch in the
-  // edge path (dart_edge), which also forms the latch's clear enable and the reset switch's hold from it;
-  // the rising-edge flops here take it half a period later.
+  // seen, the gate latch sampled at the falling edge, is the latch's clear enable in the edge path
+  // (dart_edge), held there from the rising edge on, so the rising-edge flops here take the decision
+  // that clears the latch at E0.
   logic charging;           // recharge enabled half a period after E0
   logic sample;             // the only flop that takes CMP
   // Rising clock domain

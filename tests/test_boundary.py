@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from meas import figures, post
+from meas import conversion, figures, post
 from meas.waves import MeasureError, read
-from synthetic import PERIOD, VDD, boundary_waves, write
+from synthetic import PERIOD, VDD, Bench, boundary_waves, write
 
 SWEEP = [(-75 + 5 * number) * 1e-12 for number in range(31)]
 
@@ -111,3 +111,97 @@ def test_seen_settling_takes_the_latest():
     waves["seen"] = np.zeros_like(time)
     with pytest.raises(MeasureError, match="never rose"):
         figures.seen_settling(waves, VDD)
+
+
+# The whole circuit's codes across the boundary
+def decided_waves(items, miss_at=None):
+    """Captures 'after' seconds after the falling edge before edge cycle, each with the edge E0 that STOP names
+    (taken there, or a period later) and its code."""
+    bench = Bench()
+    for cycle, after, there, code, ovf in items:
+        e0_cycle = cycle if there else cycle + 1
+        bench.add(e0_cycle, e0_cycle * PERIOD - ((cycle - 0.5) * PERIOD + after), code, ovf=ovf)
+    columns = bench.waves()
+    columns["miss"] = np.zeros_like(columns["time"])
+    if miss_at is not None:
+        columns["miss"] = np.where(columns["time"] > miss_at, VDD, 0.0)
+    return columns
+
+
+def codes(columns):
+    return figures.boundary_codes(conversion.find_decided(columns, VDD))
+
+
+SIDES = [(30, 4e-12, True, 16, 0), (90, 8e-12, True, 16, 0), (150, 12e-12, False, 48, 0), (210, 16e-12, False, 48, 0)]
+
+
+def test_codes_across_the_boundary_known_answer():
+    # 0.5 T - 8 ps is 15.959 LSB and 1.5 T - 16 ps 47.918 LSB: the worst is 0.082 LSB
+    found = codes(decided_waves(SIDES))
+    assert found["error_lsb"] == pytest.approx(32 * 16e-12 / PERIOD, abs=1e-3)
+    assert found["flagged"] == 0 and found["captures"] == 4
+
+
+def test_code_of_the_other_edge_is_a_period_off():
+    # STOP names the edge half a period after the falling edge, but the code is that of the edge after it
+    wrong = SIDES[:2] + [(150, 12e-12, True, 47, 0)] + SIDES[3:]
+    assert codes(decided_waves(wrong))["error_lsb"] == pytest.approx(47 - 32 * (PERIOD / 2 - 12e-12) / PERIOD, abs=1e-3)
+
+
+def test_codes_take_the_worst_in_either_order():
+    low = [(30, 4e-12, True, 17, 0), (90, 8e-12, True, 14, 0)] + SIDES[2:]
+    high = [(30, 4e-12, True, 14, 0), (90, 8e-12, True, 17, 0)] + SIDES[2:]
+    assert codes(decided_waves(low))["error_lsb"] == pytest.approx(16 - 32 * 8e-12 / PERIOD - 14, abs=1e-3)
+    assert codes(decided_waves(high))["error_lsb"] == pytest.approx(16 - 32 * 4e-12 / PERIOD - 14, abs=1e-3)
+
+
+def test_flagged_capture_is_counted_and_its_code_left_out():
+    flagged = SIDES[:3] + [(210, 16e-12, False, 20, 1)]
+    found = codes(decided_waves(flagged))
+    assert found["flagged"] == 1
+    assert found["error_lsb"] < 0.1
+
+
+def test_miss_counts_as_a_flag():
+    # MISS high from the last capture on
+    assert codes(decided_waves(SIDES, miss_at=209 * PERIOD))["flagged"] == 1
+
+
+def test_sweep_on_one_side_of_the_boundary_fails():
+    with pytest.raises(MeasureError, match="does not cross"):
+        codes(decided_waves([item[:2] + (True, 16, 0) for item in SIDES]))
+
+
+def test_codes_without_miss_fail(tmp_path):
+    columns = decided_waves(SIDES)
+    del columns["miss"]
+    path = tmp_path / "waves.txt"
+    write(columns, path)
+    with pytest.raises(MeasureError, match="no column miss"):
+        read(path, conversion.DECIDED_NEEDED)
+
+
+def test_span_covers_the_change_and_a_step_beyond():
+    step = 4e-12
+    agreed = [(offset, taken, taken) for offset, taken in
+              [(-5e-12, True), (0.0, True), (5e-12, True), (10e-12, True), (15e-12, False), (20e-12, False)]]
+    first, count = figures.sweep_span(agreed, step)
+    assert first == pytest.approx(6e-12) and count == 4
+    either = [(5e-12, True, True), (10e-12, True, True), (15e-12, False, False), (20e-12, True, True), (25e-12, False, False)]
+    first, count = figures.sweep_span(either, step)
+    assert first == pytest.approx(11e-12) and count == 4
+    with pytest.raises(MeasureError, match="does not change"):
+        figures.sweep_span([(0.0, True, True), (5e-12, True, True)], step)
+
+
+def test_span_reaches_where_seen_changes_in_either_order():
+    # The latch changes between 0 and 5 ps, SEEN between 15 and 20 ps: captures from -4 to +24 ps
+    step = 4e-12
+    offsets = [-5e-12, 0.0, 5e-12, 10e-12, 15e-12, 20e-12]
+    late_seen = [(o, o <= 0.0, o <= 15e-12) for o in offsets]
+    early_seen = [(o, o <= 15e-12, o <= 0.0) for o in offsets]
+    for decisions in (late_seen, early_seen):
+        first, count = figures.sweep_span(decisions, step)
+        assert first == pytest.approx(-4e-12) and count == 8
+    with pytest.raises(MeasureError, match="SEEN's decision does not change"):
+        figures.sweep_span([(o, o <= 0.0, True) for o in offsets], step)

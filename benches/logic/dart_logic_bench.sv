@@ -700,7 +700,15 @@ module dart_logic_bench;
     expect_bit("done in reset", done, 1'b0);
     expect_bit("stop in reset", stop, 1'b0);
     expect_bit("accept in reset", accept, 1'b0);
-    expect_bit("seen in reset", seen, 1'b0);
+    // SEEN, the clear's enable held from the rising edge, clears at the clock's next fall
+    if (clk !== 1'b1) expect_bit("seen in reset", seen, 1'b0);
+    else fork
+      begin
+        @(negedge clk);
+        #(STEP);
+        if (rst_n === 1'b0) expect_bit("seen in reset after the falling edge", seen, 1'b0);
+      end
+    join_none
     expect_bit("hold in reset", hold, 1'b0);
     expect_int("code in reset", code, 0);
     expect_bit("ovf in reset", ovf, 1'b0);
