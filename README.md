@@ -72,7 +72,7 @@ The plot (docs/plots/transfer.png, written by `make datasheet` from that run) sh
 | CODE5 to CODE0 | output | fine code, valid while DONE is high |
 | OVF | output | no comparator flip by E56: CODE is 56 |
 | UNF | output | a flip before E8: the reference is missing |
-| DONE | output | idle and ready for a capture; falls at a capture edge |
+| DONE | output | idle and ready for a capture, once the bias has settled after power-up (see RST_N in the datasheet); falls at a capture edge |
 | MISS | output | the last capture was not converted (it came while busy, or beside another); set or cleared two to three clock cycles after the capture |
 | STOP | output | high from E0 to E1: the timer's first rising edge that sees it high is E1, and CODE belongs to E0 |
 

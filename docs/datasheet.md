@@ -19,7 +19,7 @@ The pins are those of the top level, cells/dart_top.spice. Every digital pin swi
 | CODE5 to CODE0 | output | CMOS | fine code, CODE5 the most significant bit |
 | OVF | output | CMOS, high active | overflow, no comparator flip by E56 (CODE is 56) |
 | UNF | output | CMOS, high active | underflow, a comparator flip before E8 (the reference is missing) |
-| DONE | output | CMOS, high active | idle, ready for a capture, and CODE valid |
+| DONE | output | CMOS, high active | idle, ready for a capture, and CODE valid, once the bias has settled after power-up (see RST_N) |
 | MISS | output | CMOS, high active | the last capture was not converted |
 | STOP | output | CMOS, high active | high from E0 to E1, so the timer knows which edge was E0 |
 
@@ -63,7 +63,7 @@ The interval dt lies between 0.5 T + b and 1.5 T + b, and the code is round(32 d
 - **STOP** is registered at E0 and falls at E1. Sample it on the rising clock edge: the first edge that sees it high is E1, and the conversion belongs to the edge before it. A capture within a few picoseconds of the boundary, b after a falling clock edge, may be taken on either side of it, and STOP tells you which edge was E0.
 - **CODE, OVF and UNF** are held from the stopping edge, and valid while DONE is high. They change at the stopping edge of the next conversion, so read them when DONE rises.
 - **MISS** is set or cleared two to three clock periods after each capture. Discard the time of a capture that raised MISS, because it has no code of its own.
-- **RST_N** low puts the switches in their idle state at once and blocks new captures. Its release is synchronised to CLK by two flops, and DONE stays low for 24 rising clock edges after it while VSTART recovers. The reset bench pulses RST_N low for one clock period.
+- **RST_N** low puts the switches in their idle state at once and blocks new captures. Its release is synchronised to CLK by two flops, and DONE stays low for 24 rising clock edges after it while VSTART recovers. The reset bench pulses RST_N low for one clock period. After power-up, DONE does not show that the bias has settled. Conversions started soon after VDD and IREF come up fail, so hold RST_N low until the bias has settled. That time has not been measured.
 
 ## Rebuilding the capture time
 
@@ -168,7 +168,7 @@ The five drawn blocks, from layout/dart_core.tcl (`make layout`, pictures by `ma
 These parts and cases were not simulated, or not in the form that the figures above need. Every part of the design is built, so signoff/pending lists none of them.
 
 - A transistor run with captures swept across DONE's rise. Only the logic's testbench sweeps them.
-- Power-up. Every bench starts from the operating point, so the settling of the bias filters after the supply and the reference come up is not simulated.
+- Power-up: conversions started soon after the supply comes up fail (see RST_N), and the wait that avoids it has not been measured.
 - Noise in transient, and the StrongARM's sampled noise (see Noise).
 - Resistance of the drawn blocks' wiring. Their extraction is capacitance only, and the bias, the kit's cells and the top level's wiring are simulated from their schematics with estimated wire loads.
 - The routed logic's netlist with its delays. Every transistor run takes the logic from its RTL through d_cosim with a fixed 250 ps delay, and the flow bench times the routed logic at the flow's own Liberty corners only.
