@@ -10,7 +10,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := dart_cap dart_reset dart_latch dart_sink dart_source
 
-.PHONY: all logic logic-bench logic-test test demo datasheet crossings layout layout-plots flow check signoff clean
+.PHONY: all logic logic-bench logic-test test demo datasheet crossings boundary-codes layout layout-plots flow check signoff clean
 
 all: logic
 
@@ -62,6 +62,15 @@ datasheet:
 # Each block's shortest bench at the crossing corners, two at a time
 crossings: | $(BUILD)
 	$(PYTHON) benches/blocks/crossings.py $(BUILD)/crossings.md
+
+# The codes across E0's boundary at every corner, three runs at once (CI runs ss_cold)
+BOUNDARY_CORNERS = tt ss_cold ff_hot
+boundary-codes: logic layout | $(BUILD)
+	pids=""; for corner in $(BOUNDARY_CORNERS); do \
+	  signoff sim signoff/dart.toml boundary_codes --corner $$corner --out $(BUILD)/boundary_codes/$$corner \
+	    > $(BUILD)/boundary_codes_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(BUILD)/boundary_codes_*.log; exit $$status
 
 # Drawn core: Magic in batch, one GDS a block in build/layout
 layout:

@@ -6,12 +6,11 @@ Dart-Stretch boundary bench
 * 5 ps after the one before, so that capture k comes early + k step from the falling edge at
 * (first + 3k + 1/2) T: from 40 ps before the edge to 40 ps after it, past the row's 30 ps either way. One that SEEN takes at that edge is
 * cleared at the rising edge half a period later, one that it misses a period after that. The macro's
-* outputs to the logic each drive one hd input, as the logic's input buffers do. The first capture comes
-* after 16 periods, 2.5 time constants of VDDT, which sags as the clock starts.
+* outputs to the logic each drive one hd input, as the logic's input buffers do.
 .include ../cells/dart_analog.spice
 .include ../cells/dart_edge.spice
 .param period=6.25n
-.param first=16 steps=17 step=5p early=-40p
+.param first=4 steps=17 step=5p early=-40p
 .param tc0={(first+0.5)*period+early} tstop={(first+3*steps-0.5)*period}
 
 * Supply through 1 ohm; the reference as in the other benches, a mirror output beside the source

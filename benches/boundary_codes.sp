@@ -36,9 +36,10 @@ RCAP cap_src capture 50
 VRSTN rstn_src 0 pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
 RRSTN rstn_src rst_n 50
 
-* The boundary bench's tolerances and step ceiling, so that both find the boundary at one place
+* The boundary bench's tolerances, so that both find the boundary at one place; steps of 200 ps at most,
+* as in the other whole-circuit benches (50 ps steps gave the same codes at tt for a fifth more time)
 .options trtol=1 reltol=1e-4
-.tran 50p {tstop} 0 50p
+.tran 50p {tstop} 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

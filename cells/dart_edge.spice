@@ -71,29 +71,30 @@ XLSET set_b gate_b vddt VSS VSS vddt vddt gate_i sky130_fd_sc_hd__nand3_2
 XLCLR clear_b gate_i rst_n_rx_i VSS VSS vddt vddt gate_b sky130_fd_sc_hd__nand3_2
 
 * Logic clock
-* A replica of the latch's set path, the same two cells with the same loads, so the falling-edge sample
-* of the latch finds a capture that came up to the falling clock edge itself: E0's boundary stays at the
-* falling edge (R15). The clock edges that the logic sees lag the receiver by the same delay.
+* A replica of the latch's set path, the same two cells with the same loads, times the sample of the latch
+* below to a capture at the falling clock edge itself (R15). The clock edges that the logic sees lag the
+* receiver by the same delay.
 XCLKR1 clk_rx vddt vddt vddt VSS VSS vddt vddt clk_replica_b sky130_fd_sc_hd__nand4_1
 XCLKR2 clk_replica_b vddt vddt VSS VSS vddt vddt clk_logic_i sky130_fd_sc_hd__nand3_2
 * The replica's falling edge passes the rise of the first cell and the fall of the second, the set path
-* the other two: two extra inputs on the first cell's output even them out (within 15 ps at the three
-* corners).
-XCLKL0 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load0 sky130_fd_sc_hd__nand3_1
-XCLKL5 clk_replica_b vddt vddt VSS VSS vddt vddt clk_load5 sky130_fd_sc_hd__nand3_1
-XCLKL1 clk_logic_i vddt vddt VSS VSS vddt vddt clk_load1 sky130_fd_sc_hd__nand3_2
+* the other two: two extra inputs on the first cell's output even them out. The loads copy the set path's
+* fan-out at its inputs only; their other inputs hold their outputs still, so they draw no switching
+* current.
+XCLKL0 clk_replica_b VSS vddt VSS VSS vddt vddt clk_load0 sky130_fd_sc_hd__nand3_1
+XCLKL5 clk_replica_b VSS vddt VSS VSS vddt vddt clk_load5 sky130_fd_sc_hd__nand3_1
+XCLKL1 clk_logic_i VSS vddt VSS VSS vddt vddt clk_load1 sky130_fd_sc_hd__nand3_2
 XCLKL2 clk_logic_i VSS VSS vddt vddt clk_seen_b sky130_fd_sc_hd__clkinv_2
-XCLKL3 clk_logic_i VSS VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
-XCLKL4 clk_logic_i VSS VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
+XCLKL3 clk_logic_i vddt VSS VSS vddt vddt clk_load3 sky130_fd_sc_hd__nor2_2
+XCLKL4 clk_logic_i vddt VSS VSS vddt vddt clk_load4 sky130_fd_sc_hd__or2_2
 * the capture receiver gets the replica's input load, so both receivers stay equal
 XCAPL capture_rx_i vddt vddt vddt VSS VSS vddt vddt capture_load sky130_fd_sc_hd__nand4_1
 
 * E0's sampling flop
 * seen_i samples the gate latch at the rising edge of clk_seen, the replica's falling edge through an
 * inverter and a buffer. They stand for the flop's setup time (80 ps at tt, 200 ps at ss_cold), so the
-* boundary stays within 30 ps after the falling edge at CLK. A positive-edge flop decides within 60 ps of
-* D's balance point and settles 0.8 ns after its clock at ss_cold, where a negative-edge kit flop slows
-* down over 300 ps of D's arrival. RST_N clears it.
+* boundary lies within 10 ps of the falling edge at CLK at the three corners. A positive-edge flop
+* decides within 60 ps of D's balance point and settles 0.8 ns after its clock at ss_cold, where a
+* negative-edge kit flop slows down over 300 ps of D's arrival. RST_N clears it.
 XSEEN clk_seen gate_i rst_n_rx_i VSS VSS vddt vddt seen_i sky130_fd_sc_hd__dfrtp_1
 XSEENCK clk_seen_b VSS VSS vddt vddt clk_seen sky130_fd_sc_hd__buf_1
 * seen_i blocks the set gate, so no later capture sets the latch again before E0 clears it

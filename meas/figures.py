@@ -366,11 +366,11 @@ def sweep_span(decisions, step):
     """Offsets of the first capture and the count of captures, step apart, that cover the span where the
     boundary bench's decisions change, the latch's and SEEN's, and one step beyond it on each side."""
     ends = []
-    for kind, column in (("latch's", 1), ("SEEN's", 2)):
+    for kind, column in (("the latch's", 1), ("SEEN's", 2)):
         yes = [item[0] for item in decisions if item[column]]
         no = [item[0] for item in decisions if not item[column]]
         if not yes or not no:
-            raise MeasureError(f"the {kind} decision does not change inside the boundary bench's sweep, so there is no "
+            raise MeasureError(f"{kind} decision does not change inside the boundary bench's sweep, so there is no "
                                "span to convert")
         ends += [max(yes), min(no)]
     low, high = min(ends), max(ends)

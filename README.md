@@ -4,7 +4,7 @@ Dart-Stretch is a time-stretching interpolator for the capture timer of a SKY130
 
 A 40 uA sink discharges a 0.75 pF MIM capacitor (RAMP) from the start level VSTART for the interval, and a 1.25 uA source recharges it. The recharge takes 32 times as long as the discharge, and the logic counts the clock edges until a comparator finds RAMP back above VSTART. The code rests on the ratio of two mirrors fed from one reference and on one comparator threshold. The capacitor, the sink, its filtered gates and VSTART are all referred to VSS, and the source's gates are filtered to VDD, so the ramp does not follow the supply bounce of the CPU core beside it.
 
-The two edges that bound the interval never pass through the logic, and neither does the decision of which clock edge is E0. The edge path (dart_edge) holds every kit cell of the analog side at transistor level: a gate latch of sky130_fd_sc_hd cells, set by the capture receiver through a gate that the logic opens and cleared by the clock receiver at E0, steers the sink's 40 uA between RAMP and VDD by the gates of two cascodes that share the mirror's drain, and a kit flop beside it, SEEN, samples the latch at the falling clock edge and enables its clear at E0. The analog macro (dart_analog) joins the edge path to the ramp core and the comparator; the top level (dart_top) adds the logic and the output drivers.
+The two edges that bound the interval never pass through the logic, and neither does the decision of which clock edge is E0. The edge path (dart_edge) holds every kit cell of the analog side at transistor level: a gate latch of sky130_fd_sc_hd cells, set by the capture receiver through a gate that the logic opens and cleared by the clock receiver at E0, steers the sink's 40 uA between RAMP and VDD by the gates of two cascodes that share the mirror's drain, and a kit flop beside it samples the latch at the falling clock edge. That sample, held from the rising edge on, is both the latch's clear enable at E0 and the SEEN that the logic reads, so the two never decide E0 differently. The analog macro (dart_analog) joins the edge path to the ramp core and the comparator; the top level (dart_top) adds the logic and the output drivers.
 
 ## Block diagram
 

@@ -101,7 +101,13 @@ The falling-edge flop SEEN, which decides E0, moved out of the routed logic into
 6. **Inverted data into a flop with an inverted output** (dfbbn_1 after a clkinv_1) missed every capture too: a falling D needs a setup of over 100 ps.
 7. **The bench and the whole circuit disagreed: the logic's inputs loaded the set path.** dfbbn_1 spread half as far as dfrtn_1 (22.5 to 42.5 ps with D straight), and a 16 um poly resistor into its D put the bench's boundary within -12.5 to +17.5 ps at the eight corners. But the whole circuit's short bench took a capture 20 ps after the falling edge at that edge at ss_cold. The bench loads each output of the macro with one hd input, as the logic's input buffers would, while the whole circuit's bridges load nothing; CAPTURE_RX, GATE and CLK_LOGIC were the receiver's, the latch's and the replica's own nodes, so the logic's load moved the set path (the capture receiver by 31 ps at ss_cold) and the replica. Fix: the block drives CAPTURE_RX, RST_N_RX, GATE and CLK_LOGIC through buffers of its own, and the flop takes D straight from the latch node (the buffers' input loads took the place of the resistor's delay). The boundary lies at -12.5 to +17.5 ps over the eight corners (+7.5 at tt, +17.5 at ss_cold, +7.5 at ff_hot, -12.5 at ss 85 C), and the short bench's captures 20 ps either side of the edge convert as 0.5 T and 1.5 T at the three corners. The bench's captures, three periods apart, pull VDDT 45 mV further down than conversions do at ss_cold; with VDDT's resistor cut to a third the boundary moved 5 ps (ss_cold) and 0 ps (tt).
 
-8. **SEEN settles late near the boundary.** A capture within a few picoseconds of the boundary leaves the flop near its balance point, and it settles late: in the boundary bench SEEN rose up to 3.0 ns after the falling edge at ss_cold (1.4 to 1.6 ns otherwise, and up to 4.2 ns in runs of the variants above), against about 3.0 ns before the clear enable's hold latch closes at the next rising edge; dfrtn_1 did the same (2.9 ns). Not mended: a SEEN that settles after that latch has closed but before the logic samples it would start a conversion whose discharge ends a period late. The review status records it as an open finding.
+8. **SEEN settles late near the boundary.** A capture within a few picoseconds of the boundary leaves the flop near its balance point, and it settles late: in the boundary bench SEEN rose up to 3.0 ns after the falling edge at ss_cold (1.4 to 1.6 ns otherwise, and up to 4.2 ns in runs of the variants above), against about 3.0 ns before the clear enable's hold latch closes at the next rising edge; dfrtn_1 did the same (2.9 ns). Mended in item 9.
+
+9. **E0 decided twice once the kit cells carried their parasitics.** The benches took the sky130_fd_sc_hd cells from the kit's SPICE, which has no junction areas and no wiring. Simulated from their own layouts in the kit's GDS (extracted by the sign-off command), the edge path's cells drew about 70 uA from VDDT, which sagged from 1.60 to 1.47 V at ss_cold through its 2.4 kOhm, and the negative-edge flop SEEN rose 2.0 to 3.6 ns after the falling edge for every capture from -40 to +184 ps (a probe deck of the boundary bench, `signoff sim` at ss_cold). The clear's hold latch (dlxtn_1, 0.8 ns from D to Q at ss_cold) then closed before SEEN reached it for captures from +64 ps on, while the logic, which sampled SEEN itself at its own clock, took them at the earlier edge: the boundary bench stopped at ss_cold with SEEN high and the latch cleared a period later. A whole-circuit sweep reported with the fault converted such captures up to a period off, with no flag; it was not rerun here. The boundary moved to about +60 ps at tt. The codes bench (boundary_codes, below) could not run on that circuit at ss_cold: SEEN's decision did not change inside the sweep while the latch's did at +20 to +25 ps.
+   1. A positive-edge dfrtp_1, which decides within 60 ps of D's balance point and settles 0.8 ns after its clock at ss_cold (characterised alone against dfbbn_1, dfrtn_1, dfbbp_1 and dfxtp_1), clocked by the replica through a clkinv_2: the boundary moved to -80 ps at tt, -48 ps at ff_hot and before -128 ps at ss_cold, since the flop's setup (80 to 200 ps) was not in the replica.
+   2. A buf_1 after that inverter: +12.5, +22.5 and +12.5 ps at tt, ss_cold and ff_hot (boundary bench). A clkbuf_1 in its place, or a clkinv_1 ahead of it, fell in the same 10 ps step of the probe deck at each corner.
+
+   Fix: the clear's held enable is SEEN, the one signal that both the latch's clear and the logic read, and the flop only blocks the set gate and holds the reset switch (cells/dart_edge.spice); dfrtp_1 as in attempt 2; VDDT through 810 Ohm (about 60 mV under VDD). On the whole circuit the bench converted captures at +16 to +28 ps at ss_cold in 4 ps steps against the edges that STOP named, within 0.88 LSB and with no flag.
 
 ## CI's cost
 

@@ -33,4 +33,4 @@ The status of each finding of the design reviews (see the design review document
 | R20 | a x64 stretch breaks the idle row | the plan's part 6: decisions at both clock edges of the x32 recharge | planned |
 | R21 | CI's CPU time spent before parts 4 to 6 | .ci/run prints its CPU time (user + sys); 155.8 CPU-minutes in the CI run (22 minutes on 8 cores), with each bench's share in the README; from 183: the stretch bench's conversions start four periods earlier and end at 117 periods, the whole-circuit benches step at most 200 ps with the logic's delay at 250 ps and use KLU, the boundary bench sweeps 17 captures | met: 24 CPU-minutes under the limit of 180 for parts 5 and 6; the aim of 140 was not reached |
 | R22 | the circuit only ever started from its operating point | the plan's part 5, next issue (start from a supply ramp, bias-ready flag) | planned |
-| F4 | SEEN settles late near the boundary | a capture within a few picoseconds of the boundary leaves SEEN settling up to 3.0 ns after the falling edge at ss_cold (boundary bench; 1.4 to 1.6 ns otherwise), against about 3.0 ns before the clear enable's hold latch closes at the next rising edge; a SEEN that settles between that latch's close and the logic's sample would start a conversion whose discharge ends a period late, with no flag. Not estimated as a rate: the sweep's 5 ps steps give only a few points near the balance | open |
+| F4 | SEEN settles late near the boundary | SEEN is now the clear's enable as its hold latch keeps it, which the logic reads too, so a late sample moves both to the next edge. The boundary_codes rows convert captures across the boundary on the whole circuit | resolved |
