@@ -14,7 +14,7 @@ XANALOG VDD VSS IREF CLK CAPTURE RST_N accept hold chg clk_logic capture_rx rst_
 * No bridge output drives a switch: the logic's outputs only open the latch's set gate, hold the reset
 * switch open and start the recharge. The operating point is taken before the logic's first event, with
 * every logic output low, which is the idle state: latch clear, reset switch closed, sink dumped.
-* The logic reads SEEN, the edge path's sample of the gate latch, which decides E0. It also reads the
+* The logic reads SEEN, the edge path's held sample of the gate latch, which also clears it at E0. It also reads the
 * held enable of the set gate, because a capture just after accept rises can set the latch late, when
 * accept_held arrives inside the edge pulse; the logic drops such a capture.
 .model dart_receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -1,7 +1,7 @@
 // Dart-Stretch gate latch, behavioural
 `timescale 1ns / 1ps
 
-// The function of the hd-cell gate latch and its SEEN flop in the edge path (dart_edge). The hold latch
+// The function of the hd-cell gate latch and its sampling flop in the edge path (dart_edge). The hold latch
 // passes accept while CAPTURE is low and holds it while CAPTURE is high, HOLD_DELAY late at its output
 // accept_held. A capture edge opens the set gate for PULSE, or until CAPTURE falls, and the latch sets at
 // the first moment in that window at which accept_held is high: at the edge itself, or late if
@@ -10,7 +10,7 @@
 // just before the edge; SEEN is that clear enable, held from the rising edge. RST_N low holds the latch
 // and the flop clear. DIS is the latch; RST is on unless the latch, the flop or hold is high.
 module dart_gate #(
-    parameter realtime HOLD_DELAY = 0.4,   // dlxtn D to Q at ss_cold
+    parameter realtime HOLD_DELAY = 0.4,   // dlxtn D to Q at ss_cold, kit SPICE netlist
     parameter realtime PULSE = 0.6         // set gate's edge pulse
 ) (
     input  logic capture,

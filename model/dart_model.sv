@@ -141,7 +141,7 @@ module dart_model #(
 
   initial read_parameters();
 
-  // Control logic, and the edge path's gate latch with its SEEN flop
+  // Control logic, and the edge path's gate latch with its sampling flop
   logic cmp = 1'b0;
   logic gate, accept, accept_held, seen, hold, chg, dis, rst;
 

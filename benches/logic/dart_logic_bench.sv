@@ -9,7 +9,7 @@ module dart_logic_bench;
   localparam realtime STEP = 0.001;               // one precision step
   localparam realtime TOLERANCE = 0.0005;
   localparam realtime CAPTURE_WIDTH = 1.0;
-  localparam realtime HOLD_DELAY = 0.4;           // the gate latch's hold latch, D to Q at ss_cold
+  localparam realtime HOLD_DELAY = 0.4;           // the gate latch's hold latch, D to Q at ss_cold, kit SPICE netlist
   localparam realtime PULSE = 0.6;                // the gate latch's set pulse
   localparam int RESET_CYCLES = 4;
   localparam int RECOVERY_CYCLES = 24;
