@@ -23,7 +23,7 @@ The two edges that bound the interval never pass through the logic, and neither 
                                                preamplifier + StrongARM -> SR latch -> CMP
     CAPTURE -> hd receiver -+-> gate latch (hd cells): set by CAPTURE when accepted, cleared by E0
     CLK ----> hd receiver --+      when SEEN is high -> DIS/DISB, RST, through hd drivers (all on VDDT)
-                                   SEEN: a kit flop samples the latch at the logic clock's falling edge
+                                   SEEN: a kit flop's sample of the latch at the falling edge, held
     CLK, RST_N, CMP, gate, held accept, SEEN --> d_cosim: rtl/dart_ctrl.sv -> accept, RST hold, CHG
                                                               +-> CODE[5:0] OVF UNF DONE MISS STOP
 
@@ -35,26 +35,27 @@ Each figure below comes from the CI run named under the table, at each corner of
 |---|---|---|---|---|---|
 | convert_typical, convert: raw code error | at most 3 LSB (tt), 7 LSB | 0.69 LSB | 0.69 LSB | 0.77 LSB | met |
 | code_error: error after a two-point fit | at most 1.5 LSB | 0.67 LSB | 0.67 LSB | 0.51 LSB | met |
-| stretch: stretch factor | 30.4 to 33.6 | 31.68 | 31.74 | 31.55 | met |
-| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.36 to 32.38 | | | met |
-| ripple_shift: worst of eight ripple phases, against a ripple-free run | at most 98 ps | 3.7 ps | 13.1 ps | 10.1 ps | met |
-| ripple_shift_goal (stretch row) | at most 49 ps | 3.7 ps | 13.1 ps | 10.1 ps | met |
+| stretch: stretch factor | 30.4 to 33.6 | 31.70 | 31.74 | 31.55 | met |
+| stretch_mismatch: 30 fixed-seed samples at tt | 30.4 to 33.6 | 31.21 to 32.24 | | | met |
+| ripple_shift: worst of eight ripple phases, against a ripple-free run | at most 98 ps | 7.0 ps | 15.5 ps | 7.2 ps | met |
+| ripple_shift_goal (stretch row) | at most 49 ps | 7.0 ps | 15.5 ps | 7.2 ps | met |
 | reset_idle: capture to idle, longest case | at most 64 cycles | 56.2 | 55.2 | 56.2 | met |
-| supply_current | at most 200 uA | 182.7 uA | | | met |
-| model_agreement: the model's stretch factor against the transistors' | at most 1% | 0.48% | 0.25% | 0.55% | met |
-| dnl (stretch row): 2000 intervals on the model | at most 0.3 LSB | 0.060 LSB | 0.061 LSB | 0.064 LSB | met |
-| reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.03 LSB | 0.03 LSB | 0.04 LSB | met |
-| history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 9.4 ps | 4.4 ps | 9.1 ps | met |
-| boundary (project row): E0's boundary from the falling edge at CLK, captures swept in 5 ps steps | -30 to +30 ps | +7.5 ps | +12.5 ps | +7.5 ps | met |
-| boundary_sides (project row): captures 20 ps before and after a falling edge, raw code error, no flag | at most 7 LSB | 0.10 LSB (codes 16, 48) | 0.10 LSB (16, 48) | 0.90 LSB (17, 48) | met |
+| supply_current | at most 200 uA | 194.8 uA | | | met |
+| model_agreement: the model's stretch factor against the transistors' | at most 1% | 0.42% | 0.28% | 0.54% | met |
+| dnl (stretch row): 2000 intervals on the model | at most 0.3 LSB | 0.067 LSB | 0.050 LSB | 0.063 LSB | met |
+| reset_recovery (project row): conversion at the first DONE after RST_N | at most 0.5 LSB | 0.05 LSB | 0.03 LSB | 0.04 LSB | met |
+| history (project row): back-to-back against the first from idle, input-referred | at most 20 ps | 7.1 ps | 4.0 ps | 10.4 ps | met |
+| boundary (project row): E0's boundary from the falling edge at CLK, captures swept in 5 ps steps | -30 to +30 ps | -2.5 ps | -7.5 ps | -2.5 ps | met |
+| boundary_codes, boundary_codes_flags (project rows): captures in 4 ps steps across the boundary, each converted on the whole circuit, raw code error against the edge that STOP names | at most 7 LSB, no flag | 0.05 LSB, 0 of 4 flagged | 0.95 LSB, 0 of 4 flagged | 0.99 LSB, 0 of 4 flagged | met; CI runs ss_cold, `make boundary-codes` every corner |
+| boundary_sides (project row): captures 20 ps before and after a falling edge, raw code error, no flag | at most 7 LSB | 0.10 LSB (codes 16, 48) | 0.90 LSB (16, 47) | 0.90 LSB (17, 48) | met |
 | iref_open_flagged, iref_open_idle (project rows): a conversion with IREF open | flagged, idle within 64 cycles | OVF, 62.75 | OVF, 62.75 | OVF, 62.75 | met |
 | logic_bench, logic_reset: failures and unknown outputs of the logic bench around the model (Icarus) | 0 | 0, 0 | | | met |
 | flow_routed, flow_setup, flow_hold: the logic through the stock OpenROAD flow | 0 violations, slack of at least 0 | 0, +0.15 ns, +0.16 ns | | | met, worst of the flow's slow and fast corners with a 5% derate |
-| core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.69 | 31.68 | 31.54 | met; DRC clean and LVS matched for all five blocks; core_stretch_bias and core_stretch_edge pending until those blocks are drawn |
+| core_stretch_sink, _source, _reset, _cap, _latch (drawn core) | 30.4 to 33.6 | 31.70 | 31.74 | 31.55 | met; DRC clean and LVS matched for all five blocks; core_stretch_bias and core_stretch_edge pending until those blocks are drawn |
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit 9598eee, 22 minutes on 8 cores and 155.8 CPU-minutes (user + sys, as .ci/run prints it). It ended SIGNOFF PASS for signoff/dart.toml and SIGNOFF OPEN for signoff/dart_core.toml, whose two open rows are those of the blocks not drawn yet (dart_bias and dart_edge, listed in signoff/pending with signoff/dart_analog.toml, which the next part writes). The five planted faults were caught: the OVF driver copied from the UNF line, a sink unit left as a dummy in the layout script, the sink's output drains wired to the diode row (LVS), the overflow stopping one edge late in the logic, and SEEN wired to the buffered GATE (boundary beyond -40 ps at every corner, a bound of -42.5 ps). The crossing runs are outside CI, and [the crossing report](docs/crossings.md) gives them (E0's boundary -12.5 to +17.5 ps at the five crossing corners, `make crossings` on commit 99aab95).
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit 2c5b0f3, 39 minutes on 8 cores and 218.2 CPU-minutes (user + sys, as .ci/run prints it), over the project's limit of 180 (signoff/pending). Every row of signoff/dart.toml was met, and it ended SIGNOFF FAIL on one item alone: the planted fault seen_samples_buffered_gate, whose patch no longer applied to the edge path. Its patch was made again for the edge path as it stands on commit 6eb5b2a. signoff/dart_core.toml ended SIGNOFF OPEN, whose two open rows are those of the blocks not drawn yet (dart_bias and dart_edge, listed in signoff/pending with signoff/dart_analog.toml). The other planted faults were caught: the OVF driver copied from the UNF line, a sink unit left as a dummy in the layout script, the sink's output drains wired to the diode row (LVS) and the overflow stopping one edge late in the logic. The crossing runs are outside CI, and [the crossing report](docs/crossings.md) gives them (E0's boundary -7.5 to +12.5 ps at four of the five crossing corners, and beyond -40 ps at ss_hot_1v62).
 
-CPU time by bench in that run (each ngspice run on one thread, eight at a time; the minutes are each run's wall time, summed, so they carry the contention of eight runs on eight cores and add up to more than the CPU time): stretch 57.9 (33 runs: three corners and 30 mismatch samples), ripple 45.6 (6), model 16.6 (18), code 16.2 (3), history 11.7 (3), reset 11.2 (3), the drawn core's stretch 8.5 (3), the SEEN fault's boundary runs 4.2 (3), boundary 4.1 (3), the sink-dummy fault's stretch 3.8 (3), short 3.4 (3), supply 3.3 (1), the OVF fault's iref_open 3.1 (3), iref_open 3.0 (3); the rest is the tests, the layout, the logic bench and the flow.
+Every whole-circuit and block run simulates the kit's sky130_fd_sc_hd cells from their own layouts in the kit's GDS, extracted with junction areas and wiring capacitance by the sign-off command; the kit's SPICE netlists have neither. The per-bench split of the CPU time of that run was not recorded.
 
 ![Codes of seven intervals at the three corners](docs/plots/transfer.png)
 
@@ -80,9 +81,9 @@ The plot (docs/plots/transfer.png, written by `make datasheet` from that run) sh
 
 In idle RST holds RAMP at VSTART and DONE is high. A rising CAPTURE sets the gate latch, which opens RST and starts the discharge at once. E0 is the first rising clock edge after the first falling edge that finds the latch set, so the interval lies between 0.5 and 1.5 periods. At E0 the latch is cleared, the discharge stops and STOP rises for one cycle, and the recharge starts half a period later, which puts the code's systematic offset at +0.5 LSB. The comparator decides at every rising edge, and one flop takes its answer on the falling edge after. The conversion stops at the rising edge after the first edge that found RAMP above VSTART, with CODE the number of edges that found it below, and RST is then on for 4 cycles before DONE rises. With no flip by E56 it stops at E57 with OVF and CODE 56. A capture that the latch does not take is flagged by MISS, and so is one that sets the latch before the latch's held enable has reached it (a capture within a few hundred picoseconds of DONE's rise): the logic drops that conversion at E0, with no STOP and no new code. RST_N low puts the switches in their idle state at once and blocks the latch; its release reaches the logic through a two-flop synchroniser, and the logic holds DONE low for 24 cycles after it while VSTART recovers.
 
-The receivers, the gate latch and the switch drivers run from VDDT, VDD through 2.4 kOhm into 50 pF, so a supply step inside the interval hardly moves its edges.
+The receivers, the gate latch and the switch drivers run from VDDT, VDD through 810 Ohm into 50 pF, so a supply step inside the interval hardly moves its edges.
 
-The flop that samples the latch, SEEN, is a kit flop (dfbbn_1) beside the latch in the edge path. Its clock passes a replica of the latch's set path, and it takes D straight from the latch node: the time that a flop still takes D after its clock edge makes up for the latch node's lag behind the replica, so the boundary between one E0 and the next lies within 18 ps of the falling clock edge at the three corners and five crossing corners (boundary bench). It is set by the edge path's transistors alone, not by the routed logic's clock tree: the receivers, the latch and the logic clock reach the logic through buffers of their own, so the logic's load moves none of them. SEEN opens the latch's clear gate for E0, and holds the reset switch open from the falling edge before E0 to the one after it, by which time the logic's hold has taken over; the logic takes SEEN half a period after it changes. A capture near the boundary may be taken at either side of it, and STOP tells the timer which edge was E0. Near its balance point SEEN settles slowly (up to 3 ns after the falling edge at ss_cold in the boundary bench), which the review status lists as an open finding.
+The flop that samples the latch is a kit flop (dfrtp_1) beside the latch in the edge path. Its clock passes a replica of the latch's set path and then an inverter and a buffer, which stand for the flop's setup time, and it takes D straight from the latch node, so the boundary between one E0 and the next lies within 7.5 ps of the falling clock edge at the three corners and within 12.5 ps at four of the five crossing corners (boundary bench); at ss_hot_1v62 it lies beyond -40 ps, which stays open in signoff/pending. It is set by the edge path's transistors alone, not by the routed logic's clock tree: the receivers, the latch and the logic clock reach the logic through buffers of their own, so the logic's load moves none of them. A latch holds the flop's sample from each rising clock edge, and that held sample is both the enable of the gate latch's clear and SEEN, which the logic reads at the same edge, so the discharge and STOP never end at different edges. The flop itself blocks the latch's set gate once it has seen the latch set, and holds the reset switch open from the falling edge before E0 to the one after it, by which time the logic's hold has taken over. A capture near the boundary may be taken at either side of it, and STOP tells the timer which edge was E0.
 
 ## Documents
 
@@ -121,7 +122,7 @@ While designing, run one bench at one corner with `signoff sim signoff/dart.toml
 |---|---|
 | cells/ | one subcircuit a file: the blocks dart_edge, dart_sink, dart_source, dart_bias, dart_reset, dart_cap and dart_latch, the analog macro dart_analog that joins them, and the top level dart_top |
 | rtl/ | dart_ctrl.sv, the conversion control |
-| model/ | dart_model.sv, the real-number model of the interpolator around the control logic; dart_gate.sv, the function of the gate latch and its flop SEEN inside it; nominal.params, the plan's nominal parameters |
+| model/ | dart_model.sv, the real-number model of the interpolator around the control logic; dart_gate.sv, the function of the gate latch, its sampling flop and SEEN; nominal.params, the plan's nominal parameters |
 | layout/ | dart_core.tcl, the Magic script that draws the five core blocks |
 | benches/ | the ngspice decks of the sign-off rows, blocks/ for the block benches and the crossing runs, model/ for the model bench's decks and its conversion bench, and logic/ for the control logic's self-checking bench around the model |
 | meas/ | the Python measurements behind the benches' figures, the ripple bench's two runs, the model bench, the datasheet's plots and the demo's progress lines |

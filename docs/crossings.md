@@ -1,11 +1,11 @@
 # Crossing runs
 
-Each block's shortest block bench, and the boundary bench of the edge path (the sign-off bench of E0's boundary row, whose limit holds at the crossings too), run once at the crossings of the specification's ranges that the three
+Each block's shortest block bench, and the boundary bench of the edge path (the sign-off bench of E0's boundary row, whose limit the crossing runs hold too), run once at the crossings of the specification's ranges that the three
 sign-off corners leave out: slow transistors hot at low supply, fast transistors hot at low supply, fast
 transistors cold at high supply, and the poly resistors and capacitors against the transistors (slow and
 cold with low resistance, fast and hot with high resistance). `make crossings` runs them, holds each to its
 limit (the block's budget, and the cases that failed here once), and writes the table below. These runs are
-outside CI. They simulate the blocks' schematics, not their extracted layouts.
+outside CI. They simulate the blocks' schematics, with the kit's cells from their extracted layouts, not the drawn blocks' layouts.
 
 ## Failures met and mended
 
@@ -20,9 +20,13 @@ Two cases failed in the first crossing run (commit 5cedad6), and both were mende
 VSTART spans 0.91 to 1.29 V over the crossings, against the plan's 0.96 to 1.21 V over the three corners.
 Every block still meets its limits over that span.
 
+## The miss at ss_hot_1v62
+
+At ss_hot_1v62 (slow transistors, 85 C, 1.62 V) every capture of the boundary bench's sweep, from 40 ps before the falling edge to 40 ps after it, was taken a period later, so E0's boundary lies more than 40 ps before the edge there. The inverter and buffer that stand for the sampling flop's setup time do not track it at that crossing. A capture 40 ps before a falling edge then converts as 1.5 T + 40 ps, about code 55, one below the overflow. It stays open in signoff/pending.
+
 ## The run
 
-Made by `make crossings` on commit 99aab95; each run is `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER --samples 0 --out OUT`. Figures are as the benches print them.
+Made on commit 6eb5b2a by benches/blocks/crossings.py, the script of `make crossings`, run four at a time; each run is `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER --samples 0 --out OUT`. Figures are as the benches print them.
 
 | corner | process | supply (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -94,21 +98,21 @@ Made by `make crossings` on commit 99aab95; each run is `signoff sim benches/blo
 
 | figure | ss_hot_1v62 | ff_hot_1v62 | ff_cold_1v98 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
-| c_lo | 2.5171e-06 | 4.7101e-05 | 7.1204e-08 | 3.4523e-06 | 8.6144e-05 |
-| c_hi | 2.5158e-06 | 4.7102e-05 | 7.0586e-08 | 3.4569e-06 | 8.6151e-05 |
-| c | 1.8644e-05..1.62 | 4.7101e-05..1.62 | 6.962e-08..1.98 | 0.59479..1.62 | 8.8026e-05..1.98 |
+| c_lo | 2.5182e-06 | 5.1077e-05 | 1.7569e-07 | 1.7577e-07 | 7.7786e-05 |
+| c_hi | 2.5223e-06 | 4.7102e-05 | 6.7255e-08 | 1.0789e-07 | 7.7784e-05 |
+| c | 2.5197e-06..1.62 | 4.7102e-05..1.62 | 6.8244e-08..1.98 | 0.75458..1.62 | 8.3069e-05..1.98 |
 | ends_right | 2 | 2 | 2 | 2 | 2 |
-| offset_mv | -0.00030517 | 0.00030517 | 0.00030517 | -0.00030517 | -0.00030517 |
+| offset_mv | 0.00030517 | 0.00030517 | 0.00030517 | -0.00030517 | -0.00030517 |
 | preamp_offset_mv | -0 | -0 | -0 | -0 | -0 |
-| strongarm_share_mv | -0.00030517 | 0.00030517 | 0.00030517 | -0.00030517 | -0.00030517 |
+| strongarm_share_mv | 0.00030517 | 0.00030517 | 0.00030517 | -0.00030517 | -0.00030517 |
 
 ## boundary (edge path)
 
 | figure | ss_hot_1v62 | ff_hot_1v62 | ff_cold_1v98 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
-| offset_ps | -12.5 | 7.5 | 17.5 | 12.5 | 12.5 |
+| offset_ps | -42.5 | -7.5 | 12.5 | -7.5 | 2.5 |
 | window_ps | 0 | 0 | 0 | 0 | 0 |
-| seen_settle_ps | 1838.9 | 1167.6 | 749.36 | 3965.8 | 793.89 |
+| seen_settle_ps | 2342.2 | 1675.7 | 1099.5 | 3321.8 | 1189.2 |
 
 ## Limits
 
@@ -124,4 +128,4 @@ Made by `make crossings` on commit 99aab95; each run is `signoff sim benches/blo
 | latch_offset | ends_right | 2.0 | None |
 | boundary | offset_ps | -30.0 | 30.0 |
 
-Every limit is met at every crossing corner.
+Missed: boundary at ss_hot_1v62: offset_ps = -42.5, outside -30.0 to 30.0

@@ -107,7 +107,9 @@ The falling-edge flop SEEN, which decides E0, moved out of the routed logic into
    1. A positive-edge dfrtp_1, which decides within 60 ps of D's balance point and settles 0.8 ns after its clock at ss_cold (characterised alone against dfbbn_1, dfrtn_1, dfbbp_1 and dfxtp_1), clocked by the replica through a clkinv_2: the boundary moved to -80 ps at tt, -48 ps at ff_hot and before -128 ps at ss_cold, since the flop's setup (80 to 200 ps) was not in the replica.
    2. A buf_1 after that inverter: +12.5, +22.5 and +12.5 ps at tt, ss_cold and ff_hot (boundary bench). A clkbuf_1 in its place, or a clkinv_1 ahead of it, fell in the same 10 ps step of the probe deck at each corner.
 
-   Fix: the clear's held enable is SEEN, the one signal that both the latch's clear and the logic read, and the flop only blocks the set gate and holds the reset switch (cells/dart_edge.spice); dfrtp_1 as in attempt 2; VDDT through 810 Ohm (about 60 mV under VDD). On the whole circuit the bench converted captures at +16 to +28 ps at ss_cold in 4 ps steps against the edges that STOP named, within 0.88 LSB and with no flag.
+   3. The CI run on commit 0f5f756 (attempt 2) failed two rows: supply_current, 202.9 uA at tt against 200 uA, and boundary_sides at ff_hot, where the short bench's capture 20 ps after a falling edge, 2.5 periods after the previous DONE, was taken at that edge (the boundary bench gave +12.5 ps there, from an idle start). The replica's five dummy loads switched at every clock edge. With all five removed the boundary moved before -40 ps at every corner, and with two buffers in place of one to -17.5 ps at tt and -12.5 ps at ff_hot (boundary bench).
+
+   Fix: the clear's held enable is SEEN, the one signal that both the latch's clear and the logic read, and the flop only blocks the set gate and holds the reset switch; dfrtp_1 on the replica through a clkinv_2 and a buf_1; the replica's dummy loads keep their inputs but their other inputs hold their outputs still; VDDT through 810 Ohm (cells/dart_edge.spice). The boundary bench then gave -2.5, -7.5 and -2.5 ps at tt, ss_cold and ff_hot, and the whole circuit converted captures from -8 to +4 ps at tt in 4 ps steps against the edges that STOP named, within 0.04 LSB and with no flag. The figures of the CI run are in the datasheet.
 
 ## CI's cost
 

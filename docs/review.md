@@ -27,10 +27,10 @@ The status of each finding of the design reviews (see the design review document
 | F1 | capture set the latch late near DONE's rise | the logic drops a capture that found the held enable low; logic bench, late case | mended in the logic; no transistor run sweeps a capture across accept's rise yet |
 | F2 | no ripple edge inside the interval | ripple bench with edges half a period off the clock; edge path on VDDT: 13.1 ps at ss_cold (CI run), from 92.9 ps | mended |
 | F3 | RST_N release not synchronised | two-flop synchroniser; logic bench, reset case | mended |
-| R17 | E0's boundary set by the routed logic's clock tree, then by the sampling flop's window | SEEN is a kit flop (dfbbn_1) in the edge path beside the gate latch, on the replica's clock, with D straight from the latch node; the latch's clear enable and the reset switch's hold are formed from SEEN in the block; the receivers, the latch and the logic clock reach the logic through buffers of their own. Boundary bench (captures swept across a falling edge in 5 ps steps): +7.5 ps at tt, +12.5 ps at ss_cold and +7.5 ps at ff_hot (boundary row, CI run), and -12.5 to +17.5 ps at the five crossing corners (make crossings, recorded in the crossing report); short bench: captures 20 ps either side of a falling edge convert as 0.5 T and 1.5 T with no flag at every corner (boundary_sides row, CI run); planted fault seen_samples_buffered_gate (the flop wired to the buffered GATE: -62.5 ps at tt in a design run; in the CI run every capture of the ±40 ps sweep was missed at every corner, a bound of -42.5 ps) caught by the boundary row | mended |
+| R17 | E0's boundary set by the routed logic's clock tree, then by the sampling flop's window | A kit flop (dfrtp_1) in the edge path beside the gate latch samples the latch node on the replica's clock through an inverter and a buffer; its sample, held from the rising edge, is both the latch's clear enable and SEEN; the receivers, the latch and the logic clock reach the logic through buffers of their own. Boundary bench (captures swept across a falling edge in 5 ps steps): -2.5 ps at tt, -7.5 ps at ss_cold and -2.5 ps at ff_hot (boundary row, CI run), and -7.5 to +12.5 ps at four of the five crossing corners but beyond -40 ps at ss_hot_1v62 (crossing report, open in signoff/pending); short bench: captures 20 ps either side of a falling edge convert as 0.5 T and 1.5 T with no flag at every corner (boundary_sides row, CI run); the whole circuit converts captures across the boundary in 4 ps steps against the edge that STOP names (boundary_codes rows); planted fault seen_samples_buffered_gate (the flop wired to the buffered GATE) caught by the boundary row | mended |
 | R18 | EN as a clock gate with a wake from its edge | the plan's part 5, next issue | planned |
 | R19 | the reference pin takes current in standby | the plan's part 5, next issue | planned |
 | R20 | a x64 stretch breaks the idle row | the plan's part 6: decisions at both clock edges of the x32 recharge | planned |
-| R21 | CI's CPU time spent before parts 4 to 6 | .ci/run prints its CPU time (user + sys); 155.8 CPU-minutes in the CI run (22 minutes on 8 cores), with each bench's share in the README; from 183: the stretch bench's conversions start four periods earlier and end at 117 periods, the whole-circuit benches step at most 200 ps with the logic's delay at 250 ps and use KLU, the boundary bench sweeps 17 captures | met: 24 CPU-minutes under the limit of 180 for parts 5 and 6; the aim of 140 was not reached |
+| R21 | CI's CPU time spent before parts 4 to 6 | .ci/run prints its CPU time (user + sys); 218.2 CPU-minutes in the CI run on commit 2c5b0f3 (39 minutes on 8 cores), with the kit's cells simulated from their extracted layouts and the codes bench across E0's boundary at ss_cold | not met: 38 CPU-minutes over the limit of 180 (signoff/pending) |
 | R22 | the circuit only ever started from its operating point | the plan's part 5, next issue (start from a supply ramp, bias-ready flag) | planned |
-| F4 | SEEN settles late near the boundary | SEEN is now the clear's enable as its hold latch keeps it, which the logic reads too, so a late sample moves both to the next edge. The boundary_codes rows convert captures across the boundary on the whole circuit | resolved |
+| F4 | SEEN settles late near the boundary | SEEN is the clear's enable as its hold latch keeps it, which the logic reads too, so a late sample moves both to the next edge. The boundary_codes rows convert captures across the boundary on the whole circuit | resolved |
