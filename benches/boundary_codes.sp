@@ -3,7 +3,7 @@ Dart-Stretch bench of the codes across E0's boundary
 VVDD vdd_src 0 {vdd}
 
 * Captures in 4 ps steps across the boundary, each converted to the end
-* The command bench (meas/boundary.py) sets count and first from the boundary bench's sweep of the
+* The command bench (meas/boundary_codes.py) sets count and first from the boundary bench's sweep of the
 * analog macro: capture i (from 0) comes first + 4 ps i from the falling edge before edge 28 + 58 i, so
 * the whole circuit converts every capture of the span where SEEN's or the latch's decision changes,
 * 4 ps beyond it on each side. 58 periods apart, a capture comes two periods after DONE for code 48. The

@@ -44,18 +44,29 @@ class Conversion:
                 f"code {self.code}, flags {' '.join(self.flags()) or 'none'}, crossing {cross}")
 
 
+def edges(waves, vdd):
+    """Crossings through half the supply that every conversion search needs: captures, clock edges, STOP's
+    rises and DONE's rises and falls."""
+    half = vdd / 2
+    time = waves["time"]
+    found = {"captures": crossings(time, waves["cap_src"], half, "rise")}
+    if not len(found["captures"]):
+        raise MeasureError("no capture edge in the waveforms")
+    found["rises"] = crossings(time, waves["clk_src"], half, "rise")
+    found["falls"] = crossings(time, waves["clk_src"], half, "fall")
+    found["stops"] = crossings(time, waves["stop"], half, "rise")
+    found["done_rises"] = crossings(time, waves["done"], half, "rise")
+    found["done_falls"] = crossings(time, waves["done"], half, "fall")
+    return found
+
+
 def find(waves, vdd):
     """Every capture edge of the bench, with the conversion that it started."""
     half = vdd / 2
     time = waves["time"]
-    captures = crossings(time, waves["cap_src"], half, "rise")
-    if not len(captures):
-        raise MeasureError("no capture edge in the waveforms")
-    rises = crossings(time, waves["clk_src"], half, "rise")
-    falls = crossings(time, waves["clk_src"], half, "fall")
-    done_rises = crossings(time, waves["done"], half, "rise")
-    done_falls = crossings(time, waves["done"], half, "fall")
-    stops = crossings(time, waves["stop"], half, "rise")
+    found_edges = edges(waves, vdd)
+    captures, rises, falls = found_edges["captures"], found_edges["rises"], found_edges["falls"]
+    stops, done_rises, done_falls = found_edges["stops"], found_edges["done_rises"], found_edges["done_falls"]
     above = waves["ramp"] - waves["vstart"] if "ramp" in waves and "vstart" in waves else None
     ramp_rises = crossings(time, above, 0.0, "rise") if above is not None else np.array([])
 
@@ -131,15 +142,11 @@ def find_decided(waves, vdd):
     """Every capture of the bench with the clock edge that STOP names as its E0, and its code at DONE."""
     half = vdd / 2
     time = waves["time"]
-    captures = crossings(time, waves["cap_src"], half, "rise")
-    if not len(captures):
-        raise MeasureError("no capture edge in the waveforms")
-    rises = crossings(time, waves["clk_src"], half, "rise")
-    falls = crossings(time, waves["clk_src"], half, "fall")
+    found_edges = edges(waves, vdd)
+    captures, rises, falls = found_edges["captures"], found_edges["rises"], found_edges["falls"]
     if not len(rises) or not len(falls):
         raise MeasureError("no clock edges in the waveforms")
-    stops = crossings(time, waves["stop"], half, "rise")
-    done_rises = crossings(time, waves["done"], half, "rise")
+    stops, done_rises = found_edges["stops"], found_edges["done_rises"]
 
     found = []
     for index, capture in enumerate(captures, 1):
